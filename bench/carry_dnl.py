@@ -1,0 +1,98 @@
+"""Carry DNL of the converter from the split_dac weights that dac_dnl.spice prints.
+
+With VM-based switching the decision for code bit m compares the input against
+sum over j > m of (2 c_j - 1) W_(j-1), so each transition level is a signed sum
+of the nine measured weights, normalised to input LSB through the input weight.
+"""
+
+import os
+import re
+import sys
+
+LSB = 2.0 / 1024
+BITS = 10
+CODES = 1 << BITS
+NEEDED = [f"w{k}" for k in range(9)] + ["win", "vin_sampled", "carry_mid"]
+FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)")
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_figures(path):
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} is missing")
+    figures = {}
+    with open(path) as log:
+        for line in log:
+            match = FIGURE.match(line)
+            if match:
+                figures[match.group(1)] = match.group(2)
+    values = {}
+    for name in NEEDED:
+        if name not in figures:
+            raise BenchError(f"{name} is missing from {path}")
+        try:
+            values[name] = float(figures[name])
+        except ValueError:
+            raise BenchError(f"{name} = {figures[name]} is not a number") from None
+    if values["win"] == 0:
+        raise BenchError("win is zero")
+    return values
+
+
+def scale_to_lsb(values):
+    """Volts of differential top step to input LSB, signed so that W_8 is positive."""
+    scale = values["vin_sampled"] / values["win"] / LSB
+    if values["w8"] * scale < 0:
+        scale = -scale
+    return scale
+
+
+def transition_levels(weights):
+    """T[c], the input level of the transition into code c, for c = 1 .. 1023."""
+    levels = [0.0] * CODES
+    for code in range(1, CODES):
+        lowest = (code & -code).bit_length() - 1
+        levels[code] = sum((2 * ((code >> j) & 1) - 1) * weights[j - 1]
+                           for j in range(lowest + 1, BITS))
+    return levels
+
+
+def dnl(levels):
+    """DNL[c] for c = 1 .. 1022 against the average code width, and that width."""
+    width = (levels[CODES - 1] - levels[1]) / (CODES - 2)
+    return {code: (levels[code + 1] - levels[code]) / width - 1 for code in range(1, CODES - 1)}, width
+
+
+def analyse(values):
+    scale = scale_to_lsb(values)
+    weights = [values[f"w{k}"] * scale for k in range(9)]
+    errors, width = dnl(transition_levels(weights))
+    carries = [code for code in errors if code % 8 == 0]
+    return {
+        "max_carry_dnl_lsb": max(abs(errors[code]) for code in carries),
+        "max_dnl_lsb": max(abs(value) for value in errors.values()),
+        "carry_mid_check_lsb": values["carry_mid"] * scale / width - 1,
+        "mean_code_width_lsb": width,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("carry_dnl: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        results = analyse(read_figures(os.path.join(folder, "run.log")))
+    except BenchError as error:
+        print(f"carry_dnl: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

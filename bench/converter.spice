@@ -1,0 +1,21 @@
+* whole-circuit harness shared by the converter benches
+
+.param tclk={1/70meg}
+.param lsb={2/1024}
+
+.include fixture.spice
+.include ../spice/sabsar_top.spice
+
+xsupplies avdd dvdd vref avss board_supplies
+
+xadc avdd dvdd avss vref vinp vinn clk rst_n pd start
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 eoc ready sabsar_top
+
+* reset released between the first and second clock edges
+.param clock_pulses=0
+xclk clk digital_source vhigh={dvdd} delay=0 width={tclk/2-100p} period={tclk} pulses={clock_pulses}
+xrst rst_n digital_source vhigh={dvdd} delay=20n width=1 period=2
+
+* the comparator's output latch has a metastable operating point, which
+* noise resolves in silicon; start it in one of its stable states
+.nodeset v(xadc.cmpp)=0

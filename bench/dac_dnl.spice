@@ -1,0 +1,83 @@
+* dac_dnl: split_dac weights and mid-scale carry after sampling +0.6 V
+.include fixture.spice
+
+xsupplies avdd dvdd vref avss board_supplies
+
+* vm stands in for the vm buffer, a few ohms of output impedance
+vvm vm_source 0 {vref/2}
+rvm vm_source vm 3
+
+* input, +0.6 V differential about 0.5 V
+vinp_source vinp_board 0 0.8
+rinp vinp_board vinp 50
+vinn_source vinn_board 0 0.2
+rinn vinn_board vinn 50
+
+* s_top starts high so that the top nodes are defined at the operating point
+vs_top s_top_source 0 pulse({vdd} 0 14n 100p 100p 1u 2u)
+rs_top s_top_source s_top 50
+xs_in s_in digital_source vhigh={vdd} delay=1n width=13.2n period=1u
+vlow low 0 0
+rpd low pd 50
+
+* up8 alone and back to vm, then up0 to up7 added one at a time, then the mid-scale carry at 83 ns:
+* up8 rises while up7 to up0 fall
+xup8 up8 digital_source vhigh={vdd} delay=24n width=7n period=59n pulses=2
+xup7 up7 digital_source vhigh={vdd} delay=77n width=5.9n period=1u
+xup6 up6 digital_source vhigh={vdd} delay=71n width=11.9n period=1u
+xup5 up5 digital_source vhigh={vdd} delay=65n width=17.9n period=1u
+xup4 up4 digital_source vhigh={vdd} delay=59n width=23.9n period=1u
+xup3 up3 digital_source vhigh={vdd} delay=53n width=29.9n period=1u
+xup2 up2 digital_source vhigh={vdd} delay=48n width=34.9n period=1u
+xup1 up1 digital_source vhigh={vdd} delay=43n width=39.9n period=1u
+xup0 up0 digital_source vhigh={vdd} delay=38n width=44.9n period=1u
+rdn8 low dn8 50
+rdn7 low dn7 50
+rdn6 low dn6 50
+rdn5 low dn5 50
+rdn4 low dn4 50
+rdn3 low dn3 50
+rdn2 low dn2 50
+rdn1 low dn1 50
+rdn0 low dn0 50
+
+xboot_p avdd avss s_in vinp vgp bootstrap
+xboot_n avdd avss s_in vinn vgn bootstrap
+xdac avdd avss vref vm vinp vinn vgp vgn topp topn s_top s_in pd
++ up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 split_dac
+
+* comparator input, estimate
+xcomp_p topp avss cparasitic c=10f
+xcomp_n topn avss cparasitic c=10f
+
+.tran 0.2n 90n
+
+* differential top voltage at the end of each state
+.meas tran top_track find par('v(topp)-v(topn)') at=13.9n
+.meas tran vin_sampled find par('v(vinp)-v(vinn)') at=13.9n
+.meas tran top_hold find par('v(topp)-v(topn)') at=23.8n
+.meas tran level8 find par('v(topp)-v(topn)') at=30.9n
+.meas tran level_return find par('v(topp)-v(topn)') at=37.8n
+.meas tran level0 find par('v(topp)-v(topn)') at=42.8n
+.meas tran level1 find par('v(topp)-v(topn)') at=47.8n
+.meas tran level2 find par('v(topp)-v(topn)') at=52.8n
+.meas tran level3 find par('v(topp)-v(topn)') at=58.8n
+.meas tran level4 find par('v(topp)-v(topn)') at=64.8n
+.meas tran level5 find par('v(topp)-v(topn)') at=70.8n
+.meas tran level6 find par('v(topp)-v(topn)') at=76.8n
+.meas tran level7 find par('v(topp)-v(topn)') at=82.8n
+.meas tran level_carry find par('v(topp)-v(topn)') at=89.8n
+
+.meas tran win param='top_hold-top_track'
+.meas tran w8 param='level8-top_hold'
+.meas tran w0 param='level0-level_return'
+.meas tran w1 param='level1-level0'
+.meas tran w2 param='level2-level1'
+.meas tran w3 param='level3-level2'
+.meas tran w4 param='level4-level3'
+.meas tran w5 param='level5-level4'
+.meas tran w6 param='level6-level5'
+.meas tran w7 param='level7-level6'
+.meas tran carry_mid param='level_carry-level7'
+
+.end

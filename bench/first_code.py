@@ -1,0 +1,17 @@
+"""Error of the first code after wake against the ideal transfer."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parent))
+from measure import as_code, ideal_code, main, series  # noqa: E402
+
+
+def first_code_error(text):
+    level = series(text, "level", 1)[0]
+    code = as_code(series(text, "code", 1)[0])
+    return {"first_code_error_lsb": abs(code - ideal_code(level))}
+
+
+if __name__ == "__main__":
+    main(first_code_error)

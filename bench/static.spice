@@ -1,0 +1,82 @@
+* sabsar static codes: eight dc levels and two beyond full scale, on transistors
+.include converter.spice
+
+* ready rises 129 clocks in; start follows half a frame later, so the
+* first conversion comes after an idle frame with its bootstrap recharge
+.param tready={129*tclk}
+.param tconv={tready+14*tclk}
+.param tframe={14*tclk}
+.param vcm=0.5
+
+xstart start digital_source vhigh={dvdd} delay={tready+7*tclk} width=1 period=2
+
+* level k is set two clocks after the previous sampling instant
+.param l0=-0.9375 l1=-0.669643 l2=-0.401786 l3=-0.133929 l4=0.133929
+.param l5=0.401786 l6=0.669643 l7=0.9375 l8=1.05 l9=-1.05
+vdiff diff 0 pwl(0 {l0}
++ {tconv+0*tframe+5*tclk} {l0} {tconv+0*tframe+5*tclk+1n} {l1}
++ {tconv+1*tframe+5*tclk} {l1} {tconv+1*tframe+5*tclk+1n} {l2}
++ {tconv+2*tframe+5*tclk} {l2} {tconv+2*tframe+5*tclk+1n} {l3}
++ {tconv+3*tframe+5*tclk} {l3} {tconv+3*tframe+5*tclk+1n} {l4}
++ {tconv+4*tframe+5*tclk} {l4} {tconv+4*tframe+5*tclk+1n} {l5}
++ {tconv+5*tframe+5*tclk} {l5} {tconv+5*tframe+5*tclk+1n} {l6}
++ {tconv+6*tframe+5*tclk} {l6} {tconv+6*tframe+5*tclk+1n} {l7}
++ {tconv+7*tframe+5*tclk} {l7} {tconv+7*tframe+5*tclk+1n} {l8}
++ {tconv+8*tframe+5*tclk} {l8} {tconv+8*tframe+5*tclk+1n} {l9})
+evinp vinp_source 0 vol='vcm+v(diff)/2'
+evinn vinn_source 0 vol='vcm-v(diff)/2'
+rvinp vinp_source vinp 50
+rvinn vinn_source vinn 50
+xpd pd digital_source vhigh=0 delay=0 width=1 period=2
+
+.tran 0.2n {tconv+10*tframe+tclk} 0 1n
+
+.control
+set num_threads=1
+run
+let code = v(dout0)+2*v(dout1)+4*v(dout2)+8*v(dout3)+16*v(dout4)+32*v(dout5)+64*v(dout6)+128*v(dout7)+256*v(dout8)+512*v(dout9)
+meas tran ready_time when v(ready)=0.5 rise=1
+let clock = 1/70e6
+let first = 143*clock
+let when = first + 0*14*clock + 3*clock
+meas tran level0 find v(diff) at=$&when
+let when = first + 1*14*clock + 0.5*clock
+meas tran code0 find code at=$&when
+let when = first + 1*14*clock + 3*clock
+meas tran level1 find v(diff) at=$&when
+let when = first + 2*14*clock + 0.5*clock
+meas tran code1 find code at=$&when
+let when = first + 2*14*clock + 3*clock
+meas tran level2 find v(diff) at=$&when
+let when = first + 3*14*clock + 0.5*clock
+meas tran code2 find code at=$&when
+let when = first + 3*14*clock + 3*clock
+meas tran level3 find v(diff) at=$&when
+let when = first + 4*14*clock + 0.5*clock
+meas tran code3 find code at=$&when
+let when = first + 4*14*clock + 3*clock
+meas tran level4 find v(diff) at=$&when
+let when = first + 5*14*clock + 0.5*clock
+meas tran code4 find code at=$&when
+let when = first + 5*14*clock + 3*clock
+meas tran level5 find v(diff) at=$&when
+let when = first + 6*14*clock + 0.5*clock
+meas tran code5 find code at=$&when
+let when = first + 6*14*clock + 3*clock
+meas tran level6 find v(diff) at=$&when
+let when = first + 7*14*clock + 0.5*clock
+meas tran code6 find code at=$&when
+let when = first + 7*14*clock + 3*clock
+meas tran level7 find v(diff) at=$&when
+let when = first + 8*14*clock + 0.5*clock
+meas tran code7 find code at=$&when
+let when = first + 8*14*clock + 3*clock
+meas tran level8 find v(diff) at=$&when
+let when = first + 9*14*clock + 0.5*clock
+meas tran code8 find code at=$&when
+let when = first + 9*14*clock + 3*clock
+meas tran level9 find v(diff) at=$&when
+let when = first + 10*14*clock + 0.5*clock
+meas tran code9 find code at=$&when
+.endc
+.end

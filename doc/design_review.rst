@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the specification, the kit's models
+and hand calculation. Each finding below names a failing case, and the plan was changed as the fix column says.
+A second review of the plan added R2-1 and R2-2. The last column names the bench whose run covers the case, or
+says that none does yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - Sampling on every sub-array leaves X1 and X2 near 2 VM - VIN after the hold, so the MID weights drive X1
+       from -0.26 to 1.26 V and its NMOS switches leak about 1.4 LSB per um at fast_hot.
+     - high
+     - The input is sampled on the MSB sub-array and Cs alone. MID and LSB wait at VM, so X1 and X2 stay inside
+       the rails.
+     - dac_settle, figures x_low_v and x_high_v after sampling +-0.754 V
+   * - DR-2
+     - A minimum-length NMOS passing VM at slow_cold has Vgs 0.58 V against Vth near 0.54 V, so the MSB VM leg
+       settles in tens of ns and the top-node switch misses the 3 T track.
+     - high
+     - Every switch that passes VM is a long-channel NMOS, sized at slow_cold from the Vth sweep
+       (bench/vth_sweep.spice).
+     - dac_settle, figures settle_error_lsb and track_error_lsb
+   * - DR-3
+     - A minimum-length PMOS pair with gates at 0.5 V leaves about 10 mV for its tail at slow_cold, and a StrongARM
+       latch needs Vtn + Vtp above VDD.
+     - medium
+     - Long-channel PMOS input pairs in the comparator and VM buffer, latch sized for headroom, tail Vsd printed.
+     - comparator and vm_loop, figure tail_vsd
+   * - DR-4
+     - After power-down the first track charges every top node from 0 to VM, 50 to 170 fC inside the window where
+       wake.vm_error_lsb is taken.
+     - medium
+     - The DAC tracks through the 126 wake clocks, so the kick settles long before the first sampling instant.
+     - wake, run with an input common mode of 0.49 V
+   * - DR-5
+     - At 1.32 V and 1.0 V input the boosted gate reaches 2.2 to 2.4 V, above the kit's 1.5 V on a plain NMOS
+       pull-down.
+     - medium
+     - A cascode NMOS with its gate at AVDD on every path from a boosted node to a rail. The budget is Vgs, Vgd
+       and Vds within 1.45 V per device, gate-to-bulk and wells excepted.
+     - dac_settle, figure boot_stress_v
+   * - DR-6
+     - An asynchronous PD that ties the bottom plates to VSS at once shorts the input source through the input
+       switch while the array tracks.
+     - medium
+     - PD clears SAMPLE at once. The DAC's VSS ties wait for s_in to fall, and the boosted gates discharge
+       through the bootstrap pull-down.
+     - powerdown, PD landing while the array tracks, figures pd_input_ua and pd_vgate_v
+   * - DR-7
+     - The plan's CI costs at least 245 core-minutes, above what 2 cores give in 120 minutes.
+     - medium
+     - Carry DNL from measured weights by superposition, whole-circuit runs capped, CPU time recorded.
+     - doc/cpu_time.rst
+   * - DR-8
+     - Coupling between the T and X1 wires acts as part of B1, so counting it as X1 wiring makes the bridge too
+       large by 8 C_TX1/7.
+     - medium
+     - B1 = (C_X1 + C_pX1)/7 - C_TX1, with C_pX1 to ground only.
+     - dac_dnl (estimated wire loads until the array is drawn)
+   * - DR-9
+     - Minimum-length devices at fast_hot leak 10 to 25 nA per um of off width, so the 1.2 uA budget holds only
+       50 to 120 um.
+     - medium
+     - Off width kept small on every branch that idles in power-down; block leakage measured per cell.
+     - powerdown, figure iavdd_ua (per-cell figures in the datasheet)
+   * - DR-10
+     - Flip-flop, gate, buffer and break-before-make delays leave about 5.8 ns of the falling half-cycle.
+     - low
+     - The one-hot bit pointer is registered a cycle early, and DAC settling is budgeted at 5.5 ns.
+     - dac_settle, figure settle_error_lsb (flow slack not run yet)
+   * - DR-11
+     - The external VREF loop rings for about 23 ns, so 50 to 100 pF on chip gives 0.37 to 0.39 LSB at a
+       decision.
+     - low
+     - About 200 pF of VREF decoupling behind 7 ohm of damping.
+     - dynamic, figure vref_swing_lsb
+   * - R2-1
+     - A supply switch on the DAC drivers lets the VREF legs' gates fall in power-down, so VREF is shorted to VSS
+       through 18 legs and no row sees it.
+     - high
+     - The VREF legs' drivers stay on ungated AVDD, so their gates are held at AVDD in power-down. VREF current
+       in power-down is measured.
+     - powerdown, figure iref_ua
+   * - R2-2
+     - The bootstraps recharge only while SAMPLE is low, so a long wait in track drains them and the first
+       conversion after it tracks badly.
+     - medium
+     - While the controller waits (wake or START low) SAMPLE drops for the last clock of every 14, and a
+       conversion starts only after such a recharge and a full track.
+     - static (START rises after an idle frame, first level near full scale) and wake (near full-scale input)

@@ -1,0 +1,127 @@
+`timescale 1ns / 1ps
+
+module sar_ctrl #(
+    parameter int FRAME_CYCLES = 14,
+    parameter int WAKE_FRAMES = 9
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       pd,
+    input  logic       start,
+    input  logic       cmp,
+    output logic       sample,
+    output logic       comp_en,
+    output logic       eoc,
+    output logic       ready,
+    output logic [8:0] up,
+    output logic [8:0] dn,
+    output logic [9:0] dout
+);
+
+    localparam int LAST_CYCLE = FRAME_CYCLES - 1;
+    localparam int TRACK_CYCLES = 3;
+    localparam int FIRST_COMPARE = TRACK_CYCLES + 1;
+
+    // reset and power-down: asserted at once, released on the clock
+    logic clear_n;
+    logic [1:0] release_sync;
+    logic run_n;
+
+    assign clear_n = rst_n & ~pd;
+
+    always_ff @(posedge clk or negedge clear_n) begin
+        if (!clear_n) release_sync <= 2'b00;
+        else release_sync <= {release_sync[0], 1'b1};
+    end
+
+    assign run_n = release_sync[1];
+
+    // frame timing
+    logic [3:0] cycle;
+    logic [3:0] wake_count;
+    logic converting;
+    logic frame_end;
+    logic ready_next;
+    logic converting_next;
+    logic [3:0] cycle_next;
+
+    assign frame_end = cycle == 4'(LAST_CYCLE);
+    assign cycle_next = frame_end ? 4'd0 : cycle + 4'd1;
+    assign ready_next = ready | (frame_end & (wake_count == 4'(WAKE_FRAMES - 1)));
+    assign converting_next = frame_end ? (ready_next & start) : converting;
+
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
+            cycle <= 4'd0;
+            wake_count <= 4'd0;
+            ready <= 1'b0;
+            converting <= 1'b0;
+        end else begin
+            cycle <= cycle_next;
+            ready <= ready_next;
+            converting <= converting_next;
+            if (frame_end && !ready) wake_count <= wake_count + 4'd1;
+        end
+    end
+
+    // sample: track in a conversion's first three cycles; while waiting,
+    // track too but drop for the last cycle of every frame, so the
+    // bootstrap capacitors recharge before the next sampling instant
+    logic sample_next;
+
+    assign sample_next = converting_next ? (cycle_next < 4'(TRACK_CYCLES)) : (cycle_next != 4'(LAST_CYCLE));
+
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) sample <= 1'b0;
+        else sample <= sample_next;
+    end
+
+    // decision pointer, one-hot, a cycle ahead of its falling edge
+    logic [9:0] pointer;
+
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) pointer <= '0;
+        else if (converting_next && cycle_next == 4'(FIRST_COMPARE)) pointer <= 10'b10_0000_0000;
+        else pointer <= pointer >> 1;
+    end
+
+    // decisions on the falling edge, weights follow at once
+    logic [9:0] decision;
+    logic clear_weights;
+
+    assign clear_weights = frame_end;
+
+    always_ff @(negedge clk or negedge run_n) begin
+        if (!run_n) begin
+            decision <= '0;
+            up <= '0;
+            dn <= '0;
+            comp_en <= 1'b0;
+        end else begin
+            for (int bit_index = 0; bit_index < 10; bit_index++)
+                if (pointer[bit_index]) decision[bit_index] <= cmp;
+            for (int bit_index = 0; bit_index < 9; bit_index++) begin
+                if (clear_weights) begin
+                    up[bit_index] <= 1'b0;
+                    dn[bit_index] <= 1'b0;
+                end else if (pointer[bit_index+1]) begin
+                    up[bit_index] <= cmp;
+                    dn[bit_index] <= ~cmp;
+                end
+            end
+            comp_en <= converting && cycle >= 4'(TRACK_CYCLES) && cycle < 4'(LAST_CYCLE);
+        end
+    end
+
+    // result at the start of the next frame
+    always_ff @(posedge clk or negedge run_n) begin
+        if (!run_n) begin
+            dout <= '0;
+            eoc <= 1'b0;
+        end else begin
+            eoc <= frame_end & converting;
+            if (frame_end && converting) dout <= decision;
+        end
+    end
+
+endmodule
