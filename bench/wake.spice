@@ -37,6 +37,7 @@ let vm_error_lsb = abs(vm_first - vm_later) / (2/1024)
 echo vm_error_lsb = $&vm_error_lsb
 let when = ready_rise + 14*clock + 0.5*clock
 meas tran code0 find code at=$&when
-meas tran level0 find v(vinp_source)-v(vinn_source) at=$&when
+let input_difference = v(vinp_source) - v(vinn_source)
+meas tran level0 find input_difference at=$&when
 .endc
 .end
