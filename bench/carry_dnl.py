@@ -8,10 +8,11 @@ of the nine measured weights, normalised to input LSB through the input weight.
 import os
 import re
 import sys
+from pathlib import Path
 
-LSB = 2.0 / 1024
-BITS = 10
-CODES = 1 << BITS
+sys.path.insert(0, str(Path(__file__).parent))
+from measure import BITS, CODES, LSB  # noqa: E402
+
 NEEDED = [f"w{k}" for k in range(9)] + ["win", "vin_sampled", "carry_mid"]
 FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)")
 

@@ -10,7 +10,10 @@
 .param ftone={15/32*5meg}
 
 xstart start digital_source vhigh={dvdd} delay=10n width=1 period=2
-xpd pd digital_source vhigh=0 delay=0 width=1 period=2
+* pd is released with reset: at slow_cold the operating point converges
+* only with the analog blocks powered down
+vpd pd_source 0 pwl(0 {dvdd} 20n {dvdd} 20.1n 0)
+rpd pd_source pd 50
 vdiff diff 0 sin(0 {amplitude} {ftone})
 evinp vinp_source 0 vol='vcm+v(diff)/2'
 evinn vinn_source 0 vol='vcm-v(diff)/2'

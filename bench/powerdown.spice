@@ -1,15 +1,15 @@
 * sabsar power-down: pd lands while the array tracks, then the clock stops
 .include converter.spice
 
-* sample is high from clock edge 3 while the controller waits, so pd at
-* edge 10.5 lands in tracking; twelve clock pulses, then none
+* pd is released with reset and asserted again at edge 10.5, while the
+* waiting controller holds sample high; twelve clock pulses, then none
 .param tpd={10.5*tclk}
 .param clock_pulses=12
 .param vcm=0.5
 .param level=0.9
 
 xstart start digital_source vhigh=0 delay=0 width=1 period=2
-vpd pd_source 0 pwl(0 0 {tpd} 0 {tpd+100p} {dvdd})
+vpd pd_source 0 pwl(0 {dvdd} 20n {dvdd} 20.1n 0 {tpd} 0 {tpd+100p} {dvdd})
 rpd pd_source pd 50
 evinp vinp_source 0 vol='vcm+level/2'
 evinn vinn_source 0 vol='vcm-level/2'

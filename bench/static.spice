@@ -27,7 +27,10 @@ evinp vinp_source 0 vol='vcm+v(diff)/2'
 evinn vinn_source 0 vol='vcm-v(diff)/2'
 rvinp vinp_source vinp 50
 rvinn vinn_source vinn 50
-xpd pd digital_source vhigh=0 delay=0 width=1 period=2
+* pd is released with reset: at slow_cold the operating point converges
+* only with the analog blocks powered down
+vpd pd_source 0 pwl(0 {dvdd} 20n {dvdd} 20.1n 0)
+rpd pd_source pd 50
 
 .tran 0.2n {tconv+10*tframe+tclk} 0 1n
 

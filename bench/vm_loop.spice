@@ -7,7 +7,7 @@ xpd pd digital_source vhigh={vdd} delay=1 width=1 period=2
 xbias avdd avss pd ibias bias
 xdivider vref avss pd vmr vm_divider
 xbuffer avdd avss pd ibias vmr inn vm vm_buffer
-xdecap vref vm avss decap
+xdecap vref vm avdd dvdd avss decap
 
 * dac load on vm, an estimate: six top nodes and the bottom-plate switches
 rdac vm dac 300

@@ -40,3 +40,12 @@ Whole-circuit transient crawling on bond-wire ringing
    time step near 10 ps (about 72,000 points a microsecond with stand-in cells). Damped MOS decoupling on AVDD
    (100 pF behind 3 ohm) and DVDD (50 pF behind 4 ohm) cut that by a factor of five. The decoupling is
    thick-oxide, since thin oxide leaks several microamps at fast_hot.
+
+Operating point lost at slow_cold
+   With the analog blocks powered up at time zero, the whole-circuit operating point did not converge at
+   slow_cold with reltol 1e-4 (powerdown bench), while typical and fast_hot did. The converter benches now start
+   in power-down and release PD together with reset, as the converter would come out of power-down in use.
+
+VM loop bench broken by the decoupling cell's new ports
+   The AVDD and DVDD decoupling added two ports to decap, and the vm_loop deck still instantiated the old
+   three-port cell, so ngspice stopped on too few parameters. The deck now connects all five.
