@@ -9,7 +9,13 @@
 .param vcm=0.49
 .param level=0.93
 
-xstart start digital_source vhigh={dvdd} delay=10n width=1 period=2
+* start allows one conversion, then idle frames, then one more conversion
+* after an idle frame like the first, whose vm is the settled reference
+.param tready={168*tclk}
+vstart start_source 0 pwl(0 0 10n 0 10.1n {dvdd}
++ {tready+7*tclk} {dvdd} {tready+7*tclk+100p} 0
++ {tready+3*tframe+7*tclk} 0 {tready+3*tframe+7*tclk+100p} {dvdd})
+rstart start_source start 50
 vpd pd_source 0 pwl(0 {dvdd} {tpd} {dvdd} {tpd+100p} 0)
 rpd pd_source pd 50
 evinp vinp_source 0 vol='vcm+level/2'
@@ -17,7 +23,7 @@ evinn vinn_source 0 vol='vcm-level/2'
 rvinp vinp_source vinp 50
 rvinn vinn_source vinn 50
 
-.tran 0.2n {168*tclk+3*tframe+tclk} 0 1n
+.tran 0.2n {tready+5*tframe+tclk} 0 1n
 
 .control
 set num_threads=1
@@ -31,9 +37,9 @@ echo first_conversion_us = $&first_conversion_us
 * the first sampling instant is the end of the third track cycle
 let when = ready_rise + 3*clock
 meas tran vm_first find v(xadc.xcore.vm) at=$&when
-let when = ready_rise + 2*14*clock + 3*clock
-meas tran vm_later find v(xadc.xcore.vm) at=$&when
-let vm_error_lsb = abs(vm_first - vm_later) / (2/1024)
+let when = ready_rise + 4*14*clock + 3*clock
+meas tran vm_settled find v(xadc.xcore.vm) at=$&when
+let vm_error_lsb = abs(vm_first - vm_settled) / (2/1024)
 echo vm_error_lsb = $&vm_error_lsb
 let when = ready_rise + 14*clock + 0.5*clock
 meas tran code0 find code at=$&when

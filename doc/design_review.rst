@@ -52,14 +52,15 @@ says that none does yet.
      - An asynchronous PD that ties the bottom plates to VSS at once shorts the input source through the input
        switch while the array tracks.
      - medium
-     - PD clears SAMPLE at once. The DAC's VSS ties wait for s_in to fall, and the boosted gates discharge
-       through the bootstrap pull-down.
+     - PD clears SAMPLE at once. The DAC's VSS tie and its MSB VM legs wait for a copy of s_in delayed by 1.4
+       to 2.4 ns, and the boosted gates discharge through the bootstrap pull-down. The bootstrap's own turn-off
+       still joins the input to ground for under 1 ns at every hold entry, which stays open.
      - powerdown, PD landing while the array tracks, figures pd_input_ua and pd_vgate_v
    * - DR-7
      - The plan's CI costs at least 245 core-minutes, above what 2 cores give in 120 minutes.
      - medium
      - Carry DNL from measured weights by superposition, whole-circuit runs capped, CPU time recorded.
-     - doc/cpu_time.rst
+     - the CPU time of every bench, recorded with the documentation
    * - DR-8
      - Coupling between the T and X1 wires acts as part of B1, so counting it as X1 wiring makes the bridge too
        large by 8 C_TX1/7.

@@ -49,3 +49,35 @@ Operating point lost at slow_cold
 VM loop bench broken by the decoupling cell's new ports
    The AVDD and DVDD decoupling added two ports to decap, and the vm_loop deck still instantiated the old
    three-port cell, so ngspice stopped on too few parameters. The deck now connects all five.
+
+Wake VM error measured against a disturbed reference
+   The first wake bench compared VM at the first sampling instant with VM at the sampling instant of the third
+   conversion, inside back-to-back conversion. There the track-start charge of the previous conversion (the top
+   nodes drift about 20 mV with comparator kickback, then reconnect to VM) leaves 1.3 LSB at typical and 1.7 LSB
+   at fast_hot of VM ripple, which the wake row counted as an error. That ripple is not wake settling. The bench
+   now lets one conversion run, waits three idle frames, and takes the reference from the next conversion, which
+   like the first follows an idle frame. The ripple in back-to-back conversion stays, and is common mode to the
+   two sides of the array.
+
+Input shorted to VM at every hold entry
+   The MSB and Cs VM legs turned on as soon as s_in fell, while the bootstrapped gates of the input legs were
+   still high for about 1 ns, so each input source saw VM through two switches (0.52 mA peak from the low input
+   at typical), and in power-down the tie pulled VM to ground in the same window (DR-6). The VM legs and the tie
+   now wait for a copy of s_in whose falling edge is delayed 1.4 to 2.4 ns over the corners inside split_dac.
+
+Dynamic record cut off by the run time limit
+   signoff stops a deck after 30 minutes of wall time unless the bench says otherwise. The 32-conversion record
+   took longer than that with eight other runs sharing the cores, so it gave no value. The dynamic bench now
+   allows 120 minutes, the static bench 90 and the wake bench 60.
+
+Input shorted to ground inside the bootstrap at every hold entry (open)
+   When s_in falls, the bootstrap's fast inverter turns on the bottom-plate pull-down (M4) while the device that
+   joins the input to the bottom plate (M9, gated by the boosted gate) is still on for 0.6 to 0.9 ns, so each
+   input source is shorted to ground through two devices: 0.73 mA peak at typical and 0.92 mA at fast_hot from
+   the 50 ohm source, against about 0.2 mA of ordinary charge sharing (powerdown bench, figure pd_input_ua, and a
+   block deck). Three reworks were tried and none is kept. Making the gate pull-down fast and the bottom-plate
+   pull-down slow cut the peak to 0.27 mA at typical but put 1.6 V across the gate cascode. A coupling capacitor
+   that kicks M5's gate open first cut the peak to 0.15 to 0.2 mA on the high input, but either left 1.5 to 2.0 V
+   across other devices or, at low input, let the regenerating latch kick the inverter output to 1.5 V. A weaker
+   latch lost the fast turn-off at slow_cold. The next attempt is a separate gate node for M9, switched from the
+   boot capacitor's top plate, so that the input can be opened without moving the switch gates.

@@ -70,6 +70,11 @@ L_VM = 0.5
 # bottom-plate node per unit with drains and plate parasitic (fF)
 C_PLATE_UNIT = CU + 8.0
 
+# late s_in, pull-up and load of its slow node
+DELAY_W = 0.15
+DELAY_L = 1.0
+DELAY_C_UM = 2.2
+
 
 def grid(width_um):
     return max(0.15, round(width_um / 0.05) * 0.05)
@@ -193,7 +198,8 @@ def switches(sheet, x0, y0):
                           grid(0.6 * units), 0.13, "input leg, 1 ns track tau" if row == 0 else None)
 
         # vm gate: fast break through the nmos on up, dn (and s_in); the pmos stack waits
-        # for both vss gates to fall, so the vm leg makes only after the vss leg breaks
+        # for both vss gates (and s_in_late), so the vm leg makes only after the vss leg
+        # (and the input leg) breaks
         y = y0 + 450
         w_pull = grid(0.2 * w_vm)
         w_stack = grid(0.35 * w_vm)
@@ -202,7 +208,7 @@ def switches(sheet, x0, y0):
             signal = name if name == "s_in" else f"{name}{k}"
             sheet.mos("nmos", x + 200 * i, y, vm_gate, signal, "avss", "avss", w_pull, 0.13,
                       "ratioed 6:1 over the stack" if i == 0 else None)
-        stack = (["s_in"] if msb else []) + [up_vss, dn_vss]
+        stack = (["s_in_late"] if msb else []) + [up_vss, dn_vss]
         upper = "avdd"
         for i, gate in enumerate(stack):
             lower = vm_gate if i == len(stack) - 1 else f"vm_stack{k}_{i}"
@@ -236,8 +242,20 @@ def shared(sheet, x0, y0):
                   "cs input leg" if row == 0 else None)
         sheet.mos("nmos", x + 200, yy, f"bs{side}", "s_in_b", "vm", "avss", w_vm, L_VM,
                   "cs vm leg" if row == 0 else None)
-    sheet.mos("pmos", x + 400, y0, "s_in_b", "s_in", "avdd", "avdd", 1.0, 0.13, "cs vm gate")
-    sheet.mos("nmos", x + 400, y0 + 200, "s_in_b", "s_in", "avss", "avss", 0.5, 0.13)
+    sheet.mos("pmos", x + 400, y0, "cs_stack", "s_in_late", "avdd", "avdd", 1.0, 0.13, "cs vm gate")
+    sheet.mos("pmos", x + 400, y0 + 200, "s_in_b", "s_in", "cs_stack", "avdd", 1.0, 0.13)
+    sheet.mos("nmos", x + 400, y0 + 400, "s_in_b", "s_in", "avss", "avss", 0.5, 0.13)
+
+    # late s_in: rises with s_in and falls after the boosted gates, so the vm legs and
+    # the tie make only once the input legs are open
+    x += 700
+    sheet.mos("pmos", x, y0, "s_in_late_b", "s_in", "avdd", "avdd", DELAY_W, DELAY_L,
+              "long channel, slow rise tracks the bootstrap")
+    sheet.mos("nmos", x, y0 + 200, "s_in_late_b", "s_in", "avss", "avss", 0.3, 0.13)
+    sheet.cap(x + 200, y0, "s_in_late_b", "avss", DELAY_C_UM, DELAY_C_UM,
+              "sets 1.4 ns at fast_hot")
+    sheet.mos("pmos", x + 400, y0, "s_in_late", "s_in_late_b", "avdd", "avdd", 1.0, 0.13)
+    sheet.mos("nmos", x + 400, y0 + 200, "s_in_late", "s_in_late_b", "avss", "avss", 0.5, 0.13)
 
     # top nodes to vm while s_top is high
     x += 700
@@ -253,8 +271,8 @@ def shared(sheet, x0, y0):
     x += 700
     sheet.mos("pmos", x, y0, "pd_b", "pd", "avdd", "avdd", 0.3, 0.13)
     sheet.mos("nmos", x, y0 + 200, "pd_b", "pd", "avss", "avss", 0.3, 0.13)
-    sheet.mos("pmos", x + 200, y0, "tie_stack", "s_in", "avdd", "avdd", 0.6, 0.13,
-              "tie waits for s_in low")
+    sheet.mos("pmos", x + 200, y0, "tie_stack", "s_in_late", "avdd", "avdd", 0.6, 0.13,
+              "tie waits for s_in_late low")
     sheet.mos("pmos", x + 200, y0 + 200, "tie", "pd_b", "tie_stack", "avdd", 0.6, 0.13)
     sheet.mos("nmos", x + 400, y0, "tie", "s_in", "avss", "avss", 0.3, 0.13)
     sheet.mos("nmos", x + 400, y0 + 200, "tie", "pd_b", "avss", "avss", 0.3, 0.13)
