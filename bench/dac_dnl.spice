@@ -3,7 +3,7 @@
 
 xsupplies avdd dvdd vref avss board_supplies
 
-* vm stands in for the vm buffer, a few ohms of output impedance
+* vm from a source of a few ohms, about what the decoupled buffer presents
 vvm vm_source 0 {vref/2}
 rvm vm_source vm 3
 

@@ -74,10 +74,11 @@ Input shorted to ground inside the bootstrap at every hold entry (open)
    When s_in falls, the bootstrap's fast inverter turns on the bottom-plate pull-down (M4) while the device that
    joins the input to the bottom plate (M9, gated by the boosted gate) is still on for 0.6 to 0.9 ns, so each
    input source is shorted to ground through two devices: 0.73 mA peak at typical and 0.92 mA at fast_hot from
-   the 50 ohm source, against about 0.2 mA of ordinary charge sharing (powerdown bench, figure pd_input_ua, and a
-   block deck). Three reworks were tried and none is kept. Making the gate pull-down fast and the bottom-plate
-   pull-down slow cut the peak to 0.27 mA at typical but put 1.6 V across the gate cascode. A coupling capacitor
-   that kicks M5's gate open first cut the peak to 0.15 to 0.2 mA on the high input, but either left 1.5 to 2.0 V
-   across other devices or, at low input, let the regenerating latch kick the inverter output to 1.5 V. A weaker
-   latch lost the fast turn-off at slow_cold. The next attempt is a separate gate node for M9, switched from the
-   boot capacitor's top plate, so that the input can be opened without moving the switch gates.
+   the 50 ohm source at 0.95 V input in a block run, against about 0.2 mA of ordinary charge sharing, and up to
+   0.69 mA in the powerdown bench (figure pd_input_ua). Three reworks were tried and none is kept. Making the
+   gate pull-down fast and the bottom-plate pull-down slow cut the peak to 0.27 mA at typical but put 1.6 V
+   across the gate cascode. A coupling capacitor that kicks M5's gate open first cut the peak to 0.15 to 0.2 mA
+   on the high input, but either left 1.5 to 2.0 V across other devices or, at low input, let the regenerating
+   latch kick the inverter output to 1.5 V. A weaker latch lost the fast turn-off at slow_cold. The next attempt
+   is a separate gate node for M9, switched from the boot capacitor's top plate, so that the input can be opened
+   without moving the switch gates.

@@ -24,7 +24,32 @@ and VSS. It powers down between frames and wakes to a valid first conversion wit
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/sabsar.toml` of the committed design, on the schematics
+with estimated wire loads (nothing is drawn or extracted yet), at typical (tt, 1.2 V, 27 C), slow_cold (ss,
+1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C). The transistor simulations carry no device noise.
+
+| row | figure | limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| static codes, eight levels | static.max_error_lsb | <= 3 LSB | 1 | 1 | 1 |
+| ENOB, 2.34 MHz at -0.5 dBFS | dynamic.enob_bits | >= 9.2 bit | 10.11 | not run | not run |
+| analog power at 5 MS/s | dynamic.analog_power_mw | <= 0.6 mW | 0.150 | not run | not run |
+| comparator, 0.5 mV | comparator.resolve_ns | <= 6 ns | 1.61 | 2.81 | 1.21 |
+| bridge carry DNL, 30 mismatch samples | dac_dnl.max_carry_dnl_lsb | <= 1 LSB | 0.262 | not run | not run |
+| first conversion after power-down | wake.first_conversion_us | <= 2 us | 1.82 | 1.82 | 1.82 |
+| VM at the first sampling instant | wake.vm_error_lsb | <= 0.5 LSB | 0.0001 | 0.0005 | 0.0006 |
+| first code after wake | wake.first_code_error_lsb | <= 3 LSB | 0 | 0 | 0 |
+| AVDD current in power-down | powerdown.iavdd_ua | <= 2 uA | 0.027 | 0.0025 | 0.534 |
+| VM buffer phase margin | vm_loop.phase_margin_deg | >= 60 deg | 73.6 | 74.8 | 71.6 |
+| bias start-up | bias_startup.start_us | <= 0.5 us | 0.044 | 0.050 | 0.039 |
+| model ENOB, model agreement | model.* | | not built | not built | not built |
+
+The dynamic record runs at typical only, and the mismatch samples of the carry DNL at typical only, as the
+locked rows set. The same run holds the project's own rows from the design review, all met: comparator and VM
+buffer tail Vsd at least 0.110 V, DAC weight settling within 0.080 LSB in 5.5 ns, tracking within 0.003 LSB,
+X1 and X2 between 0.067 and 0.925 V, input switch Vgs at least 0.953 of the supply, bootstrap stress 1.437 V at
+fast_hot, codes 1023 and 0 at +-1.05 V, and 0.041 uA of VREF current in power-down. It also prints figures that
+no row holds yet: a peak of 0.45 to 0.69 mA from the 50 ohm input source
+when the array leaves tracking (powerdown bench, the bootstrap's turn-off, which is open), and 4.8 LSB of VREF swing over the dynamic record at typical.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then the open items stand in
 [signoff/pending](signoff/pending), which CI prints.
