@@ -72,7 +72,7 @@ says that none does yet.
        50 to 120 um.
      - medium
      - Off width kept small on every branch that idles in power-down; block leakage measured per cell.
-     - powerdown, figure iavdd_ua (per-cell figures in the datasheet)
+     - powerdown, figure iavdd_ua, and powerdown_cells, each cell's AVDD current on its own branch
    * - DR-10
      - Flip-flop, gate, buffer and break-before-make delays leave about 5.8 ns of the falling half-cycle.
      - low

@@ -70,6 +70,12 @@ Dynamic record cut off by the run time limit
    took longer than that with eight other runs sharing the cores, so it gave no value. The dynamic bench now
    allows 120 minutes, the static bench 90 and the wake bench 60.
 
+Comparator output latch metastable at the operating point
+   With the comparator never clocked, the operating point found the NAND output latch at mid-rail (both outputs
+   near 0.63 V at fast_hot), which draws 29 uA at typical and 96 uA at fast_hot through the latch (powerdown_cells
+   bench, first run). Silicon leaves that point at once, so the benches start the latch in one of its stable
+   states (.ic or .nodeset on the decision output). The total in power-down is then 0.53 uA at fast_hot.
+
 Input shorted to ground inside the bootstrap at every hold entry (open)
    When s_in falls, the bootstrap's fast inverter turns on the bottom-plate pull-down (M4) while the device that
    joins the input to the bottom plate (M9, gated by the boosted gate) is still on for 0.6 to 0.9 ns, so each
