@@ -43,15 +43,19 @@ with estimated wire loads (nothing is drawn or extracted yet), at typical (tt, 1
 | bias start-up | bias_startup.start_us | <= 0.5 us | 0.044 | 0.050 | 0.039 |
 | model ENOB, model agreement | model.* | | not built | not built | not built |
 
-The dynamic record runs at typical only, and the mismatch samples of the carry DNL at typical only, as the
-locked rows set. The same run holds the project's own rows from the design review, all met: comparator and VM
-buffer tail Vsd at least 0.110 V, DAC weight settling within 0.080 LSB in 5.5 ns, tracking within 0.003 LSB,
+The dynamic record runs at typical only, as its locked row sets, and signoff draws the 30 mismatch samples of the
+carry DNL at typical. The same run holds the project's own rows from the design review, all met: comparator and
+VM buffer tail Vsd at least 0.110 V, DAC weight settling within 0.080 LSB in 5.5 ns, tracking within 0.003 LSB,
 X1 and X2 between 0.067 and 0.925 V, input switch Vgs at least 0.953 of the supply, bootstrap stress 1.437 V at
-fast_hot, codes 1023 and 0 at +-1.05 V, and 0.041 uA of VREF current in power-down. In power-down at fast_hot the cells draw, each on its own branch
-(powerdown_cells bench): split_dac 0.247 uA, bias 0.150, clockgen 0.050, the two bootstraps 0.040, vm_buffer
-0.030, comparator 0.016 and decap nothing, 0.534 uA together. It also prints figures that
-no row holds yet: a peak of 0.45 to 0.69 mA from the 50 ohm input source
-when the array leaves tracking (powerdown bench, the bootstrap's turn-off, which is open), and 4.8 LSB of VREF swing over the dynamic record at typical.
+fast_hot, codes 1023 and 0 at +-1.05 V, and 0.041 uA of VREF current in power-down.
+
+In power-down at fast_hot the cells draw, each on its own branch (powerdown_cells bench): split_dac 0.247 uA,
+bias 0.150, clockgen 0.050, the two bootstraps 0.040, vm_buffer 0.030, comparator 0.016 and decap nothing, 0.534
+uA together.
+
+The run also prints figures that no row holds yet: a peak of 0.45 to 0.69 mA from the 50 ohm input source when
+the array leaves tracking (powerdown bench, from the bootstrap's turn-off, which is open), and 4.8 LSB of VREF
+swing over the dynamic record at typical.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then the open items stand in
 [signoff/pending](signoff/pending), which CI prints.
