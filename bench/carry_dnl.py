@@ -5,41 +5,19 @@ sum over j > m of (2 c_j - 1) W_(j-1), so each transition level is a signed sum
 of the nine measured weights, normalised to input LSB through the input weight.
 """
 
-import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from measure import BITS, CODES, LSB  # noqa: E402
+from measure import BITS, CODES, LSB, MeasureError, main, named  # noqa: E402
 
 NEEDED = [f"w{k}" for k in range(9)] + ["win", "vin_sampled", "carry_mid"]
-FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)")
 
 
-class BenchError(Exception):
-    pass
-
-
-def read_figures(path):
-    if not os.path.isfile(path):
-        raise BenchError(f"{path} is missing")
-    figures = {}
-    with open(path) as log:
-        for line in log:
-            match = FIGURE.match(line)
-            if match:
-                figures[match.group(1)] = match.group(2)
-    values = {}
-    for name in NEEDED:
-        if name not in figures:
-            raise BenchError(f"{name} is missing from {path}")
-        try:
-            values[name] = float(figures[name])
-        except ValueError:
-            raise BenchError(f"{name} = {figures[name]} is not a number") from None
+def read_figures(text):
+    values = named(text, NEEDED)
     if values["win"] == 0:
-        raise BenchError("win is zero")
+        raise MeasureError("win is zero")
     return values
 
 
@@ -80,20 +58,5 @@ def analyse(values):
     }
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("carry_dnl: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        results = analyse(read_figures(os.path.join(folder, "run.log")))
-    except BenchError as error:
-        print(f"carry_dnl: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    main(lambda text: analyse(read_figures(text)))

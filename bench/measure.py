@@ -50,6 +50,20 @@ def figures(text, prefix):
     return found
 
 
+def named(text, names):
+    """{name: value} of each 'name = number' line asked for; a missing name or a garbled number fails."""
+    found = dict(FIGURE.findall(text))
+    values = {}
+    for name in names:
+        if name not in found:
+            raise MeasureError(f"{name} is missing from the log")
+        try:
+            values[name] = float(found[name])
+        except ValueError:
+            raise MeasureError(f"{name} = {found[name]} is not a number") from None
+    return values
+
+
 def series(text, prefix, count=None):
     """Values of PREFIX0, PREFIX1, ... with no index missing."""
     found = figures(text, prefix)
