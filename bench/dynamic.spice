@@ -3,7 +3,7 @@
 
 * start is high from reset, so the record is the first 32 conversions
 * after wake
-.param tready={129*tclk}
+.param tready={59*tclk}
 .param tframe={14*tclk}
 .param vcm=0.5
 .param amplitude={10**(-0.5/20)}
@@ -24,10 +24,11 @@ rvinn vinn_source vinn 50
 
 .control
 set num_threads=1
+save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 avdd vref v.xsupplies.vavdd#branch
 run
 let code = v(dout0)+2*v(dout1)+4*v(dout2)+8*v(dout3)+16*v(dout4)+32*v(dout5)+64*v(dout6)+128*v(dout7)+256*v(dout8)+512*v(dout9)
 let clock = 1/70e6
-let first = 129*clock
+let first = 59*clock
 let when = first + 1*14*clock + 0.5*clock
 meas tran code0 find code at=$&when
 let when = first + 2*14*clock + 0.5*clock

@@ -36,7 +36,10 @@ def sine_fit(samples, iterations=20):
     basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(count)])
     (cosine, sine, offset), *_ = np.linalg.lstsq(basis, samples, rcond=None)
     residual = samples - basis @ [cosine, sine, offset]
-    return math.hypot(cosine, sine), offset, frequency, math.sqrt(np.mean(residual**2))
+
+    # the fit spends four degrees of freedom, which a short record would count as lower noise
+    noise = math.sqrt(np.sum(residual**2) / (count - 4))
+    return math.hypot(cosine, sine), offset, frequency, noise
 
 
 def enob(samples, full_scale_codes=CODES):

@@ -1,9 +1,9 @@
 * sabsar static codes: eight dc levels and two beyond full scale, on transistors
 .include converter.spice
 
-* ready rises 129 clocks in; start follows half a frame later, so the
+* ready rises 59 clocks in; start follows half a frame later, so the
 * first conversion comes after an idle frame with its bootstrap recharge
-.param tready={129*tclk}
+.param tready={59*tclk}
 .param tconv={tready+14*tclk}
 .param tframe={14*tclk}
 .param vcm=0.5
@@ -36,11 +36,12 @@ rpd pd_source pd 50
 
 .control
 set num_threads=1
+save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 ready diff vref xsupplies.vref_source xadc.xcore.clkc
 run
 let code = v(dout0)+2*v(dout1)+4*v(dout2)+8*v(dout3)+16*v(dout4)+32*v(dout5)+64*v(dout6)+128*v(dout7)+256*v(dout8)+512*v(dout9)
 meas tran ready_time when v(ready)=0.5 rise=1
 let clock = 1/70e6
-let first = 143*clock
+let first = 73*clock
 let when = first + 0*14*clock + 3*clock
 meas tran level0 find v(diff) at=$&when
 let when = first + 1*14*clock + 0.5*clock
@@ -81,5 +82,30 @@ let when = first + 9*14*clock + 3*clock
 meas tran level9 find v(diff) at=$&when
 let when = first + 10*14*clock + 0.5*clock
 meas tran code9 find code at=$&when
+
+* vref at every decision edge, against the board's reference
+meas tran vref_board find v(xsupplies.vref_source) at=1n
+let start = first + 3*clock
+meas tran clkc_first when v(xadc.xcore.clkc)=0.6 rise=1 td=$&start
+let clkc_delay = clkc_first - (first + 4*clock)
+let vref_worst = 0
+let frame = 0
+while frame < 10
+  let cycle = 4
+  while cycle < 14
+    let when = first + frame*14*clock + cycle*clock + clkc_delay
+    meas tran vref_edge find v(vref) at=$&when
+    let error = abs(vref_edge - vref_board)
+    if error > vref_worst
+      let vref_worst = error
+    end
+    let cycle = cycle + 1
+  end
+  let frame = frame + 1
+end
+let vref_error_mv = vref_worst * 1000
+let vref_error_lsb = 256 * vref_worst / vref_board
+echo vref_error_mv = $&vref_error_mv
+echo vref_error_lsb = $&vref_error_lsb
 .endc
 .end

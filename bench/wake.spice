@@ -2,8 +2,8 @@
 .include converter.spice
 
 * pd falls between clock edges 40 and 41; the release is resynchronised on
-* two edges, then 126 clocks of wake, so ready and the first conversion
-* start at edge 168
+* two edges, then 56 clocks of wake, so ready and the first conversion
+* start at edge 98
 .param tpd={40.5*tclk}
 .param tframe={14*tclk}
 .param vcm=0.49
@@ -11,7 +11,7 @@
 
 * start allows one conversion, then idle frames, then one more conversion
 * after an idle frame like the first, whose vm is the settled reference
-.param tready={168*tclk}
+.param tready={98*tclk}
 vstart start_source 0 pwl(0 0 10n 0 10.1n {dvdd}
 + {tready+7*tclk} {dvdd} {tready+7*tclk+100p} 0
 + {tready+3*tframe+7*tclk} 0 {tready+3*tframe+7*tclk+100p} {dvdd})
@@ -27,6 +27,7 @@ rvinn vinn_source vinn 50
 
 .control
 set num_threads=1
+save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 pd ready xadc.xcore.vm vinp_source vinn_source
 run
 let code = v(dout0)+2*v(dout1)+4*v(dout2)+8*v(dout3)+16*v(dout4)+32*v(dout5)+64*v(dout6)+128*v(dout7)+256*v(dout8)+512*v(dout9)
 let clock = 1/70e6

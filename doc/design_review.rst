@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading it against the specification, the kit's models
 and hand calculation. Each finding below names a failing case, and the plan was changed as the fix column says.
-A second review of the plan added R2-1 and R2-2. The last column names the bench whose run covers the case, or
+A second review of the plan added R2-1 and R2-2, and the review of the first circuit added R3-1 to R3-5. The last column names the bench whose run covers the case, or
 says that none does yet.
 
 .. list-table::
@@ -39,7 +39,7 @@ says that none does yet.
      - After power-down the first track charges every top node from 0 to VM, 50 to 170 fC inside the window where
        wake.vm_error_lsb is taken.
      - medium
-     - The DAC tracks through the 126 wake clocks, so the kick settles long before the first sampling instant.
+     - The DAC tracks through the 56 wake clocks, so the kick settles long before the first sampling instant.
      - wake, run with an input common mode of 0.49 V
    * - DR-5
      - At 1.32 V and 1.0 V input the boosted gate reaches 2.2 to 2.4 V, above the kit's 1.5 V on a plain NMOS
@@ -83,7 +83,8 @@ says that none does yet.
        decision.
      - low
      - About 200 pF of VREF decoupling behind 7 ohm of damping.
-     - dynamic, figure vref_swing_lsb
+     - static, figure vref_error_lsb (VREF against the board's reference at every decision edge, on the
+       256 LSB weight)
    * - R2-1
      - A supply switch on the DAC drivers lets the VREF legs' gates fall in power-down, so VREF is shorted to VSS
        through 18 legs and no row sees it.
@@ -98,3 +99,35 @@ says that none does yet.
      - While the controller waits (wake or START low) SAMPLE drops for the last clock of every 14, and a
        conversion starts only after such a recharge and a full track.
      - static (START rises after an idle frame, first level near full scale) and wake (near full-scale input)
+   * - R3-1
+     - The first conversion started 1.82 us after PD fell, 9% inside the 2 us limit, while VM was settled to
+       0.001 LSB long before.
+     - low
+     - The wake count went from nine frames to four, so the first conversion starts 0.82 us after PD falls.
+     - wake at every corner, figures first_conversion_us and vm_error_lsb
+   * - R3-2
+     - The sine-fit residual was averaged over N samples though the fit spends four parameters, which lifted a
+       32-sample ENOB by about 0.1 bit.
+     - low
+     - The residual is averaged over N - 4. A long coherent record of an ideal quantiser gives 10.0 bit within
+       0.05.
+     - tests of bench/sine_enob.py, and dynamic, figure enob_bits
+   * - R3-3
+     - VREF swings by 4.8 LSB over the dynamic record, and no figure showed its error at the instants that
+       count, the decision edges.
+     - medium
+     - VREF is read at every comparator clock edge of the static conversions and held to 0.25 LSB on the
+       256 LSB weight.
+     - static, figures vref_error_mv and vref_error_lsb
+   * - R3-4
+     - The comparator's offset is untrimmed and no run measured it.
+     - medium
+     - A slow ramp through zero, one decision a clock, finds the trip point of each of 30 mismatch samples.
+     - comparator_offset, figure offset_abs_mv
+   * - R3-5
+     - The corners alone leave crossings untried: fast transistors at low supply, passives against
+       transistors, split supplies, clock duty and input common mode.
+     - medium
+     - Each block's shortest bench runs once at every crossing, and the results are kept in the crossings
+       record.
+     - bench/crossings.toml, by make crossings

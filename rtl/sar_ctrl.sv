@@ -2,7 +2,7 @@
 
 module sar_ctrl #(
     parameter int FRAME_CYCLES = 14,
-    parameter int WAKE_FRAMES = 9
+    parameter int WAKE_FRAMES = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,

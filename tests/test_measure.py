@@ -74,6 +74,22 @@ def test_enob_of_an_ideal_quantiser_is_ten_bits():
     assert abs(result["amplitude_codes"] - 0.944 / LSB) < 2
 
 
+def test_enob_of_a_long_coherent_record_is_ten_bits():
+    result = sine_enob.enob(quantised_tone(0.944, count=8192, cycles=3823))
+    assert abs(result["enob_bits"] - 10.0) < 0.05
+
+
+def test_enob_of_a_short_record_counts_the_fitted_parameters():
+    # residual of a coherent fit at the known frequency, over 32 - 4 degrees of freedom;
+    # taken over 32 samples it would read 7% lower
+    samples = np.array(quantised_tone(0.944), dtype=float)
+    phase = 2 * math.pi * 15 * np.arange(32) / 32
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(32)])
+    residual = samples - basis @ np.linalg.lstsq(basis, samples, rcond=None)[0]
+    expected = math.sqrt(np.sum(residual**2) / 28)
+    assert abs(sine_enob.enob(samples)["noise_codes"] / expected - 1) < 0.01
+
+
 def test_enob_of_a_short_record_stays_near_ten_bits():
     assert 9.5 < sine_enob.enob(quantised_tone(0.944))["enob_bits"] < 10.5
 
