@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory'
 STATIC_RUN := build/signoff/sabsar.sim.static/spec/static/typical
 
-.PHONY: all netlists cosim convert test unit signoff clean
+.PHONY: all netlists cosim convert rules layout-png test unit signoff clean
 
 all: netlists cosim
 
@@ -35,6 +35,14 @@ build/cosim/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 convert: all
 	signoff sim signoff/sabsar.toml static --corner typical
 	python3 bench/static_error.py --table $(STATIC_RUN)
+
+SPLIT_DAC_GDS := build/layout/split_dac.gds
+
+rules:
+	python3 layout/rules.py $(SPLIT_DAC_GDS)
+
+layout-png:
+	python3 layout/plot.py $(SPLIT_DAC_GDS) doc/split_dac_layout.png
 
 unit:
 	python3 -m pytest -q tests
