@@ -78,9 +78,8 @@ class Flat:
     def to_dbu(self, value):
         return int(round(value / self.dbu))
 
-    def place(self, box):
-        centre = box.center()
-        return f"({centre.x * self.dbu:.3f}, {centre.y * self.dbu:.3f})"
+    def place(self, x, y):
+        return f"({x * self.dbu:.3f}, {y * self.dbu:.3f})"
 
 
 def tie_reach(flat, ties):
@@ -102,20 +101,71 @@ def check_latchup(flat):
     nplus = (activ - (psd + flat.region(NSD_BLOCK))) & pwell
     ties = activ & psd & pwell
 
-    # The circle is inscribed, so the reach falls short of 20 um by at most 2 nm and a marginal
-    # case fails rather than passes.
+    # Every part of an N+ area must be in reach, which is stricter than the kit's deck (it passes
+    # an area with any part in reach). The circle is inscribed, so the reach falls short of 20 um
+    # by at most 2 nm and a marginal case fails rather than passes.
     beyond = nplus - tie_reach(flat, ties)
 
     violations = []
-    for area in nplus.each():
-        outside = beyond & db.Region(area)
-        if outside.is_empty():
-            continue
-        box = outside.bbox()
+    for area in nplus.interacting(beyond).each():
+        box = (beyond & db.Region(area)).bbox()
+        centre = box.center()
         violations.append(
-            f"LU.b    {flat.place(box)} um  N+ area has {box.width() * flat.dbu:.3f} x "
+            f"LU.b    {flat.place(centre.x, centre.y)} um  N+ area has {box.width() * flat.dbu:.3f} x "
             f"{box.height() * flat.dbu:.3f} um farther than {TIE_REACH:g} um from a substrate tie")
     return violations
+
+
+def collinear_spans(edges):
+    lines = {}
+    for edge in edges.each():
+        if edge.y1 == edge.y2:
+            lines.setdefault(("y", edge.y1), []).append(sorted((edge.x1, edge.x2)))
+        elif edge.x1 == edge.x2:
+            lines.setdefault(("x", edge.x1), []).append(sorted((edge.y1, edge.y2)))
+    return lines
+
+
+def spans_on(edge, lines):
+    if edge.y1 == edge.y2:
+        key, low, high = ("y", edge.y1), min(edge.x1, edge.x2), max(edge.x1, edge.x2)
+    else:
+        key, low, high = ("x", edge.x1), min(edge.y1, edge.y2), max(edge.y1, edge.y2)
+    return [(max(low, start), min(high, end)) for start, end in lines.get(key, ())
+            if min(high, end) > max(low, start)]
+
+
+def merged(spans):
+    result = []
+    for start, end in sorted(spans):
+        if result and start <= result[-1][1]:
+            result[-1][1] = max(result[-1][1], end)
+        else:
+            result.append([start, end])
+    return result
+
+
+def wide_runs(pair, lines, edges, longer_than):
+    """Centre and length of every stretch of the gap over which one wide edge faces it for more
+    than longer_than."""
+    first, second = pair.first, pair.second
+    horizontal = first.y1 == first.y2 and second.y1 == second.y2
+    vertical = first.x1 == first.x2 and second.x1 == second.x2
+    if horizontal or vertical:
+        spans = [span for edge in (first, second) for span in spans_on(edge, lines)
+                 if span[1] - span[0] > longer_than]
+        if horizontal:
+            middle = (first.y1 + second.y1) / 2
+            return [((start + end) / 2, middle, end - start) for start, end in merged(spans)]
+        middle = (first.x1 + second.x1) / 2
+        return [(middle, (start + end) / 2, end - start) for start, end in merged(spans)]
+
+    parts = [part for edge in (first, second) for part in (db.Edges(edge) & edges).each()]
+    longest = max(parts, key=lambda part: part.length(), default=None)
+    if longest is None or longest.length() <= longer_than:
+        return []
+    centre = longest.bbox().center()
+    return [(centre.x, centre.y, longest.length())]
 
 
 def check_wide_spacing(flat):
@@ -128,20 +178,20 @@ def check_wide_spacing(flat):
         base = metal - flat.region(IND) if layer == TOPMETAL2 else metal
         half = flat.to_dbu(width / 2)
         wide_edges = base.sized(-half).sized(half).edges()
+        wide_lines = collinear_spans(wide_edges)
 
         # A two-layer check of metal against its own wide part misses the gap between two wide
         # lines (each shields the other), so take every close pair and keep those beside a wide edge.
+        # A wide line that is interrupted along the gap (a slotted rail) faces it in separate
+        # stretches, and each stretch must have the run on its own.
         pairs = metal.space_check(flat.to_dbu(space), False, db.Metrics.Projection, None,
                                   flat.to_dbu(run) + 1, None)
         for pair in pairs.each():
-            beside = max(
-                (db.Edges(edge) & wide_edges).length() for edge in (pair.first, pair.second))
-            if beside * flat.dbu <= run:
-                continue
-            violations.append(
-                f"{rule:<7} {flat.place(pair.bbox())} um  space {pair.distance() * flat.dbu:.3f} um "
-                f"over {beside * flat.dbu:.3f} um beside {name} wider than {width:g} um "
-                f"(minimum {space:g} um)")
+            for x, y, length in wide_runs(pair, wide_lines, wide_edges, flat.to_dbu(run)):
+                violations.append(
+                    f"{rule:<7} {flat.place(x, y)} um  space {pair.distance() * flat.dbu:.3f} um "
+                    f"over {length * flat.dbu:.3f} um beside {name} wider than {width:g} um "
+                    f"(minimum {space:g} um)")
     return violations
 
 

@@ -174,15 +174,52 @@ def test_wide_and_long(tmp_path, layer, width, run_length, expected):
     assert counts(tmp_path, wide_pair(layer, width, 0.5, run_length)) == (0, expected)
 
 
+def diagonal_strip(left, right, offset, height):
+    """A 45 degree Metal1 strip from x = left to x = right, height um tall measured vertically."""
+    return db.DPolygon([db.DPoint(left, offset + left), db.DPoint(right, offset + right),
+                        db.DPoint(right, offset + right + height), db.DPoint(left, offset + left + height)])
+
+
+@pytest.mark.parametrize("space, expected", [(0.2, 1), (0.25, 0)])
+def test_diagonal_lines(tmp_path, space, expected):
+    # 1 um wide and 0.2 um wide strips, space measured square to the strips
+    root2 = 2 ** 0.5
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("sabsar_test")
+    metal1 = layout.layer(*METAL1)
+    cell.shapes(metal1).insert(diagonal_strip(0, 10, 0, root2))
+    cell.shapes(metal1).insert(diagonal_strip(3, 6, root2 * (1 + space), root2 * 0.2))
+    layout.write(str(tmp_path / "diagonal.gds"))
+    flat = rules.Flat(*rules.load(str(tmp_path / "diagonal.gds")))
+    assert len(rules.check_wide_spacing(flat)) == expected
+
+
 def test_two_wide_lines_count_once(tmp_path):
     shapes = [(METAL2, (0, 0, 20, 1)), (METAL2, (0, 1.2, 20, 2.2))]
     assert counts(tmp_path, shapes) == (0, 1)
+
+
+@pytest.mark.parametrize("piece, expected", [(0.8, 0), (1.1, 1)])
+def test_wide_stretches_of_both_lines(tmp_path, piece, expected):
+    # each line is wide over its own stretch of the gap, and the two stretches overlap by half
+    shapes = [(METAL2, (0, 0.6, 20, 0.8)), (METAL2, (5, 0, 5 + piece, 0.8)),
+              (METAL2, (0, 1.0, 20, 1.2)), (METAL2, (5 + piece / 2, 1.0, 5 + 1.5 * piece, 1.6))]
+    assert counts(tmp_path, shapes) == (0, expected)
 
 
 def test_short_wide_pad_on_a_narrow_line(tmp_path):
     # the neighbour runs 20 um along the line but only 0.5 um along its wide part
     shapes = [(METAL1, (0, 0, 20, 0.2)), (METAL1, (5, 0.2, 5.5, 1)), (METAL1, (0, 1.2, 20, 1.4))]
     assert counts(tmp_path, shapes) == (0, 0)
+
+
+@pytest.mark.parametrize("piece, expected", [(0.77, 0), (1.1, 4)])
+def test_slotted_line_counts_each_full_piece(tmp_path, piece, expected):
+    # two 0.21 um rails joined by full-height pieces, each of which is wide over its own length
+    shapes = [(METAL1, (0, 0, 20, 0.21)), (METAL1, (0, 0.42, 20, 0.63)), (METAL1, (0, 0.83, 20, 1.03))]
+    shapes += [(METAL1, (x, 0.21, x + piece, 0.42)) for x in (2, 5, 8, 11)]
+    assert counts(tmp_path, shapes) == (0, expected)
 
 
 def test_notch_beside_wide_line(tmp_path):
