@@ -61,11 +61,11 @@ def tie_and_nplus(far_edge):
             (ACTIV, (1 + far_edge, 0, 2 + far_edge, 2))]
 
 
-def wide_pair(layer, width, space, run, length=None):
-    """A wide line and a 0.2 um neighbour above it, facing it over run um."""
-    length = length or max(run + 10, 20)
+def wide_pair(layer, width, space, run_length):
+    """A wide line and a 0.2 um neighbour above it, facing it over run_length um."""
+    length = max(run_length + 10, 20)
     return [(layer, (0, 0, length, width)),
-            (layer, (5, width + space, 5 + run, width + space + 0.2))]
+            (layer, (5, width + space, 5 + run_length, width + space + 0.2))]
 
 
 def full_case(lu_b_edge, m1_space, m3_space, tm2_space):
