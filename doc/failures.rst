@@ -88,3 +88,8 @@ Input shorted to ground inside the bootstrap at every hold entry (open)
    latch kick the inverter output to 1.5 V. A weaker latch lost the fast turn-off at slow_cold. The next attempt
    is a separate gate node for M9, switched from the boot capacitor's top plate, so that the input can be opened
    without moving the switch gates.
+
+Comparator offset depended on the decisions before it
+   The first offset ramp found trip points up to 1 mV apart for one mismatch sample, depending on whether the
+   pass began with a positive or a negative decision, because the comparator's kickback into its 2 kohm
+   source has not died away within a clock. Every pass now begins with four decisions well below the ramp.
