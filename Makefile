@@ -1,5 +1,5 @@
 SHELL := /bin/bash
-CELLS := bootstrap split_dac comparator clockgen vm_divider vm_buffer bias decap
+CELLS := bootstrap split_dac dac_drive comparator clockgen vm_divider vm_buffer bias decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory'
 STATIC_RUN := build/signoff/sabsar.sim.static/spec/static/typical
@@ -20,8 +20,8 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # typed schematics
 TYPED := bias vm_divider vm_buffer decap
 
-xschem/split_dac.sch: xschem/split_dac.py
-	python3 xschem/split_dac.py > $@
+xschem/split_dac.sch xschem/dac_drive.sch: xschem/%.sch: xschem/split_dac.py
+	python3 xschem/split_dac.py $* > $@
 
 $(TYPED:%=xschem/%.sch): xschem/%.sch: xschem/leaf_cells.py
 	python3 xschem/leaf_cells.py $*

@@ -1,10 +1,21 @@
-"""Types xschem/split_dac.sch; run by make."""
+"""Types xschem/split_dac.sch and xschem/dac_drive.sch; run by make."""
 
-PORTS = [
-    ("iopin", "avdd"), ("iopin", "avss"), ("iopin", "vref"), ("iopin", "vm"),
-    ("iopin", "vinp"), ("iopin", "vinn"), ("ipin", "vgp"), ("ipin", "vgn"),
-    ("opin", "topp"), ("opin", "topn"), ("ipin", "s_top"), ("ipin", "s_in"), ("ipin", "pd"),
-] + [("ipin", f"up{k}") for k in range(8, -1, -1)] + [("ipin", f"dn{k}") for k in range(8, -1, -1)]
+import sys
+
+GATES = [f"{name}{k}" for name in ("vm_gate", "up_ref_b", "dn_ref_b", "up_vss", "dn_vss")
+         for k in range(8, -1, -1)]
+
+PORTS = {
+    "split_dac": [
+        ("iopin", "avdd"), ("iopin", "avss"), ("iopin", "vref"), ("iopin", "vm"),
+        ("iopin", "vinp"), ("iopin", "vinn"), ("ipin", "vgp"), ("ipin", "vgn"),
+        ("opin", "topp"), ("opin", "topn"), ("ipin", "s_top"), ("ipin", "s_in_b"), ("ipin", "tie"),
+    ] + [("ipin", net) for net in GATES],
+    "dac_drive": [
+        ("iopin", "avdd"), ("iopin", "avss"), ("ipin", "s_in"), ("ipin", "pd"),
+    ] + [("ipin", f"up{k}") for k in range(8, -1, -1)] + [("ipin", f"dn{k}") for k in range(8, -1, -1)]
+    + [("opin", "s_in_b"), ("opin", "tie")] + [("opin", net) for net in GATES],
+}
 
 SIDES = ("p", "n")
 
@@ -13,15 +24,11 @@ CAREA = 1.5
 CEDGE = 0.04
 UNIT_UM = 10.0
 
-# estimated wire loads (fF) until the array is drawn
-WIRE_T = 20.0
-WIRE_X1 = 8.0
-WIRE_X2 = 9.0
-COUPLING_T_X1 = 0.5
-COUPLING_X1_X2 = 0.5
-PLATE_PER_UNIT = 1.0
-PLATE_ROUTE = 2.0
-GATE_ROUTE = 10.0
+# wiring of the drawn array (fF): x1 and x2 to ground, t-x1 and x1-x2 coupling
+WIRE_X1 = 0.0
+WIRE_X2 = 0.0
+COUPLING_T_X1 = 0.0
+COUPLING_X1_X2 = 0.0
 
 # off top switch on X1 or X2 (1.8 fF in a tt ac run) and its tie
 SWITCH_X = 2.1
@@ -128,14 +135,6 @@ class Sheet:
         if reason:
             self.text(reason, x + 20, y + 40)
 
-    def wire(self, x, y, plus, minus, femto, reason):
-        self.lines.append(
-            f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name={self.name('C')} model=cparasitic "
-            f"C={femto:g}f spiceprefix=X}}")
-        self.label(x, y - 30, plus)
-        self.label(x, y + 30, minus)
-        self.text(reason, x + 20, y + 40)
-
 
 def array(sheet, side, x0, y0):
     col = 0
@@ -155,35 +154,21 @@ def array(sheet, side, x0, y0):
     sheet.cap(place(), y0, x1, top, B1_W, B1_L, f"b1 {B1:.2f} ff, top plate on x1")
     sheet.cap(place(), y0, x1, x2, B2_W, B2_L, f"b2 {B2:.2f} ff, top plate on x1")
 
-    row = y0 + 200
-    col = 0
-    sheet.wire(place(), row, top, "avss", WIRE_T, "route to comparator, b1 plate")
-    sheet.wire(place(), row, x1, "avss", WIRE_X1, "x1 route to ground")
-    sheet.wire(place(), row, x2, "avss", WIRE_X2, "x2 route and b2 plate")
-    sheet.wire(place(), row, top, x1, COUPLING_T_X1, "t to x1 route coupling")
-    sheet.wire(place(), row, x1, x2, COUPLING_X1_X2, "x1 to x2 route coupling")
-    sheet.wire(place(), row, f"vg{side}", "avss", GATE_ROUTE, "boosted gate route")
-    for k, (_, units, _) in BITS.items():
-        sheet.wire(place(), row, f"b{k}{side}", "avss", PLATE_PER_UNIT * units + PLATE_ROUTE,
-                   "mim plate and route")
-    sheet.wire(place(), row, f"bs{side}", "avss", PLATE_PER_UNIT + PLATE_ROUTE, "mim plate and route")
+
+def gate_names(k):
+    return f"vm_gate{k}", f"up_ref_b{k}", f"up_vss{k}", f"dn_ref_b{k}", f"dn_vss{k}"
 
 
 def switches(sheet, x0, y0):
-    """Bottom-plate legs of both sides and the driver set that each bit shares."""
+    """Bottom-plate legs of both sides, p side on top of n side."""
     for column, (k, (node, units, tau)) in enumerate(BITS.items()):
         x = x0 + 900 * column
-        y = y0
         w_ref, w_vss, w_vm = legs(units, tau)
-        msb = node == "top"
-        vm_gate, up_ref, up_vss, dn_ref, dn_vss = (
-            f"vm_gate{k}", f"up_ref_b{k}", f"up_vss{k}", f"dn_ref_b{k}", f"dn_vss{k}")
+        vm_gate, up_ref, up_vss, dn_ref, dn_vss = gate_names(k)
         sheet.text(f"bit {k}: {units} cu on {node}, legs sized for tau {tau:g} ns at slow_cold",
-                   x, y - 120, 0.3)
-
-        # legs, p side on top of n side
+                   x, y0 - 120, 0.3)
         for row, side in enumerate(SIDES):
-            yy = y + 200 * row
+            yy = y0 + 200 * row
             plate = f"b{k}{side}"
             ref_gate = up_ref if side == "p" else dn_ref
             vss_gate = dn_vss if side == "p" else up_vss
@@ -193,31 +178,69 @@ def switches(sheet, x0, y0):
                       "vss leg" if row == 0 else None)
             sheet.mos("nmos", x + 400, yy, plate, vm_gate, "vm", "avss", w_vm, L_VM,
                       "vm leg, long channel for vth" if row == 0 else None)
-            if msb:
+            if node == "top":
                 sheet.mos("nmos", x + 600, yy, plate, f"vg{side}", f"vin{side}", "avss",
                           grid(0.6 * units), 0.13, "input leg, 1 ns track tau" if row == 0 else None)
+
+
+def top_switches(sheet, x0, y0):
+    _, _, w_vm = legs(1, 0.55)
+    for row, side in enumerate(SIDES):
+        yy = y0 + 200 * row
+        sheet.mos("nmos", x0, yy, f"bs{side}", f"vg{side}", f"vin{side}", "avss", grid(0.6), 0.13,
+                  "cs input leg" if row == 0 else None)
+        sheet.mos("nmos", x0 + 200, yy, f"bs{side}", "s_in_b", "vm", "avss", w_vm, L_VM,
+                  "cs vm leg" if row == 0 else None)
+
+    # top nodes to vm while s_top is high
+    x = x0 + 500
+    for row, side in enumerate(SIDES):
+        yy = y0 + 200 * row
+        sheet.mos("nmos", x, yy, top_name("top", side), "s_top", "vm", "avss", 8.0, L_VM,
+                  "t tracks vm, tau 1.3 ns" if row == 0 else None)
+        sheet.mos("nmos", x + 200, yy, top_name("x1", side), "s_top", "vm", "avss", 2.0, L_VM,
+                  "x error counts 1/8" if row == 0 else None)
+        sheet.mos("nmos", x + 400, yy, top_name("x2", side), "s_top", "vm", "avss", 2.0, L_VM)
+
+    # power-down ties
+    x += 700
+    sheet.mos("nmos", x, y0, "vm", "tie", "avss", "avss", 4.0, 0.13,
+              "ties every plate through its vm leg")
+    for row, side in enumerate(SIDES):
+        for i, node in enumerate(("top", "x1", "x2")):
+            sheet.mos("nmos", x + 200 + 200 * i, y0 + 200 * row, top_name(node, side), "tie",
+                      "avss", "avss", 0.3, 0.13, "top ties" if row == 0 and i == 0 else None)
+
+
+def drivers(sheet, x0, y0):
+    """Break-before-make gate drivers, one set for each bit and shared by both sides."""
+    for column, (k, (node, units, tau)) in enumerate(BITS.items()):
+        x = x0 + 900 * column
+        w_ref, w_vss, w_vm = legs(units, tau)
+        msb = node == "top"
+        vm_gate, up_ref, up_vss, dn_ref, dn_vss = gate_names(k)
+        sheet.text(f"bit {k}: drives legs sized for tau {tau:g} ns", x, y0 - 120, 0.3)
 
         # vm gate: fast break through the nmos on up, dn (and s_in); the pmos stack waits
         # for both vss gates (and s_in_late), so the vm leg makes only after the vss leg
         # (and the input leg) breaks
-        y = y0 + 450
         w_pull = grid(0.2 * w_vm)
         w_stack = grid(0.35 * w_vm)
         inputs = ["up", "dn"] + (["s_in"] if msb else [])
         for i, name in enumerate(inputs):
             signal = name if name == "s_in" else f"{name}{k}"
-            sheet.mos("nmos", x + 200 * i, y, vm_gate, signal, "avss", "avss", w_pull, 0.13,
+            sheet.mos("nmos", x + 200 * i, y0, vm_gate, signal, "avss", "avss", w_pull, 0.13,
                       "ratioed 6:1 over the stack" if i == 0 else None)
         stack = (["s_in_late"] if msb else []) + [up_vss, dn_vss]
         upper = "avdd"
         for i, gate in enumerate(stack):
             lower = vm_gate if i == len(stack) - 1 else f"vm_stack{k}_{i}"
-            sheet.mos("pmos", x + 200 * i, y + 200, lower, gate, upper, "avdd", w_stack, 0.13,
+            sheet.mos("pmos", x + 200 * i, y0 + 200, lower, gate, upper, "avdd", w_stack, 0.13,
                       "vm gate rise in 0.5 ns" if i == 0 else None)
             upper = lower
 
         # vref gates: the pull-down returns through vm_gate, so the vref leg makes after the vm leg breaks
-        y = y0 + 850
+        y = y0 + 400
         w_ref_pull = grid(max(0.3, 0.3 * w_ref))
         w_vss_drive = grid(max(0.3, 0.5 * w_vss))
         for i, (control, ref_gate, vss_gate) in enumerate(((f"up{k}", up_ref, up_vss),
@@ -232,23 +255,15 @@ def switches(sheet, x0, y0):
                       grid(max(0.3, 0.3 * w_vss_drive)), 0.13)
 
 
-def shared(sheet, x0, y0):
+def shared_drivers(sheet, x0, y0):
     x = x0
-    units, tau = 1, 0.55
-    _, _, w_vm = legs(units, tau)
-    for row, side in enumerate(SIDES):
-        yy = y0 + 200 * row
-        sheet.mos("nmos", x, yy, f"bs{side}", f"vg{side}", f"vin{side}", "avss", grid(0.6), 0.13,
-                  "cs input leg" if row == 0 else None)
-        sheet.mos("nmos", x + 200, yy, f"bs{side}", "s_in_b", "vm", "avss", w_vm, L_VM,
-                  "cs vm leg" if row == 0 else None)
-    sheet.mos("pmos", x + 400, y0, "cs_stack", "s_in_late", "avdd", "avdd", 1.0, 0.13, "cs vm gate")
-    sheet.mos("pmos", x + 400, y0 + 200, "s_in_b", "s_in", "cs_stack", "avdd", 1.0, 0.13)
-    sheet.mos("nmos", x + 400, y0 + 400, "s_in_b", "s_in", "avss", "avss", 0.5, 0.13)
+    sheet.mos("pmos", x, y0, "cs_stack", "s_in_late", "avdd", "avdd", 1.0, 0.13, "cs vm gate")
+    sheet.mos("pmos", x, y0 + 200, "s_in_b", "s_in", "cs_stack", "avdd", 1.0, 0.13)
+    sheet.mos("nmos", x, y0 + 400, "s_in_b", "s_in", "avss", "avss", 0.5, 0.13)
 
     # late s_in: rises with s_in and falls after the boosted gates, so the vm legs and
     # the tie make only once the input legs are open
-    x += 700
+    x += 300
     sheet.mos("pmos", x, y0, "s_in_late_b", "s_in", "avdd", "avdd", DELAY_W, DELAY_L,
               "long channel, slow rise tracks the bootstrap")
     sheet.mos("nmos", x, y0 + 200, "s_in_late_b", "s_in", "avss", "avss", 0.3, 0.13)
@@ -256,16 +271,6 @@ def shared(sheet, x0, y0):
               "sets 1.4 ns at fast_hot")
     sheet.mos("pmos", x + 400, y0, "s_in_late", "s_in_late_b", "avdd", "avdd", 1.0, 0.13)
     sheet.mos("nmos", x + 400, y0 + 200, "s_in_late", "s_in_late_b", "avss", "avss", 0.5, 0.13)
-
-    # top nodes to vm while s_top is high
-    x += 700
-    for row, side in enumerate(SIDES):
-        yy = y0 + 200 * row
-        sheet.mos("nmos", x, yy, top_name("top", side), "s_top", "vm", "avss", 8.0, L_VM,
-                  "t tracks vm, tau 1.3 ns" if row == 0 else None)
-        sheet.mos("nmos", x + 200, yy, top_name("x1", side), "s_top", "vm", "avss", 2.0, L_VM,
-                  "x error counts 1/8" if row == 0 else None)
-        sheet.mos("nmos", x + 400, yy, top_name("x2", side), "s_top", "vm", "avss", 2.0, L_VM)
 
     # power-down tie, held off until the input legs are open
     x += 700
@@ -276,32 +281,29 @@ def shared(sheet, x0, y0):
     sheet.mos("pmos", x + 200, y0 + 200, "tie", "pd_b", "tie_stack", "avdd", 0.6, 0.13)
     sheet.mos("nmos", x + 400, y0, "tie", "s_in", "avss", "avss", 0.3, 0.13)
     sheet.mos("nmos", x + 400, y0 + 200, "tie", "pd_b", "avss", "avss", 0.3, 0.13)
-    sheet.mos("nmos", x + 600, y0, "vm", "tie", "avss", "avss", 4.0, 0.13,
-              "ties every plate through its vm leg")
-    for row, side in enumerate(SIDES):
-        for i, node in enumerate(("top", "x1", "x2")):
-            sheet.mos("nmos", x + 800 + 200 * i, y0 + 200 * row, top_name(node, side), "tie",
-                      "avss", "avss", 0.3, 0.13, "top ties" if row == 0 and i == 0 else None)
 
 
-def main():
+def main(cell):
     sheet = Sheet()
     sheet.lines += ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-    for i, (kind, net) in enumerate(PORTS):
+    for i, (kind, net) in enumerate(PORTS[cell]):
         sheet.lines.append(f"C {{{kind}.sym}} -400 {40 * i} 0 0 {{name=p{i + 1} lab={net}}}")
-
     sheet.text("typed by split_dac.py, edit the script", 0, -400, 0.4)
-    sheet.text(f"cu = cap_cmim 10 x 10 um, {CU:.1f} ff at typical", 0, -350, 0.3)
-    sheet.text(f"b1 = (cx1 + cpx1)/7 - ctx1 = {B1_TARGET:.2f} ff, drawn {B1_W:g} x {B1_L:g} um", 0, -320, 0.3)
-    sheet.text(f"b2 = (cx2 + cpx2)/7 - cx1x2 = {B2_TARGET:.2f} ff, drawn {B2_W:g} x {B2_L:g} um", 0, -290, 0.3)
-    sheet.text("wire loads are estimates until the array is drawn", 0, -260, 0.3)
 
-    array(sheet, "p", 0, 0)
-    array(sheet, "n", 0, 500)
-    switches(sheet, 0, 1200)
-    shared(sheet, 0, 2600)
+    if cell == "split_dac":
+        sheet.text(f"cu = cap_cmim 10 x 10 um, {CU:.1f} ff at typical", 0, -350, 0.3)
+        sheet.text(f"b1 = (cx1 + cpx1)/7 - ctx1 = {B1_TARGET:.2f} ff, drawn {B1_W:g} x {B1_L:g} um", 0, -320, 0.3)
+        sheet.text(f"b2 = (cx2 + cpx2)/7 - cx1x2 = {B2_TARGET:.2f} ff, drawn {B2_W:g} x {B2_L:g} um", 0, -290, 0.3)
+        sheet.text("wiring capacitance from the extracted layout", 0, -260, 0.3)
+        array(sheet, "p", 0, 0)
+        array(sheet, "n", 0, 500)
+        switches(sheet, 0, 1200)
+        top_switches(sheet, 0, 1800)
+    else:
+        drivers(sheet, 0, 0)
+        shared_drivers(sheet, 0, 1000)
     print("\n".join(sheet.lines))
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1] if len(sys.argv) > 1 else "split_dac")
