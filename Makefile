@@ -4,9 +4,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory'
 STATIC_RUN := build/signoff/sabsar.sim.static/spec/static/typical
 
-.PHONY: all netlists cosim convert test unit signoff clean
+.PHONY: all netlists cosim layout convert test unit signoff clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -25,6 +25,17 @@ xschem/split_dac.sch xschem/dac_drive.sch: xschem/%.sch: xschem/split_dac.py
 
 $(TYPED:%=xschem/%.sch): xschem/%.sch: xschem/leaf_cells.py
 	python3 xschem/leaf_cells.py $*
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/split_dac.gds
+
+# magic writes the generated device cells beside the top cell, so it runs in build/layout
+build/layout/split_dac.gds: layout/split_dac.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/split_dac.tcl split_dac.gds > magic.log 2>&1
+	test -s $@
 
 cosim: build/cosim/sar_ctrl.vvp
 

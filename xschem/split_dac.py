@@ -87,6 +87,15 @@ def grid(width_um):
     return max(0.15, round(width_um / 0.05) * 0.05)
 
 
+# the kit's magic generator puts the gate contact of a device under 0.6 um wide too close
+# to its source and drain contacts, so drawn devices are at least 0.6 um wide
+DRAWN_MIN = 0.6
+
+
+def drawn(width_um):
+    return max(DRAWN_MIN, grid(width_um))
+
+
 def legs(units, tau_ns):
     resistance = tau_ns * 1e-9 / (units * C_PLATE_UNIT * 1e-15)
     return grid(RW_REF / resistance), grid(RW_VSS / resistance), grid(RW_VM / resistance)
@@ -172,9 +181,9 @@ def switches(sheet, x0, y0):
             plate = f"b{k}{side}"
             ref_gate = up_ref if side == "p" else dn_ref
             vss_gate = dn_vss if side == "p" else up_vss
-            sheet.mos("pmos", x, yy, plate, ref_gate, "vref", "avdd", w_ref, 0.13,
+            sheet.mos("pmos", x, yy, plate, ref_gate, "vref", "avdd", drawn(w_ref), 0.13,
                       "vref leg" if row == 0 else None)
-            sheet.mos("nmos", x + 200, yy, plate, vss_gate, "avss", "avss", w_vss, 0.13,
+            sheet.mos("nmos", x + 200, yy, plate, vss_gate, "avss", "avss", drawn(w_vss), 0.13,
                       "vss leg" if row == 0 else None)
             sheet.mos("nmos", x + 400, yy, plate, vm_gate, "vm", "avss", w_vm, L_VM,
                       "vm leg, long channel for vth" if row == 0 else None)
@@ -209,7 +218,7 @@ def top_switches(sheet, x0, y0):
     for row, side in enumerate(SIDES):
         for i, node in enumerate(("top", "x1", "x2")):
             sheet.mos("nmos", x + 200 + 200 * i, y0 + 200 * row, top_name(node, side), "tie",
-                      "avss", "avss", 0.3, 0.13, "top ties" if row == 0 and i == 0 else None)
+                      "avss", "avss", DRAWN_MIN, 0.13, "top ties" if row == 0 and i == 0 else None)
 
 
 def drivers(sheet, x0, y0):

@@ -295,7 +295,7 @@ C {lab_pin.sym} 880 1200 0 0 {name=l134 lab=up_ref_b7}
 C {lab_pin.sym} 920 1230 0 1 {name=l135 lab=b7p}
 C {lab_pin.sym} 920 1200 0 1 {name=l136 lab=avdd}
 T {vref leg} 940 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1200 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1200 0 0 {name=M10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 1170 0 1 {name=l137 lab=b7p}
 C {lab_pin.sym} 1080 1200 0 0 {name=l138 lab=dn_vss7}
 C {lab_pin.sym} 1120 1230 0 1 {name=l139 lab=avss}
@@ -318,7 +318,7 @@ C {lab_pin.sym} 920 1370 0 1 {name=l149 lab=vref}
 C {lab_pin.sym} 880 1400 0 0 {name=l150 lab=dn_ref_b7}
 C {lab_pin.sym} 920 1430 0 1 {name=l151 lab=b7n}
 C {lab_pin.sym} 920 1400 0 1 {name=l152 lab=avdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1400 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1400 0 0 {name=M14 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 1370 0 1 {name=l153 lab=b7n}
 C {lab_pin.sym} 1080 1400 0 0 {name=l154 lab=up_vss7}
 C {lab_pin.sym} 1120 1430 0 1 {name=l155 lab=avss}
@@ -340,7 +340,7 @@ C {lab_pin.sym} 1780 1200 0 0 {name=l166 lab=up_ref_b6}
 C {lab_pin.sym} 1820 1230 0 1 {name=l167 lab=b6p}
 C {lab_pin.sym} 1820 1200 0 1 {name=l168 lab=avdd}
 T {vref leg} 1840 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=M18 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1200 0 0 {name=M18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 1 {name=l169 lab=b6p}
 C {lab_pin.sym} 1980 1200 0 0 {name=l170 lab=dn_vss6}
 C {lab_pin.sym} 2020 1230 0 1 {name=l171 lab=avss}
@@ -363,7 +363,7 @@ C {lab_pin.sym} 1820 1370 0 1 {name=l181 lab=vref}
 C {lab_pin.sym} 1780 1400 0 0 {name=l182 lab=dn_ref_b6}
 C {lab_pin.sym} 1820 1430 0 1 {name=l183 lab=b6n}
 C {lab_pin.sym} 1820 1400 0 1 {name=l184 lab=avdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1400 0 0 {name=M22 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1400 0 0 {name=M22 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1370 0 1 {name=l185 lab=b6n}
 C {lab_pin.sym} 1980 1400 0 0 {name=l186 lab=up_vss6}
 C {lab_pin.sym} 2020 1430 0 1 {name=l187 lab=avss}
@@ -419,7 +419,7 @@ C {lab_pin.sym} 3580 1200 0 0 {name=l222 lab=up_ref_b4}
 C {lab_pin.sym} 3620 1230 0 1 {name=l223 lab=b4p}
 C {lab_pin.sym} 3620 1200 0 1 {name=l224 lab=avdd}
 T {vref leg} 3640 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1200 0 0 {name=M32 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1200 0 0 {name=M32 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 1170 0 1 {name=l225 lab=b4p}
 C {lab_pin.sym} 3780 1200 0 0 {name=l226 lab=dn_vss4}
 C {lab_pin.sym} 3820 1230 0 1 {name=l227 lab=avss}
@@ -436,7 +436,7 @@ C {lab_pin.sym} 3620 1370 0 1 {name=l233 lab=vref}
 C {lab_pin.sym} 3580 1400 0 0 {name=l234 lab=dn_ref_b4}
 C {lab_pin.sym} 3620 1430 0 1 {name=l235 lab=b4n}
 C {lab_pin.sym} 3620 1400 0 1 {name=l236 lab=avdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1400 0 0 {name=M35 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 1400 0 0 {name=M35 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 1370 0 1 {name=l237 lab=b4n}
 C {lab_pin.sym} 3780 1400 0 0 {name=l238 lab=up_vss4}
 C {lab_pin.sym} 3820 1430 0 1 {name=l239 lab=avss}
@@ -453,7 +453,7 @@ C {lab_pin.sym} 4480 1200 0 0 {name=l246 lab=up_ref_b3}
 C {lab_pin.sym} 4520 1230 0 1 {name=l247 lab=b3p}
 C {lab_pin.sym} 4520 1200 0 1 {name=l248 lab=avdd}
 T {vref leg} 4540 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4700 1200 0 0 {name=M38 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 1200 0 0 {name=M38 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4720 1170 0 1 {name=l249 lab=b3p}
 C {lab_pin.sym} 4680 1200 0 0 {name=l250 lab=dn_vss3}
 C {lab_pin.sym} 4720 1230 0 1 {name=l251 lab=avss}
@@ -470,7 +470,7 @@ C {lab_pin.sym} 4520 1370 0 1 {name=l257 lab=vref}
 C {lab_pin.sym} 4480 1400 0 0 {name=l258 lab=dn_ref_b3}
 C {lab_pin.sym} 4520 1430 0 1 {name=l259 lab=b3n}
 C {lab_pin.sym} 4520 1400 0 1 {name=l260 lab=avdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4700 1400 0 0 {name=M41 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4700 1400 0 0 {name=M41 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4720 1370 0 1 {name=l261 lab=b3n}
 C {lab_pin.sym} 4680 1400 0 0 {name=l262 lab=up_vss3}
 C {lab_pin.sym} 4720 1430 0 1 {name=l263 lab=avss}
@@ -487,7 +487,7 @@ C {lab_pin.sym} 5380 1200 0 0 {name=l270 lab=up_ref_b2}
 C {lab_pin.sym} 5420 1230 0 1 {name=l271 lab=b2p}
 C {lab_pin.sym} 5420 1200 0 1 {name=l272 lab=avdd}
 T {vref leg} 5440 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1200 0 0 {name=M44 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1200 0 0 {name=M44 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5620 1170 0 1 {name=l273 lab=b2p}
 C {lab_pin.sym} 5580 1200 0 0 {name=l274 lab=dn_vss2}
 C {lab_pin.sym} 5620 1230 0 1 {name=l275 lab=avss}
@@ -504,7 +504,7 @@ C {lab_pin.sym} 5420 1370 0 1 {name=l281 lab=vref}
 C {lab_pin.sym} 5380 1400 0 0 {name=l282 lab=dn_ref_b2}
 C {lab_pin.sym} 5420 1430 0 1 {name=l283 lab=b2n}
 C {lab_pin.sym} 5420 1400 0 1 {name=l284 lab=avdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1400 0 0 {name=M47 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1400 0 0 {name=M47 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5620 1370 0 1 {name=l285 lab=b2n}
 C {lab_pin.sym} 5580 1400 0 0 {name=l286 lab=up_vss2}
 C {lab_pin.sym} 5620 1430 0 1 {name=l287 lab=avss}
@@ -521,7 +521,7 @@ C {lab_pin.sym} 6280 1200 0 0 {name=l294 lab=up_ref_b1}
 C {lab_pin.sym} 6320 1230 0 1 {name=l295 lab=b1p}
 C {lab_pin.sym} 6320 1200 0 1 {name=l296 lab=avdd}
 T {vref leg} 6340 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6500 1200 0 0 {name=M50 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6500 1200 0 0 {name=M50 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6520 1170 0 1 {name=l297 lab=b1p}
 C {lab_pin.sym} 6480 1200 0 0 {name=l298 lab=dn_vss1}
 C {lab_pin.sym} 6520 1230 0 1 {name=l299 lab=avss}
@@ -538,7 +538,7 @@ C {lab_pin.sym} 6320 1370 0 1 {name=l305 lab=vref}
 C {lab_pin.sym} 6280 1400 0 0 {name=l306 lab=dn_ref_b1}
 C {lab_pin.sym} 6320 1430 0 1 {name=l307 lab=b1n}
 C {lab_pin.sym} 6320 1400 0 1 {name=l308 lab=avdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6500 1400 0 0 {name=M53 l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6500 1400 0 0 {name=M53 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6520 1370 0 1 {name=l309 lab=b1n}
 C {lab_pin.sym} 6480 1400 0 0 {name=l310 lab=up_vss1}
 C {lab_pin.sym} 6520 1430 0 1 {name=l311 lab=avss}
@@ -549,13 +549,13 @@ C {lab_pin.sym} 6680 1400 0 0 {name=l314 lab=vm_gate1}
 C {lab_pin.sym} 6720 1430 0 1 {name=l315 lab=vm}
 C {lab_pin.sym} 6720 1400 0 1 {name=l316 lab=avss}
 T {bit 0: 1 cu on x2, legs sized for tau 1.2 ns at slow_cold} 7200 1080 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7200 1200 0 0 {name=M55 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7200 1200 0 0 {name=M55 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7220 1170 0 1 {name=l317 lab=vref}
 C {lab_pin.sym} 7180 1200 0 0 {name=l318 lab=up_ref_b0}
 C {lab_pin.sym} 7220 1230 0 1 {name=l319 lab=b0p}
 C {lab_pin.sym} 7220 1200 0 1 {name=l320 lab=avdd}
 T {vref leg} 7240 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7400 1200 0 0 {name=M56 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7400 1200 0 0 {name=M56 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7420 1170 0 1 {name=l321 lab=b0p}
 C {lab_pin.sym} 7380 1200 0 0 {name=l322 lab=dn_vss0}
 C {lab_pin.sym} 7420 1230 0 1 {name=l323 lab=avss}
@@ -567,12 +567,12 @@ C {lab_pin.sym} 7580 1200 0 0 {name=l326 lab=vm_gate0}
 C {lab_pin.sym} 7620 1230 0 1 {name=l327 lab=vm}
 C {lab_pin.sym} 7620 1200 0 1 {name=l328 lab=avss}
 T {vm leg, long channel for vth} 7640 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7200 1400 0 0 {name=M58 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7200 1400 0 0 {name=M58 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 7220 1370 0 1 {name=l329 lab=vref}
 C {lab_pin.sym} 7180 1400 0 0 {name=l330 lab=dn_ref_b0}
 C {lab_pin.sym} 7220 1430 0 1 {name=l331 lab=b0n}
 C {lab_pin.sym} 7220 1400 0 1 {name=l332 lab=avdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7400 1400 0 0 {name=M59 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7400 1400 0 0 {name=M59 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7420 1370 0 1 {name=l333 lab=b0n}
 C {lab_pin.sym} 7380 1400 0 0 {name=l334 lab=up_vss0}
 C {lab_pin.sym} 7420 1430 0 1 {name=l335 lab=avss}
@@ -642,33 +642,33 @@ C {lab_pin.sym} 1180 1800 0 0 {name=l382 lab=tie}
 C {lab_pin.sym} 1220 1830 0 1 {name=l383 lab=avss}
 C {lab_pin.sym} 1220 1800 0 1 {name=l384 lab=avss}
 T {ties every plate through its vm leg} 1240 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1800 0 0 {name=M72 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1800 0 0 {name=M72 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1770 0 1 {name=l385 lab=topp}
 C {lab_pin.sym} 1380 1800 0 0 {name=l386 lab=tie}
 C {lab_pin.sym} 1420 1830 0 1 {name=l387 lab=avss}
 C {lab_pin.sym} 1420 1800 0 1 {name=l388 lab=avss}
 T {top ties} 1440 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=M73 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=M73 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1770 0 1 {name=l389 lab=x1p}
 C {lab_pin.sym} 1580 1800 0 0 {name=l390 lab=tie}
 C {lab_pin.sym} 1620 1830 0 1 {name=l391 lab=avss}
 C {lab_pin.sym} 1620 1800 0 1 {name=l392 lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1800 0 0 {name=M74 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1800 0 0 {name=M74 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1770 0 1 {name=l393 lab=x2p}
 C {lab_pin.sym} 1780 1800 0 0 {name=l394 lab=tie}
 C {lab_pin.sym} 1820 1830 0 1 {name=l395 lab=avss}
 C {lab_pin.sym} 1820 1800 0 1 {name=l396 lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=M75 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=M75 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1970 0 1 {name=l397 lab=topn}
 C {lab_pin.sym} 1380 2000 0 0 {name=l398 lab=tie}
 C {lab_pin.sym} 1420 2030 0 1 {name=l399 lab=avss}
 C {lab_pin.sym} 1420 2000 0 1 {name=l400 lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=M76 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=M76 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1970 0 1 {name=l401 lab=x1n}
 C {lab_pin.sym} 1580 2000 0 0 {name=l402 lab=tie}
 C {lab_pin.sym} 1620 2030 0 1 {name=l403 lab=avss}
 C {lab_pin.sym} 1620 2000 0 1 {name=l404 lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=M77 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=M77 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 1970 0 1 {name=l405 lab=x2n}
 C {lab_pin.sym} 1780 2000 0 0 {name=l406 lab=tie}
 C {lab_pin.sym} 1820 2030 0 1 {name=l407 lab=avss}
