@@ -1,12 +1,12 @@
 SHELL := /bin/bash
-CELLS := bootstrap split_dac comparator clockgen vm_divider vm_buffer bias decap
+CELLS := bootstrap split_dac dac_drive comparator clockgen vm_divider vm_buffer bias decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory'
 STATIC_RUN := build/signoff/sabsar.sim.static/spec/static/typical
 
-.PHONY: all netlists cosim convert rules layout-png test unit signoff clean
+.PHONY: all netlists cosim layout convert rules layout-png crossings test unit signoff clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -20,11 +20,22 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # typed schematics
 TYPED := bias vm_divider vm_buffer decap
 
-xschem/split_dac.sch: xschem/split_dac.py
-	python3 xschem/split_dac.py > $@
+xschem/split_dac.sch xschem/dac_drive.sch: xschem/%.sch: xschem/split_dac.py
+	python3 xschem/split_dac.py $* > $@
 
 $(TYPED:%=xschem/%.sch): xschem/%.sch: xschem/leaf_cells.py
 	python3 xschem/leaf_cells.py $*
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/split_dac.gds
+
+# magic writes the generated device cells beside the top cell, so it runs in build/layout
+build/layout/split_dac.gds: layout/split_dac.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/split_dac.tcl split_dac.gds > magic.log 2>&1
+	test -s $@
 
 cosim: build/cosim/sar_ctrl.vvp
 
@@ -47,8 +58,11 @@ layout-png:
 unit:
 	python3 -m pytest -q tests
 
+# every configuration in signoff/, each run whole even when an earlier one fails
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/sabsar.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: all unit signoff
 	@echo "open items (signoff/pending):"
