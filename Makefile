@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory'
 STATIC_RUN := build/signoff/sabsar.sim.static/spec/static/typical
 
-.PHONY: all netlists cosim convert test unit signoff clean
+.PHONY: all netlists cosim convert crossings test unit signoff clean
 
 all: netlists cosim
 
@@ -35,6 +35,10 @@ build/cosim/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 convert: all
 	signoff sim signoff/sabsar.toml static --corner typical
 	python3 bench/static_error.py --table $(STATIC_RUN)
+
+# corners outside the locked three, never part of CI; judged into build/signoff/crossings
+crossings: all
+	signoff run -j 3 -v bench/crossings.toml
 
 unit:
 	python3 -m pytest -q tests

@@ -5,7 +5,7 @@ bias start-up from a supply ramp and power-down release
 vavdd avdd_board 0 pwl(0 0 100n {vdd})
 xavdd avdd avdd_board bond_wire
 xavss avss 0 bond_wire
-vpd pd_source 0 pwl(0 0 100n {vdd} 300n {vdd} 300.1n 0)
+vpd pd_source 0 pwl(0 0 100n {dvdd} 300n {dvdd} 300.1n 0)
 rpd pd_source pd 50
 
 xbias avdd avss pd ibias_sink bias

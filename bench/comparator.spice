@@ -4,12 +4,13 @@
 .param period=14.2857n
 .param tfirst=2n
 .param vcm=0.5
+.param duty=0.5
 .param vstep=0.5m
 
 xsupply avdd dvdd vref avss board_supplies
 
 * clock and sampling phases
-xclk clk digital_source vhigh={dvdd} delay={tfirst} width={period/2-100p} period={period}
+xclk clk digital_source vhigh={dvdd} delay={tfirst} width={duty*period-100p} period={period}
 xen comp_en digital_source vhigh={dvdd} delay=0 width=1 period=2
 xsample sample digital_source vhigh={dvdd} delay=0.5n width=40n period=100n
 xclockgen avdd avss clk comp_en sample clkc s_top s_in clockgen

@@ -2,6 +2,7 @@
 
 .param tclk={1/70meg}
 .param lsb={2/1024}
+.param duty=0.5
 
 .include fixture.spice
 .include ../spice/sabsar_top.spice
@@ -13,7 +14,7 @@ xadc avdd dvdd avss vref vinp vinn clk rst_n pd start
 
 * reset released between the first and second clock edges
 .param clock_pulses=0
-xclk clk digital_source vhigh={dvdd} delay=0 width={tclk/2-100p} period={tclk} pulses={clock_pulses}
+xclk clk digital_source vhigh={dvdd} delay=0 width={duty*tclk-100p} period={tclk} pulses={clock_pulses}
 xrst rst_n digital_source vhigh={dvdd} delay=20n width=1 period=2
 
 * the comparator's output latch has a metastable operating point, which

@@ -7,16 +7,26 @@ xsupplies avdd dvdd vref avss board_supplies
 vvm vm_source 0 {vref/2}
 rvm vm_source vm 3
 
-* input: +1 V for the reference sample, a full-scale step before the 3 T track,
-* +-0.754 V for the x-node range, then 0 to 1 V and 1.1 V on the p side
-vinp_source vinp_board 0 pwl(0n 1.0 99n 1.0 99.1n 0.0 120n 0.0 120.1n 1.0 176n 1.0 176.1n 0.877
-+ 224n 0.877 224.1n 0.123 272n 0.123 272.1n 0.0 276n 0.0 326n 1.0 328n 1.1)
+.param vcm=0.5
+.param duty=0.5
+.param tclk={1/70meg}
+
+* the dac settles in the clock's low half, so a longer high half shortens the 5.5 ns budget
+.param settle={5.5n+(0.5-duty)*tclk}
+
+* input about vcm: +1 V for the reference sample, a full-scale step before the 3 T track,
+* +-0.754 V for the x-node range, then a full-scale ramp and 1.1 V on the p side
+vinp_source vinp_board 0 pwl(0n {vcm+0.5} 99n {vcm+0.5} 99.1n {vcm-0.5} 120n {vcm-0.5} 120.1n {vcm+0.5}
++ 176n {vcm+0.5} 176.1n {vcm+0.377} 224n {vcm+0.377} 224.1n {vcm-0.377} 272n {vcm-0.377} 272.1n {vcm-0.5}
++ 276n {vcm-0.5} 326n {vcm+0.5} 328n 1.1)
 rinp vinp_board vinp 50
-vinn_source vinn_board 0 pwl(0n 0.0 99n 0.0 99.1n 1.0 120n 1.0 120.1n 0.0 176n 0.0 176.1n 0.123
-+ 224n 0.123 224.1n 0.877 272n 0.877 272.1n 1.0 276n 1.0 326n 0.0)
+vinn_source vinn_board 0 pwl(0n {vcm-0.5} 99n {vcm-0.5} 99.1n {vcm+0.5} 120n {vcm+0.5} 120.1n {vcm-0.5}
++ 176n {vcm-0.5} 176.1n {vcm-0.377} 224n {vcm-0.377} 224.1n {vcm+0.377} 272n {vcm+0.377} 272.1n {vcm+0.5}
++ 276n {vcm+0.5} 326n {vcm-0.5})
 rinn vinn_board vinn 50
 
-* controls at avdd level, 50 ohm and 100 ps edges:
+* s_top and s_in at avdd level as from clockgen, up and dn at dvdd level as from the
+* controller's buffers, all through 50 ohm with 100 ps edges:
 * reference sample at 60 ns; up8 at 71 ns and back at 85 ns (msb 4 cu legs); -1 V sampled
 * at 108 ns and its code set; track of 3 T from 122 ns; conversions of +0.754 V
 * from 196 ns and -0.754 V from 244 ns; input ramp from 276 ns; 1.1 V through hold and track
@@ -24,41 +34,41 @@ vs_top s_top_source 0 pwl(0n {vdd} 60n {vdd} 60.1n 0 100n 0 100.1n {vdd} 108n {v
 rs_top s_top_source s_top 50
 vs_in s_in_source 0 pwl(0n 0 1n 0 1.1n {vdd} 60.3n {vdd} 60.4n 0 100n 0 100.1n {vdd} 108.3n {vdd} 108.4n 0 122n 0 122.1n {vdd} 165.2n {vdd} 165.3n 0 178n 0 178.1n {vdd} 193.3n {vdd} 193.4n 0 226n 0 226.1n {vdd} 241.3n {vdd} 241.4n 0 274n 0 274.1n {vdd} 340.3n {vdd} 340.4n 0 352n 0 352.1n {vdd})
 rs_in s_in_source s_in 50
-vup8 up8_source 0 pwl(0n 0 71n 0 71.1n {vdd} 85n {vdd} 85.1n 0 196n 0 196.1n {vdd} 226n {vdd} 226.1n 0)
+vup8 up8_source 0 pwl(0n 0 71n 0 71.1n {dvdd} 85n {dvdd} 85.1n 0 196n 0 196.1n {dvdd} 226n {dvdd} 226.1n 0)
 rup8 up8_source up8 50
-vup7 up7_source 0 pwl(0n 0 199n 0 199.1n {vdd} 226n {vdd} 226.1n 0)
+vup7 up7_source 0 pwl(0n 0 199n 0 199.1n {dvdd} 226n {dvdd} 226.1n 0)
 rup7 up7_source up7 50
-vup6 up6_source 0 pwl(0n 0 202n 0 202.1n {vdd} 226n {vdd} 226.1n 0)
+vup6 up6_source 0 pwl(0n 0 202n 0 202.1n {dvdd} 226n {dvdd} 226.1n 0)
 rup6 up6_source up6 50
-vup5 up5_source 0 pwl(0n 0 253n 0 253.1n {vdd} 274n {vdd} 274.1n 0)
+vup5 up5_source 0 pwl(0n 0 253n 0 253.1n {dvdd} 274n {dvdd} 274.1n 0)
 rup5 up5_source up5 50
-vup4 up4_source 0 pwl(0n 0 256n 0 256.1n {vdd} 274n {vdd} 274.1n 0)
+vup4 up4_source 0 pwl(0n 0 256n 0 256.1n {dvdd} 274n {dvdd} 274.1n 0)
 rup4 up4_source up4 50
-vup3 up3_source 0 pwl(0n 0 259n 0 259.1n {vdd} 274n {vdd} 274.1n 0)
+vup3 up3_source 0 pwl(0n 0 259n 0 259.1n {dvdd} 274n {dvdd} 274.1n 0)
 rup3 up3_source up3 50
-vup2 up2_source 0 pwl(0n 0 262n 0 262.1n {vdd} 274n {vdd} 274.1n 0)
+vup2 up2_source 0 pwl(0n 0 262n 0 262.1n {dvdd} 274n {dvdd} 274.1n 0)
 rup2 up2_source up2 50
-vup1 up1_source 0 pwl(0n 0 265n 0 265.1n {vdd} 274n {vdd} 274.1n 0)
+vup1 up1_source 0 pwl(0n 0 265n 0 265.1n {dvdd} 274n {dvdd} 274.1n 0)
 rup1 up1_source up1 50
-vup0 up0_source 0 pwl(0n 0 220n 0 220.1n {vdd} 226n {vdd} 226.1n 0)
+vup0 up0_source 0 pwl(0n 0 220n 0 220.1n {dvdd} 226n {dvdd} 226.1n 0)
 rup0 up0_source up0 50
-vdn8 dn8_source 0 pwl(0n 0 110n 0 110.1n {vdd} 121n {vdd} 121.1n 0 244n 0 244.1n {vdd} 274n {vdd} 274.1n 0)
+vdn8 dn8_source 0 pwl(0n 0 110n 0 110.1n {dvdd} 121n {dvdd} 121.1n 0 244n 0 244.1n {dvdd} 274n {dvdd} 274.1n 0)
 rdn8 dn8_source dn8 50
-vdn7 dn7_source 0 pwl(0n 0 110n 0 110.1n {vdd} 121n {vdd} 121.1n 0 247n 0 247.1n {vdd} 274n {vdd} 274.1n 0)
+vdn7 dn7_source 0 pwl(0n 0 110n 0 110.1n {dvdd} 121n {dvdd} 121.1n 0 247n 0 247.1n {dvdd} 274n {dvdd} 274.1n 0)
 rdn7 dn7_source dn7 50
-vdn6 dn6_source 0 pwl(0n 0 110n 0 110.1n {vdd} 121n {vdd} 121.1n 0 250n 0 250.1n {vdd} 274n {vdd} 274.1n 0)
+vdn6 dn6_source 0 pwl(0n 0 110n 0 110.1n {dvdd} 121n {dvdd} 121.1n 0 250n 0 250.1n {dvdd} 274n {dvdd} 274.1n 0)
 rdn6 dn6_source dn6 50
-vdn5 dn5_source 0 pwl(0n 0 110n 0 110.1n {vdd} 121n {vdd} 121.1n 0 205n 0 205.1n {vdd} 226n {vdd} 226.1n 0)
+vdn5 dn5_source 0 pwl(0n 0 110n 0 110.1n {dvdd} 121n {dvdd} 121.1n 0 205n 0 205.1n {dvdd} 226n {dvdd} 226.1n 0)
 rdn5 dn5_source dn5 50
-vdn4 dn4_source 0 pwl(0n 0 110n 0 110.1n {vdd} 121n {vdd} 121.1n 0 208n 0 208.1n {vdd} 226n {vdd} 226.1n 0)
+vdn4 dn4_source 0 pwl(0n 0 110n 0 110.1n {dvdd} 121n {dvdd} 121.1n 0 208n 0 208.1n {dvdd} 226n {dvdd} 226.1n 0)
 rdn4 dn4_source dn4 50
-vdn3 dn3_source 0 pwl(0n 0 110n 0 110.1n {vdd} 121n {vdd} 121.1n 0 211n 0 211.1n {vdd} 226n {vdd} 226.1n 0)
+vdn3 dn3_source 0 pwl(0n 0 110n 0 110.1n {dvdd} 121n {dvdd} 121.1n 0 211n 0 211.1n {dvdd} 226n {dvdd} 226.1n 0)
 rdn3 dn3_source dn3 50
-vdn2 dn2_source 0 pwl(0n 0 110n 0 110.1n {vdd} 121n {vdd} 121.1n 0 214n 0 214.1n {vdd} 226n {vdd} 226.1n 0)
+vdn2 dn2_source 0 pwl(0n 0 110n 0 110.1n {dvdd} 121n {dvdd} 121.1n 0 214n 0 214.1n {dvdd} 226n {dvdd} 226.1n 0)
 rdn2 dn2_source dn2 50
-vdn1 dn1_source 0 pwl(0n 0 110n 0 110.1n {vdd} 121n {vdd} 121.1n 0 217n 0 217.1n {vdd} 226n {vdd} 226.1n 0)
+vdn1 dn1_source 0 pwl(0n 0 110n 0 110.1n {dvdd} 121n {dvdd} 121.1n 0 217n 0 217.1n {dvdd} 226n {dvdd} 226.1n 0)
 rdn1 dn1_source dn1 50
-vdn0 dn0_source 0 pwl(0n 0 110n 0 110.1n {vdd} 121n {vdd} 121.1n 0 268n 0 268.1n {vdd} 274n {vdd} 274.1n 0)
+vdn0 dn0_source 0 pwl(0n 0 110n 0 110.1n {dvdd} 121n {dvdd} 121.1n 0 268n 0 268.1n {dvdd} 274n {dvdd} 274.1n 0)
 rdn0 dn0_source dn0 50
 
 vlow low 0 0
@@ -78,16 +88,16 @@ xcomp_n topn avss cparasitic c=10f
 * reference sample after 59 ns of tracking
 .meas tran top_reference find par('v(topp)-v(topn)') at=70n
 
-* msb 4 cu legs, vref on p and vss on n, then vm on both; 5.5 ns after the control edge
+* msb 4 cu legs, vref on p and vss on n, then vm on both; settle after the control edge
 * against the value 13.8 ns after it
 .meas tran start_p find v(topp) at=70.9n
 .meas tran start_n find v(topn) at=70.9n
-.meas tran up_early_p find v(topp) at=76.55n
-.meas tran up_early_n find v(topn) at=76.55n
+.meas tran up_early_p find v(topp) at={71.05n+settle}
+.meas tran up_early_n find v(topn) at={71.05n+settle}
 .meas tran up_final_p find v(topp) at=84.9n
 .meas tran up_final_n find v(topn) at=84.9n
-.meas tran vm_early_p find v(topp) at=90.55n
-.meas tran vm_early_n find v(topn) at=90.55n
+.meas tran vm_early_p find v(topp) at={85.05n+settle}
+.meas tran vm_early_n find v(topn) at={85.05n+settle}
 .meas tran vm_final_p find v(topp) at=98.9n
 .meas tran vm_final_n find v(topn) at=98.9n
 .meas tran top_lsb param='abs(up_final_p-up_final_n-start_p+start_n)/256'
