@@ -7,6 +7,10 @@
 .param duty=0.5
 .param vstep=0.5m
 
+* the top nodes leave tracking at vref/2 and then move against the input's common mode as the
+* bottom plates go from vin to vm; dac_settle shows 0.865 of the step at slow_cold and fast_hot
+.param vtop={vref/2+0.865*(vref/2-vcm)}
+
 xsupply avdd dvdd vref avss board_supplies
 
 * clock and sampling phases
@@ -20,10 +24,10 @@ xcload_in s_in avss cparasitic c=80f
 
 * dac top nodes, settled through the source resistance
 * the differential input steps 3 ns after each evaluate edge: -, +, - on the three evaluations
-vinp src_p 0 pwl(0 {vcm-vstep/2} {tfirst+3n} {vcm-vstep/2} {tfirst+3.1n} {vcm+vstep/2}
-+ {tfirst+period+3n} {vcm+vstep/2} {tfirst+period+3.1n} {vcm-vstep/2})
-vinn src_n 0 pwl(0 {vcm+vstep/2} {tfirst+3n} {vcm+vstep/2} {tfirst+3.1n} {vcm-vstep/2}
-+ {tfirst+period+3n} {vcm-vstep/2} {tfirst+period+3.1n} {vcm+vstep/2})
+vinp src_p 0 pwl(0 {vtop-vstep/2} {tfirst+3n} {vtop-vstep/2} {tfirst+3.1n} {vtop+vstep/2}
++ {tfirst+period+3n} {vtop+vstep/2} {tfirst+period+3.1n} {vtop-vstep/2})
+vinn src_n 0 pwl(0 {vtop+vstep/2} {tfirst+3n} {vtop+vstep/2} {tfirst+3.1n} {vtop-vstep/2}
++ {tfirst+period+3n} {vtop-vstep/2} {tfirst+period+3.1n} {vtop+vstep/2})
 rsrc_p src_p inp 2k
 rsrc_n src_n inn 2k
 xctop_p inp avss cap_cmim w=30.4u l=30.4u

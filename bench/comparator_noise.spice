@@ -12,11 +12,11 @@ xcmp avdd avss clkc cm_tran cm_tran outp outn comparator
 
 * input pair and tail of the comparator, frozen in evaluation with both drains at vdd/2
 * keep these sizes equal to Mtail, Minp and Minn in the comparator schematic
-xtail tail avss avdd avdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xtail tail avss avdd avdd sg13_lv_pmos w=0.3u l=0.2u ng=1
 vcm_ac cm_ac 0 {vcm}
 vin inp cm_ac dc 0 ac 1
-xinp dn inp tail tail sg13_lv_pmos w=16u l=0.5u ng=8
-xinn dp cm_ac tail tail sg13_lv_pmos w=16u l=0.5u ng=8
+xinp dn inp tail tail sg13_lv_pmos w=32u l=0.5u ng=16
+xinn dp cm_ac tail tail sg13_lv_pmos w=32u l=0.5u ng=16
 vdrain_n dn drain_bias 0
 vdrain_p dp drain_bias 0
 vdrain drain_bias avss {vdd/2}

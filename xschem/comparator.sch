@@ -24,23 +24,23 @@ C {lab_pin.sym} -20 400 0 0 {name=l6 lab=clkc}
 C {lab_pin.sym} 20 430 0 1 {name=l7 lab=avss}
 C {lab_pin.sym} 20 400 0 1 {name=l8 lab=avss}
 T {drives tail and both resets} -60 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=Mtail l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=Mtail l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l9 lab=avdd}
 C {lab_pin.sym} 320 30 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 280 0 0 0 {name=l11 lab=clkb}
 C {lab_pin.sym} 320 0 0 1 {name=l12 lab=avdd}
-T {narrow: tail vsd 0.11 v at slow_cold} 360 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=Minp l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak: tail vsd 0.105 v at slow_cold with 0.54 v input} 360 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=Minp l=0.5u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 220 230 0 1 {name=l14 lab=dn}
 C {lab_pin.sym} 180 200 0 0 {name=l15 lab=inp}
 C {lab_pin.sym} 220 200 0 1 {name=l16 lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=Minn l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=Minn l=0.5u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 420 230 0 1 {name=l18 lab=dp}
 C {lab_pin.sym} 380 200 0 0 {name=l19 lab=inn}
 C {lab_pin.sym} 420 200 0 1 {name=l20 lab=tail}
-T {long channel for low vth} 460 190 0 0 0.2 0.2 {}
+T {long channel for low vth, wide for tail headroom} 460 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=Mlatpn l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l21 lab=dn}
 C {lab_pin.sym} 220 430 0 1 {name=l22 lab=sn}
