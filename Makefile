@@ -55,6 +55,10 @@ rules:
 layout-png:
 	python3 layout/plot.py $(SPLIT_DAC_GDS) doc/split_dac_layout.png
 
+# corners outside the locked three, never part of CI; judged into build/signoff/crossings
+crossings: all
+	signoff run -j 3 -v bench/crossings.toml
+
 unit:
 	python3 -m pytest -q tests
 
