@@ -68,7 +68,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: all unit signoff
+test: all unit rules signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
