@@ -3,8 +3,8 @@
 set out [lindex $argv end]
 set pitch 14.0
 set unit 10.0
-set bridge1 {10.785 10.675}
-set bridge2 {10.78 10.675}
+set bridge1 {10.78 10.675}
+set bridge2 {10.645 10.545}
 
 # bits: node row, legs vref vss vm in (um), input leg only on the t row
 set legs {

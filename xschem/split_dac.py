@@ -24,11 +24,12 @@ CAREA = 1.5
 CEDGE = 0.04
 UNIT_UM = 10.0
 
-# wiring of the drawn array (fF): x1 and x2 to ground, t-x1 and x1-x2 coupling
-WIRE_X1 = 0.0
-WIRE_X2 = 0.0
-COUPLING_T_X1 = 0.0
-COUPLING_X1_X2 = 0.0
+# wiring of the drawn array (fF) from its extraction (array_caps bench): x1 and x2 to
+# everything but the other top nodes, t-x1 and x1-x2 coupling; worse side of the two
+WIRE_X1 = 27.46
+WIRE_X2 = 33.22
+COUPLING_T_X1 = 3.80
+COUPLING_X1_X2 = 8.26
 
 # off top switch on X1 or X2 (1.8 fF in a tt ac run) and its tie
 SWITCH_X = 2.1

@@ -64,8 +64,8 @@ C {ipin.sym} -400 2240 0 0 {name=p57 lab=dn_vss1}
 C {ipin.sym} -400 2280 0 0 {name=p58 lab=dn_vss0}
 T {typed by split_dac.py, edit the script} 0 -400 0 0 0.4 0.4 {}
 T {cu = cap_cmim 10 x 10 um, 151.6 ff at typical} 0 -350 0 0 0.3 0.3 {}
-T {b1 = (cx1 + cpx1)/7 - ctx1 = 173.59 ff, drawn 10.76 x 10.65 um} 0 -320 0 0 0.3 0.3 {}
-T {b2 = (cx2 + cpx2)/7 - cx1x2 = 173.56 ff, drawn 10.755 x 10.65 um} 0 -290 0 0 0.3 0.3 {}
+T {b1 = (cx1 + cpx1)/7 - ctx1 = 174.31 ff, drawn 10.78 x 10.675 um} 0 -320 0 0 0.3 0.3 {}
+T {b2 = (cx2 + cpx2)/7 - cx1x2 = 170.04 ff, drawn 10.645 x 10.545 um} 0 -290 0 0 0.3 0.3 {}
 T {wiring capacitance from the extracted layout} 0 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 160 0 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 160 -30 0 1 {name=l1 lab=topp}
@@ -147,14 +147,14 @@ C {sg13g2_pr/cap_cmim.sym} 3680 0 0 0 {name=C23 model=cap_cmim w=10e-6 l=10e-6 m
 C {lab_pin.sym} 3680 -30 0 1 {name=l45 lab=x2p}
 C {lab_pin.sym} 3680 30 0 1 {name=l46 lab=avss}
 T {dummy, fills x2 to 8 cu} 3700 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3840 0 0 0 {name=C24 model=cap_cmim w=10.76e-6 l=10.65e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3840 0 0 0 {name=C24 model=cap_cmim w=10.78e-6 l=10.675e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3840 -30 0 1 {name=l47 lab=x1p}
 C {lab_pin.sym} 3840 30 0 1 {name=l48 lab=topp}
-T {b1 173.60 ff, top plate on x1} 3860 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4000 0 0 0 {name=C25 model=cap_cmim w=10.755e-6 l=10.65e-6 m=1 spiceprefix=X}
+T {b1 174.33 ff, top plate on x1} 3860 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 0 0 0 {name=C25 model=cap_cmim w=10.645e-6 l=10.545e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 -30 0 1 {name=l49 lab=x1p}
 C {lab_pin.sym} 4000 30 0 1 {name=l50 lab=x2p}
-T {b2 173.52 ff, top plate on x1} 4020 40 0 0 0.2 0.2 {}
+T {b2 170.07 ff, top plate on x1} 4020 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 160 500 0 0 {name=C26 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 160 470 0 1 {name=l51 lab=topn}
 C {lab_pin.sym} 160 530 0 1 {name=l52 lab=b8n}
@@ -235,14 +235,14 @@ C {sg13g2_pr/cap_cmim.sym} 3680 500 0 0 {name=C48 model=cap_cmim w=10e-6 l=10e-6
 C {lab_pin.sym} 3680 470 0 1 {name=l95 lab=x2n}
 C {lab_pin.sym} 3680 530 0 1 {name=l96 lab=avss}
 T {dummy, fills x2 to 8 cu} 3700 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3840 500 0 0 {name=C49 model=cap_cmim w=10.76e-6 l=10.65e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3840 500 0 0 {name=C49 model=cap_cmim w=10.78e-6 l=10.675e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3840 470 0 1 {name=l97 lab=x1n}
 C {lab_pin.sym} 3840 530 0 1 {name=l98 lab=topn}
-T {b1 173.60 ff, top plate on x1} 3860 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4000 500 0 0 {name=C50 model=cap_cmim w=10.755e-6 l=10.65e-6 m=1 spiceprefix=X}
+T {b1 174.33 ff, top plate on x1} 3860 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 500 0 0 {name=C50 model=cap_cmim w=10.645e-6 l=10.545e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 470 0 1 {name=l99 lab=x1n}
 C {lab_pin.sym} 4000 530 0 1 {name=l100 lab=x2n}
-T {b2 173.52 ff, top plate on x1} 4020 540 0 0 0.2 0.2 {}
+T {b2 170.07 ff, top plate on x1} 4020 540 0 0 0.2 0.2 {}
 T {bit 8: 4 cu on top, legs sized for tau 0.55 ns at slow_cold} 0 1080 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M1 l=0.13u w=3.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l101 lab=vref}
