@@ -93,3 +93,8 @@ Comparator offset depended on the decisions before it
    The first offset ramp found trip points up to 1 mV apart for one mismatch sample, depending on whether the
    pass began with a positive or a negative decision, because the comparator's kickback into its 2 kohm
    source has not died away within a clock. Every pass now begins with four decisions well below the ramp.
+
+Narrow switches drawn with rule errors
+   The kit's Magic generator drew devices narrower than 0.6 um with Metal1 spacing and area and Via1 spacing
+   errors at the gate contact. The VSS legs, the ties and the bit 0 VREF leg were raised to at least 0.6 um in
+   the schematic and the layout.
