@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading it against the specification, the kit's models
 and hand calculation. Each finding below names a failing case, and the plan was changed as the fix column says.
-A second review of the plan added R2-1 and R2-2, and the review of the first circuit added R3-1 to R3-5. The last column names the bench whose run covers the case, or
+A second review of the plan added R2-1 and R2-2, and the review of the first circuit added R3-1 to R3-6. The last column names the bench whose run covers the case, or
 says that none does yet.
 
 .. list-table::
@@ -131,3 +131,10 @@ says that none does yet.
      - Each block's shortest bench runs once at every crossing, and the results are kept in the crossings
        record.
      - bench/crossings.toml, by make crossings
+   * - R3-6
+     - The break-before-make gate drivers inside split_dac would have set the drawn array's size and its
+       routing, about 120 devices among the legs.
+     - low
+     - The drivers moved into a leaf of their own, dac_drive, on the schematic. split_dac keeps the units,
+       bridges, legs, top-node switches and ties, and is drawn and simulated from its extraction.
+     - split_dac configuration (DRC, LVS, dac_settle on the extracted array), and every converter bench
