@@ -5,13 +5,15 @@ differential input about 0.5 V against a 1.0 V reference, with a 70 MHz clock an
 1.08 to 1.32 V and -20 to 85 C. The converter is fully differential. Its DAC is a split capacitive array of
 cap_cmim units: three balanced 3-bit sub-arrays a side, joined by two series bridge capacitors, with the input
 sampled on the bottom plates of the MSB sub-array and VM-based switching of the bottom plates between VREF, VM
-and VSS. It powers down between frames and wakes to a valid first conversion within 2 us.
+and VSS. The array with its bridges, bottom-plate legs and top-node switches is drawn in Magic Tcl and simulated
+from its extraction; its break-before-make gate drivers are a schematic leaf of their own (dac_drive). It powers
+down between frames and wakes to a valid first conversion 0.82 us after PD falls.
 
 ```
           +------------+  vgp/vgn  +-----------------------------+ topp/topn +------------+
  VINP --->| bootstrap  |---------->|          split_dac          |---------->| comparator |--+ cmpp
  VINN --->|  (x2)      |           | 3 x 3-bit sub-arrays a side |           | StrongARM  |  |
-          +------------+           | 2 bridges, 4-way switches   |           +------------+  |
+          +------------+           | 2 bridges, legs, dac_drive  |           +------------+  |
  VREF --+---------------------+--->|                             |<--+            ^ clkc     |
         |  +------------+     |    +-----------------------------+   | up/dn[8:0]  |          |
         +->| vm_divider |-vmr-+->[vm_buffer]--VM--+                  |   s_top/s_in|          |
@@ -21,6 +23,11 @@ and VSS. It powers down between frames and wakes to a valid first conversion wit
   CLK, START, RST_N -->| sar_ctrl (SystemVerilog, d_cosim, DVDD) |--sample, comp_en, up/dn -+-+
                        |   EOC, READY, DOUT[9:0] ------->   outputs
 ```
+
+![split_dac layout, both sides mirrored about the centre, units above and legs below](doc/split_dac_layout.png)
+
+The drawn array is 45,835 um2 (signoff/split_dac.toml). Its extraction gives 1247 fF on X1 with 29.6 fF of it to
+ground and 3.8 fF of T-to-X1 coupling, so B1 is drawn at 174.3 fF and B2 at 170.1 fF (bench array_caps).
 
 ## Results
 
@@ -64,22 +71,27 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then 
 
 | command | what it does |
 |---|---|
-| `make convert` | builds the netlists and the controller, converts the eight static levels at the typical corner on transistors, and prints each code against the ideal transfer |
-| `make test` | what CI runs: the measurement tests, then `signoff run signoff/sabsar.toml` whole, then the open items |
+| `make convert` | builds the netlists, the drawn array and the controller, converts the eight static levels at the typical corner on transistors, and prints each code against the ideal transfer |
+| `make test` | what CI runs: the measurement tests, the own rule check on the drawn array, then `signoff run` whole on signoff/sabsar.toml and signoff/split_dac.toml, then the open items |
+| `make layout` | draws split_dac in batch Magic into build/layout/split_dac.gds |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn array (layout/rules.py) |
+| `make layout-png` | draws doc/split_dac_layout.png from the GDS |
+| `make crossings` | runs the block benches at the crossing corners of bench/crossings.toml, outside CI ([record](doc/crossings.rst)) |
 
-The project needs these tools on the machine: ngspice (45), xschem, Icarus Verilog, GNU make, Python 3 with
-numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command, which runs every
-bench at the corners and judges each figure against the locked limits. `.ci/run` installs the Python packages
-and fails when a tool is missing.
+The project needs these tools on the machine: ngspice (45), xschem, Magic, Icarus Verilog, GNU make, Python 3
+with numpy, pytest and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
+command, which runs every bench at the corners and judges each figure against the locked limits. `.ci/run`
+installs the Python packages and fails when a tool is missing.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics and xschemrc; split_dac.sch is typed by split_dac.py, and the bias, VM and decoupling cells by leaf_cells.py |
+| xschem/ | leaf schematics and xschemrc; split_dac.sch and dac_drive.sch are typed by split_dac.py, and the bias, VM and decoupling cells by leaf_cells.py |
+| layout/ | split_dac.tcl, the Magic script of the drawn array; rules.py, the own rule check; plot.py, the layout picture |
 | spice/ | sabsar_core.spice and sabsar_top.spice, the levels above the leaves |
 | rtl/ | sar_ctrl.sv, the controller, and its d_cosim wrapper |
-| bench/ | ngspice decks, the shared fixture, the measurement scripts |
-| signoff/ | sabsar.toml, the locked sabsar.limits.toml, pending |
-| doc/ | design review, design failures, CPU time of the benches |
-| tests/ | pytest for the measurement scripts |
+| bench/ | ngspice decks, the shared fixture, the measurement scripts, crossings.toml |
+| signoff/ | sabsar.toml, the locked sabsar.limits.toml, split_dac.toml for the drawn array, pending |
+| doc/ | design review, design failures, crossings, CPU time of the benches, the layout picture |
+| tests/ | pytest for the measurement scripts and the rule check, cases/, faults/ |
