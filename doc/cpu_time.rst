@@ -1,9 +1,10 @@
 CPU time of the benches
 =======================
 
-Each figure is the time of one ngspice run in a whole ``signoff run signoff/sabsar.toml`` of the committed
-design on this machine (8 cores, at most eight runs at once, one thread a run, nothing else running), taken from
-the run folder's file times. With no more runs than cores, the wall time of a run is close to its CPU time.
+Each figure is the time of one ngspice run in a whole ``make test`` of the committed design on a fresh clone on
+this machine (8 cores, one thread a run), taken from the run folder's file times. The split array is simulated
+from its capacitance-only extraction. With eight runs or fewer at once the wall time of a run is close to its CPU
+time, but the static runs shared the cores with the 30 offset and 30 DNL samples.
 
 .. list-table::
    :header-rows: 1
@@ -11,37 +12,42 @@ the run folder's file times. With no more runs than cores, the wall time of a ru
    * - bench
      - runs
      - minutes a run
-     - plan's cap
-   * - static (whole circuit, 10 conversions after wake)
-     - 3 corners
-     - 12.2 to 12.6
-     - 8
+     - minutes together
    * - dynamic (whole circuit, 32 conversions after wake)
      - typical
-     - 33.4
-     - 20
+     - 35.5
+     - 35.5
+   * - static (whole circuit, 10 conversions after wake)
+     - 3 corners
+     - 13.2 to 13.9
+     - 40.5
    * - wake (whole circuit, wake and two conversions)
      - 3 corners
-     - 5.7 to 6.3
-     - 8
+     - 5.6 to 6.0
+     - 17.4
    * - powerdown (whole circuit, mostly idle)
      - 3 corners
-     - 0.5 to 0.6
-     - 8
-   * - dac_dnl (split_dac and bootstraps)
+     - 0.6
+     - 1.8
+   * - comparator_offset (comparator, two ramps)
      - 30 mismatch samples at typical
-     - 0.3 on average, 9.1 together
-     -
-   * - dac_settle (split_dac and bootstraps)
-     - 3 corners
-     - 0.8 to 1.0
-     -
+     - 0.6 to 0.9
+     - 20.4
+   * - dac_dnl (split_dac, dac_drive and bootstraps)
+     - 30 mismatch samples at typical
+     - 0.3 to 0.4
+     - 9.8
+   * - dac_settle (split_dac, dac_drive and bootstraps)
+     - 3 corners, in each configuration
+     - 1.2 to 1.4
+     - 3.9 twice
    * - comparator, vm_loop, bias_startup, powerdown_cells
      - 3 corners each
      - under 0.1
-     -
+     - 0.2
 
-The whole run costs about 100 core-minutes, within the plan's 160, and took 35 minutes of wall time, bounded by
-the dynamic record. The static and dynamic runs exceed their caps of 8 and 20 core-minutes. The whole circuit
-has about 380 MOS devices, and most of a converter run goes to the 1.8 us wake before the first conversion and to
-the 20 to 30 time steps that every clock edge costs. On a 2-core machine the run would take about 55 minutes.
+The whole run costs about 134 core-minutes, within the 150 allowed, and ``.ci/run`` took 37 minutes of wall
+time, bounded by the dynamic record. That record alone takes 35.5 minutes, at the edge of the 35 minutes that a
+single run may take, and is the first run to shorten. Moving the wake from nine frames to four took about one
+minute from each static run, while the extracted array added about as much. On a 2-core machine the whole run
+would take about 70 minutes.
