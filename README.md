@@ -31,38 +31,45 @@ ground and 3.8 fF of T-to-X1 coupling, so B1 is drawn at 174.3 fF and B2 at 170.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sabsar.toml` of the committed design, on the schematics
-with estimated wire loads (nothing is drawn or extracted yet), at typical (tt, 1.2 V, 27 C), slow_cold (ss,
-1.08 V, -20 C) and fast_hot (ff, 1.32 V, 85 C). The transistor simulations carry no device noise.
+Every figure below comes from one whole `make test` of the committed design on a fresh clone, which runs
+`signoff run` on signoff/sabsar.toml and signoff/split_dac.toml at typical (tt, 1.2 V, 27 C), slow_cold (ss,
+1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The split array is simulated from its
+extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. The
+transistor simulations carry no device noise. The margin column gives each row's smallest margin over its
+corners.
 
-| row | figure | limit | typical | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| static codes, eight levels | static.max_error_lsb | <= 3 LSB | 1 | 1 | 1 |
-| ENOB, 2.34 MHz at -0.5 dBFS | dynamic.enob_bits | >= 9.2 bit | 10.11 | not run | not run |
-| analog power at 5 MS/s | dynamic.analog_power_mw | <= 0.6 mW | 0.150 | not run | not run |
-| comparator, 0.5 mV | comparator.resolve_ns | <= 6 ns | 1.61 | 2.81 | 1.21 |
-| bridge carry DNL, 30 mismatch samples | dac_dnl.max_carry_dnl_lsb | <= 1 LSB | 0.262 | not run | not run |
-| first conversion after power-down | wake.first_conversion_us | <= 2 us | 1.82 | 1.82 | 1.82 |
-| VM at the first sampling instant | wake.vm_error_lsb | <= 0.5 LSB | 0.0001 | 0.0005 | 0.0006 |
-| first code after wake | wake.first_code_error_lsb | <= 3 LSB | 0 | 0 | 0 |
-| AVDD current in power-down | powerdown.iavdd_ua | <= 2 uA | 0.027 | 0.0025 | 0.534 |
-| VM buffer phase margin | vm_loop.phase_margin_deg | >= 60 deg | 73.6 | 74.8 | 71.6 |
-| bias start-up | bias_startup.start_us | <= 0.5 us | 0.044 | 0.050 | 0.039 |
-| model ENOB, model agreement | model.* | | not built | not built | not built |
+| row | figure | limit | typical | slow_cold | fast_hot | margin |
+|---|---|---|---|---|---|---|
+| static codes, eight levels (extracted array) | static.max_error_lsb | <= 3 LSB | 1 | 2 | 2 | 1 LSB |
+| ENOB, 2.34 MHz at -0.5 dBFS | dynamic.enob_bits | >= 9.2 bit | 9.73 | not run | not run | 0.53 bit |
+| analog power at 5 MS/s | dynamic.analog_power_mw | <= 0.6 mW | 0.154 | not run | not run | 0.446 mW |
+| comparator, 0.5 mV | comparator.resolve_ns | <= 6 ns | 2.28 | 3.71 | 1.83 | 2.29 ns |
+| bridge carry DNL, 30 mismatch samples (extracted array) | dac_dnl.max_carry_dnl_lsb | <= 1 LSB | 0.547 | not run | not run | 0.453 LSB |
+| first conversion after power-down | wake.first_conversion_us | <= 2 us | 0.82 | 0.82 | 0.82 | 1.18 us |
+| VM at the first sampling instant | wake.vm_error_lsb | <= 0.5 LSB | 0.0008 | 0.0008 | 0.0003 | 0.499 LSB |
+| first code after wake | wake.first_code_error_lsb | <= 3 LSB | 0 | 1 | 1 | 2 LSB |
+| AVDD current in power-down | powerdown.iavdd_ua | <= 2 uA | 0.027 | 0.0025 | 0.533 | 1.47 uA |
+| VM buffer phase margin | vm_loop.phase_margin_deg | >= 60 deg | 73.6 | 74.8 | 71.6 | 11.6 deg |
+| bias start-up | bias_startup.start_us | <= 0.5 us | 0.044 | 0.050 | 0.039 | 0.45 us |
+| model ENOB, model agreement | model.* | | not built | not built | not built | |
 
 The dynamic record runs at typical only, as its locked row sets, and signoff draws the 30 mismatch samples of the
-carry DNL at typical. The same run holds the project's own rows from the design review, all met: comparator and
-VM buffer tail Vsd at least 0.110 V, DAC weight settling within 0.080 LSB in 5.5 ns, tracking within 0.003 LSB,
-X1 and X2 between 0.067 and 0.925 V, input switch Vgs at least 0.953 of the supply, bootstrap stress 1.437 V at
-fast_hot, codes 1023 and 0 at +-1.05 V, and 0.041 uA of VREF current in power-down.
+carry DNL at typical. The same run holds the project's own rows, all met: comparator and VM buffer tail Vsd at
+least 0.142 V, DAC weight settling within 0.122 LSB in 5.5 ns (slow_cold) and tracking within 0.001 LSB, X1 and
+X2 between 0.066 and 0.924 V, input switch Vgs at least 0.963 of the supply, bootstrap stress 1.416 V at
+fast_hot, codes 1023 and 0 at +-1.05 V, VREF at every decision edge within 0.036 LSB of the 256 LSB weight
+(0.141 mV), 0.041 uA of VREF current and 0.533 uA summed over the cells in power-down. The array's own
+configuration passes DRC and LVS, holds the weight settling on the extracted array, finds the drawn bridges within
+0.09 fF (B1) and 0.19 fF (B2) of the sizes that the extraction asks for, and catches the planted layout fault.
 
-In power-down at fast_hot the cells draw, each on its own branch (powerdown_cells bench): split_dac 0.247 uA,
-bias 0.150, clockgen 0.050, the two bootstraps 0.040, vm_buffer 0.030, comparator 0.016 and decap nothing, 0.534
-uA together.
+The comparator's untrimmed offset over the 30 mismatch samples at typical is 0.05 mV on average with a sigma of
+1.10 mV, from -1.94 to +1.96 mV (comparator_offset, schematic); the 1 LSB stretch row is missed by 0.01 mV.
 
-The run also prints figures that no row holds yet: a peak of 0.45 to 0.69 mA from the 50 ohm input source when
-the array leaves tracking (powerdown bench, from the bootstrap's turn-off, which is open), and 4.8 LSB of VREF
-swing over the dynamic record at typical.
+The run also prints figures that no row holds yet: a peak of 0.45 to 0.68 mA from the 50 ohm input source when
+the array leaves tracking (powerdown bench, from the bootstrap's turn-off, which is open), and 4.0 LSB of VREF
+swing over the dynamic record at typical, which falls between decisions. The crossings outside the three corners
+are recorded in [doc/crossings.rst](doc/crossings.rst), and the CPU time of every bench in
+[doc/cpu_time.rst](doc/cpu_time.rst).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then the open items stand in
 [signoff/pending](signoff/pending), which CI prints.
