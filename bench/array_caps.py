@@ -10,12 +10,8 @@ import re
 import sys
 from pathlib import Path
 
-# cap_cmim at typical (fF/um2 and fF/um of edge on both sides), as in xschem/split_dac.py
-CAREA = 1.5
-CEDGE = 0.04
-
-# off top-node switch and tie on an x node, whose junctions the netlist holds as devices
-SWITCH_X = 2.1
+sys.path.insert(0, str(Path(__file__).parents[1] / "xschem"))
+from split_dac import SWITCH_X, mim  # noqa: E402
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "k": 1e3}
 
@@ -82,7 +78,7 @@ def split_dac_elements(lines):
                 raise NetlistError(f"cap_cmim without w or l: {line}")
             w = number(values["w"]) / 1e-6
             l = number(values["l"]) / 1e-6
-            mims.append((words[1], words[2], CAREA * w * l + 2 * CEDGE * (w + l)))
+            mims.append((words[1], words[2], mim(w, l)))
     if not found:
         raise NetlistError("no subcircuit split_dac")
     if not mims:
