@@ -98,3 +98,10 @@ Narrow switches drawn with rule errors
    The kit's Magic generator drew devices narrower than 0.6 um with Metal1 spacing and area and Via1 spacing
    errors at the gate contact. The VSS legs, the ties and the bit 0 VREF leg were raised to at least 0.6 um in
    the schematic and the layout.
+
+Comparator tail headroom at the input common-mode crossings
+   With the top nodes taken at the input's common mode, 0.55 V left the comparator's tail too little Vsd at
+   slow_cold (the figure of that first crossing run was not kept). The input pair went from 16 um to 32 um and
+   the tail from 0.13 um to 0.2 um long. The bench now maps the input common mode to the top nodes' (they move
+   against it once the bottom plates leave the input), which makes 0.45 V the worst case, with 0.105 V of tail
+   Vsd against 0.1 V (crossings, run B). The wider pair also lowered the offset sigma from 1.7 mV to 1.1 mV.

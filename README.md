@@ -26,8 +26,8 @@ down between frames and wakes to a valid first conversion 0.82 us after PD falls
 
 ![split_dac layout, both sides mirrored about the centre, units above and legs below](doc/split_dac_layout.png)
 
-The drawn array is 45,835 um2 (signoff/split_dac.toml). Its extraction gives 1247 fF on X1 with 29.6 fF of it to
-ground and 3.8 fF of T-to-X1 coupling, so B1 is drawn at 174.3 fF and B2 at 170.1 fF (bench array_caps).
+The drawn array is 45,835 um2. In the run that made the results below, its extracted layout gives 1247 fF on X1 with 29.6 fF of it to
+ground and 3.8 fF of T-to-X1 coupling, so B1 is drawn at 174.3 fF and B2 at 170.1 fF (bench array_caps of signoff/split_dac.toml).
 
 ## Results
 
