@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory'
 STATIC_RUN := build/signoff/sabsar.sim.static/spec/static/typical
 
-.PHONY: all netlists cosim layout convert rules layout-png crossings test unit signoff clean
+.PHONY: all netlists cosim layout convert rules unit-check layout-png crossings test unit signoff clean
 
 all: netlists cosim layout
 
@@ -52,6 +52,16 @@ SPLIT_DAC_GDS := build/layout/split_dac.gds
 rules:
 	python3 layout/rules.py $(SPLIT_DAC_GDS)
 
+# one unit with a wire under it: its top plate must carry only its fringe
+build/layout/unit/unit_check.spice: layout/unit_check.tcl
+	@mkdir -p build/layout/unit
+	rm -f build/layout/unit/*.mag build/layout/unit/*.ext
+	cd build/layout/unit && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/unit_check.tcl > magic.log 2>&1
+	test -s $@
+
+unit-check: build/layout/unit/unit_check.spice
+	python3 bench/unit_fringe.py $<
+
 layout-png:
 	python3 layout/plot.py $(SPLIT_DAC_GDS) doc/split_dac_layout.png
 
@@ -68,7 +78,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: all unit rules signoff
+test: all unit rules unit-check signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -23,10 +23,13 @@ xcload_top s_top avss cparasitic c=60f
 xcload_in s_in avss cparasitic c=80f
 
 * dac top nodes, settled through the source resistance
-* the differential input steps 3 ns after each evaluate edge: -, +, - on the three evaluations
-vinp src_p 0 pwl(0 {vtop-vstep/2} {tfirst+3n} {vtop-vstep/2} {tfirst+3.1n} {vtop+vstep/2}
+* the differential input steps 3 ns after each evaluate edge: -5 mV, then +0.5 mV and -0.5 mV,
+* which are measured. The first evaluation only sets the output latch, which starts metastable
+* from the operating point and can tip either way at the first edge.
+.param vset=-5m
+vinp src_p 0 pwl(0 {vtop+vset/2} {tfirst+3n} {vtop+vset/2} {tfirst+3.1n} {vtop+vstep/2}
 + {tfirst+period+3n} {vtop+vstep/2} {tfirst+period+3.1n} {vtop-vstep/2})
-vinn src_n 0 pwl(0 {vtop+vstep/2} {tfirst+3n} {vtop+vstep/2} {tfirst+3.1n} {vtop-vstep/2}
+vinn src_n 0 pwl(0 {vtop-vset/2} {tfirst+3n} {vtop-vset/2} {tfirst+3.1n} {vtop-vstep/2}
 + {tfirst+period+3n} {vtop-vstep/2} {tfirst+period+3.1n} {vtop+vstep/2})
 rsrc_p src_p inp 2k
 rsrc_n src_n inn 2k

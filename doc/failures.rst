@@ -76,6 +76,14 @@ Comparator output latch metastable at the operating point
    bench, first run). Silicon leaves that point at once, so the benches start the latch in one of its stable
    states (.ic or .nodeset on the decision output). The total in power-down is then 0.53 uA at fast_hot.
 
+Comparator bench lost its positive decision at slow_hot
+   At ss, 1.08 V and 85 C (crossings) the comparator bench's first evaluation, meant to leave the output latch
+   negative, came out positive, so the measured positive evaluation that follows made no edge and gave no
+   resolve time. The output latch starts metastable at the operating point, as in the power-down benches, and
+   tipped positive within 0.5 ns of the first evaluate edge, before the 0.5 mV input could act. The first
+   evaluation now gets -5 mV, which sets the latch whatever its start, and the two measured evaluations stay
+   at +0.5 mV and -0.5 mV (3.74 ns at slow_hot).
+
 Input shorted to ground inside the bootstrap at every hold entry (open)
    When s_in falls, the bootstrap's fast inverter turns on the bottom-plate pull-down (M4) while the device that
    joins the input to the bottom plate (M9, gated by the boosted gate) is still on for 0.6 to 0.9 ns, so each
