@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory'
 STATIC_RUN := build/signoff/sabsar.sim.static/spec/static/typical
 
-.PHONY: all netlists cosim layout convert rules layout-png crossings test unit signoff clean
+.PHONY: all netlists cosim logic logic-bench layout convert rules layout-png crossings test unit signoff clean
 
 all: netlists cosim layout
 
@@ -42,6 +42,22 @@ cosim: build/cosim/sar_ctrl.vvp
 build/cosim/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -Wall -o $@ -s sar_ctrl_cosim $^
+
+# controller testbench around its reference model, and the reset test
+TESTBENCHES := sar_ctrl_tb sar_ctrl_reset_tb
+
+logic: $(TESTBENCHES:%=build/logic/%.vvp)
+
+build/logic/sar_ctrl_tb.vvp: tb/sar_ctrl_tb.sv tb/sar_ctrl_reference.sv rtl/sar_ctrl.sv
+build/logic/sar_ctrl_reset_tb.vvp: tb/sar_ctrl_reset_tb.sv rtl/sar_ctrl.sv
+
+build/logic/%.vvp:
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ -s $* $^
+
+logic-bench: logic
+	vvp -n build/logic/sar_ctrl_tb.vvp
+	vvp -n build/logic/sar_ctrl_reset_tb.vvp
 
 convert: all
 	signoff sim signoff/sabsar.toml static --corner typical
