@@ -3,6 +3,7 @@
 module sar_ctrl_reset_tb;
 
     localparam realtime PERIOD = 14.286;
+    localparam int FRAME_CYCLES = 14;
 
     logic clk = 1'b0;
     bit clock_running = 1'b1;
@@ -71,6 +72,8 @@ module sar_ctrl_reset_tb;
     endtask
 
     initial begin
+        watching = $test$plusargs("watch_from_power_up");
+
         // power-up with every input unknown, then reset alone
         #5.3;
         rst_n = 1'b0;
@@ -90,9 +93,9 @@ module sar_ctrl_reset_tb;
         // wake with START low, then conversions
         start = 1'b0;
         pd = 1'b0;
-        cycles(14 * 8);
+        cycles(FRAME_CYCLES * 8);
         start = 1'b1;
-        cycles(14 * 6 + 8);
+        cycles(FRAME_CYCLES * 6 + 8);
 
         // PD in mid-conversion, START and CMP unknown while it is held
         watching = 1'b0;

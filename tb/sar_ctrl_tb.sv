@@ -3,7 +3,8 @@
 module sar_ctrl_tb;
 
     localparam realtime PERIOD = 14.286;
-    localparam int LAST_SLOT = 13;
+    localparam int FRAME_CYCLES = 14;
+    localparam int LAST_SLOT = FRAME_CYCLES - 1;
     localparam int REPORTED_MISMATCHES = 20;
 
     logic clk = 1'b0;
@@ -198,7 +199,7 @@ module sar_ctrl_tb;
         cycles(3);
         release_clear();
         start = 1'b1;
-        cycles(14 * 40);
+        cycles(FRAME_CYCLES * 40);
 
         // START dropping and rising at odd cycles
         repeat (300) begin
@@ -213,19 +214,19 @@ module sar_ctrl_tb;
                 until_slot(slot, 1);
                 inside_cycle();
                 power_down(1 + draw(40));
-                cycles(14 * (6 + draw(3)));
+                cycles(FRAME_CYCLES * (6 + draw(3)));
             end
         end
 
         // reset and power-down during the wake
         for (int frame = 0; frame < 4; frame++) begin
             repeat (3) begin
-                until_slot(draw(14), 1);
+                until_slot(draw(FRAME_CYCLES), 1);
                 inside_cycle();
                 pd = 1'b1;
                 cycles(2);
                 release_clear();
-                cycles(14 * frame + 2 + draw(12));
+                cycles(FRAME_CYCLES * frame + 2 + draw(12));
                 odd_moment();
                 wake_resets++;
                 if (draw(2)) begin
@@ -235,7 +236,7 @@ module sar_ctrl_tb;
                 end else begin
                     power_down(1 + draw(5));
                 end
-                cycles(14 * 8);
+                cycles(FRAME_CYCLES * 8);
             end
         end
 
@@ -244,17 +245,18 @@ module sar_ctrl_tb;
         rst_n = 1'b0;
         start = 1'b0;
         release_clear();
-        cycles(14 * 6 + draw(14));
+        cycles(FRAME_CYCLES * 6 + draw(FRAME_CYCLES));
         odd_moment();
         start = 1'b1;
-        cycles(14 * 20);
+        cycles(FRAME_CYCLES * 20);
 
         // everything at random
         random_run(20000, 12, 500, 700);
 
-        cycles(14 * 3);
+        cycles(FRAME_CYCLES * 3);
         if (checks == 0) $fatal(1, "no checks made");
-        $display("controller bench: %0d checks, %0d conversions interrupted, %0d resets in the wake", checks, interrupted, wake_resets);
+        $display("controller bench: %0d checks, %0d conversions interrupted, %0d resets or power-downs in the wake",
+                 checks, interrupted, wake_resets);
         $display("failures = %0d", failures);
         $display("conversions = %0d", conversions);
         $finish(0);
