@@ -71,6 +71,10 @@ swing over the dynamic record at typical, which falls between decisions. The cro
 are recorded in [doc/crossings.rst](doc/crossings.rst), and the CPU time of every bench in
 [doc/cpu_time.rst](doc/cpu_time.rst).
 
+The controller's own bench and reset test, run alone with `signoff sim signoff/sabsar.toml logic --corner
+typical`, give 0 failures over 744 checked conversions and 0 unknown output bits after reset
+([controller](doc/controller.rst)). They are not yet part of a whole `make test` run.
+
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then the open items stand in
 [signoff/pending](signoff/pending), which CI prints.
 
@@ -80,6 +84,7 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then 
 |---|---|
 | `make convert` | builds the netlists, the drawn array and the controller, converts the eight static levels at the typical corner on transistors, and prints each code against the ideal transfer |
 | `make test` | what CI runs: the measurement tests, the own rule check on the drawn array, then `signoff run` whole on signoff/sabsar.toml and signoff/split_dac.toml, then the open items |
+| `make logic-bench` | builds the controller bench and reset test in Icarus and runs them, printing their figures |
 | `make layout` | draws split_dac in batch Magic into build/layout/split_dac.gds |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn array (layout/rules.py) |
 | `make layout-png` | draws doc/split_dac_layout.png from the GDS |
@@ -98,7 +103,8 @@ installs the Python packages and fails when a tool is missing.
 | layout/ | split_dac.tcl, the Magic script of the drawn array; rules.py, the own rule check; plot.py, the layout picture |
 | spice/ | sabsar_core.spice and sabsar_top.spice, the levels above the leaves |
 | rtl/ | sar_ctrl.sv, the controller, and its d_cosim wrapper |
+| tb/ | the controller bench, its reference model and the reset test |
 | bench/ | ngspice decks, the shared fixture, the measurement scripts, crossings.toml |
 | signoff/ | sabsar.toml, the locked sabsar.limits.toml, split_dac.toml for the drawn array, pending |
-| doc/ | design review, design failures, crossings, CPU time of the benches, the layout picture |
-| tests/ | pytest for the measurement scripts and the rule check, cases/, faults/ |
+| doc/ | controller, design review, design failures, crossings, CPU time of the benches, the layout picture |
+| tests/ | pytest for the measurement scripts, the rule check and the controller benches, cases/, faults/ |
