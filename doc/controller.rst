@@ -27,7 +27,7 @@ Ports
      - power-down, active high, which acts on the controller exactly as reset does
    * - start
      - input
-     - a conversion starts in every frame that begins while START is high
+     - a conversion starts in each frame that begins while START is high
    * - cmp
      - input
      - comparator decision, high when the residue of the current trial is positive
@@ -107,11 +107,11 @@ that starts its cycle, and UP and DN come straight from the flip-flops that take
      -
 
 The code is offset binary, so an input at the middle of code 512 gives its first decision high. The first
-decision is taken with no weight switched, and each later one with every higher weight set by its own decision,
+decision is taken with no weight switched, and each later one with the higher weights set by the earlier decisions,
 which gives ten decisions from nine weights.
 
 A frame that begins with START low is a waiting frame. SAMPLE is then high for cycles 0 to 12 and low for cycle
-13, so that the bootstrap capacitors recharge before every possible sampling instant, and COMP_EN, UP and DN stay
+13, so that the bootstrap capacitors recharge before any sampling instant, and COMP_EN, UP and DN stay
 low. A conversion therefore always follows a cycle with SAMPLE low and tracks for three full cycles. START is
 read only at the frame's last rising edge, so a change of START in the middle of a frame has no effect on that
 frame.
@@ -119,7 +119,7 @@ frame.
 Power-down and wake
 -------------------
 
-Asserting PD or RST_N clears every register at once, and every output goes low, DOUT included. A conversion that
+Asserting PD or RST_N clears all registers at once, and all outputs go low, DOUT included. A conversion that
 is interrupted gives no EOC. The release passes through a two-stage synchroniser, so the controller starts on
 the third rising edge after the release, and SAMPLE rises on that edge. Four waiting frames then follow, with
 READY low whatever START is. READY rises on the 58th rising edge after the release (0.83 us at most) and stays
@@ -130,10 +130,10 @@ Verification
 
 The controller bench (tb/sar_ctrl_tb.sv) drives sar_ctrl and a cycle model of it written from this description
 (tb/sar_ctrl_reference.sv) with the same inputs, and compares SAMPLE, COMP_EN, EOC, READY, UP, DN and DOUT one
-nanosecond before every clock edge. CMP comes from a behavioural converter, which holds a new input level at
-every falling edge of SAMPLE and answers the sign of the residue left by the UP and DN outputs at each rising
+nanosecond before each clock edge. CMP comes from a behavioural converter, which holds a new input level at
+each falling edge of SAMPLE and answers the sign of the residue left by the UP and DN outputs at each rising
 edge that COMP_EN enables. At other times CMP is random, so a decision taken in the wrong cycle changes the code.
-At every EOC the bench also compares DOUT with the ideal code of the held level. Levels are drawn uniformly over
+At each EOC the bench also compares DOUT with the ideal code of the held level. Levels are drawn uniformly over
 the range, around the carries of the sub-arrays, and up to 12 LSB past either end, where the code must stay at
 0 or 1023. Inputs change at least 1 ns away from any clock edge. The sequence, with a fixed seed, runs conversions
 back to back from the wake, drops and raises START at random cycles, asserts PD twice in every cycle of a
@@ -141,7 +141,7 @@ conversion, resets or powers down the controller in each of the four wake frames
 shorter than a clock), holds START low through a wake, and ends with 20,000 clocks of random START, PD and
 reset.
 
-The reset test (tb/sar_ctrl_reset_tb.sv) starts with every input unknown, asserts reset, and counts the output
+The reset test (tb/sar_ctrl_reset_tb.sv) starts with all inputs unknown, asserts reset, and counts the output
 bits that are unknown (x or z), four times a clock period, from the first clock edge after the assertion to the
 end. The window covers reset alone, PD held across the release of reset with the clock stopped for 30 periods,
 the wake and six conversions, PD asserted during a conversion with START unknown, and reset with PD unknown. CMP
@@ -173,6 +173,6 @@ signoff/sabsar.toml, which runs once with no corner.
 The same run makes 379,962 comparisons, with 47 conversions interrupted by PD and 17 resets or power-downs
 in the wake. Each bench has a self-test in tests/test_logic_bench.py. With ``+late_eoc`` the controller bench
 expects EOC one cycle late and must count failures, and with ``+watch_from_power_up`` the reset test starts
-counting before reset is asserted and must count every output bit as unknown. The planted fault
+counting before reset is asserted and must count all 32 output bits as unknown. The planted fault
 tests/faults/early_first_decision.patch loads the decision pointer for the hold cycle. The controller bench
 then counts 58,979 failures and the reset test 807 unknown output bits.
