@@ -37,6 +37,7 @@ rpd pd_source pd 50
 .control
 set num_threads=1
 save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 ready diff vref xsupplies.vref_source xadc.xcore.clkc
++ v.xsupplies.vavdd#branch v.xsupplies.vdvdd#branch v.xsupplies.vvref#branch
 run
 let code = v(dout0)+2*v(dout1)+4*v(dout2)+8*v(dout3)+16*v(dout4)+32*v(dout5)+64*v(dout6)+128*v(dout7)+256*v(dout8)+512*v(dout9)
 meas tran ready_time when v(ready)=0.5 rise=1
@@ -82,6 +83,18 @@ let when = first + 9*14*clock + 3*clock
 meas tran level9 find v(diff) at=$&when
 let when = first + 10*14*clock + 0.5*clock
 meas tran code9 find code at=$&when
+
+* supply and reference currents over the ten conversions
+let record_end = first + 10*14*clock
+meas tran iavdd avg i(v.xsupplies.vavdd) from=$&first to=$&record_end
+meas tran idvdd avg i(v.xsupplies.vdvdd) from=$&first to=$&record_end
+meas tran ivref avg i(v.xsupplies.vvref) from=$&first to=$&record_end
+let avdd_current_ua = -iavdd * 1e6
+let dvdd_current_ua = -idvdd * 1e6
+let vref_current_ua = -ivref * 1e6
+echo avdd_current_ua = $&avdd_current_ua
+echo dvdd_current_ua = $&dvdd_current_ua
+echo vref_current_ua = $&vref_current_ua
 
 * vref at every decision edge, against the board's reference
 meas tran vref_board find v(xsupplies.vref_source) at=1n

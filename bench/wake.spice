@@ -30,6 +30,7 @@ set num_threads=1
 save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 pd ready xadc.xcore.vm vinp_source vinn_source
 run
 let code = v(dout0)+2*v(dout1)+4*v(dout2)+8*v(dout3)+16*v(dout4)+32*v(dout5)+64*v(dout6)+128*v(dout7)+256*v(dout8)+512*v(dout9)
+wrdata wake_waveform.txt v(pd) v(ready) v(xadc.xcore.vm) code
 let clock = 1/70e6
 meas tran pd_fall when v(pd)=0.5 fall=1
 meas tran ready_rise when v(ready)=0.5 rise=1
