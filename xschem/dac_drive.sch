@@ -91,18 +91,18 @@ C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=vm_gate8}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=s_in}
 C {lab_pin.sym} 420 30 0 1 {name=l11 lab=avss}
 C {lab_pin.sym} 420 0 0 1 {name=l12 lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M4 l=0.13u w=3.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M4 l=0.13u w=5.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l13 lab=avdd}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=s_in_late}
 C {lab_pin.sym} 20 230 0 1 {name=l15 lab=vm_stack8_0}
 C {lab_pin.sym} 20 200 0 1 {name=l16 lab=avdd}
-T {vm gate rise in 0.5 ns} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=M5 l=0.13u w=3.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {three high on the msb group, so wider there} 40 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=M5 l=0.13u w=5.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l17 lab=vm_stack8_0}
 C {lab_pin.sym} 180 200 0 0 {name=l18 lab=up_vss8}
 C {lab_pin.sym} 220 230 0 1 {name=l19 lab=vm_stack8_1}
 C {lab_pin.sym} 220 200 0 1 {name=l20 lab=avdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=M6 l=0.13u w=3.1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=M6 l=0.13u w=5.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l21 lab=vm_stack8_1}
 C {lab_pin.sym} 380 200 0 0 {name=l22 lab=dn_vss8}
 C {lab_pin.sym} 420 230 0 1 {name=l23 lab=vm_gate8}
@@ -166,18 +166,18 @@ C {lab_pin.sym} 1320 -30 0 1 {name=l65 lab=vm_gate7}
 C {lab_pin.sym} 1280 0 0 0 {name=l66 lab=s_in}
 C {lab_pin.sym} 1320 30 0 1 {name=l67 lab=avss}
 C {lab_pin.sym} 1320 0 0 1 {name=l68 lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=M18 l=0.13u w=1.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=M18 l=0.13u w=2.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l69 lab=avdd}
 C {lab_pin.sym} 880 200 0 0 {name=l70 lab=s_in_late}
 C {lab_pin.sym} 920 230 0 1 {name=l71 lab=vm_stack7_0}
 C {lab_pin.sym} 920 200 0 1 {name=l72 lab=avdd}
-T {vm gate rise in 0.5 ns} 940 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 200 0 0 {name=M19 l=0.13u w=1.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {three high on the msb group, so wider there} 940 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 200 0 0 {name=M19 l=0.13u w=2.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 170 0 1 {name=l73 lab=vm_stack7_0}
 C {lab_pin.sym} 1080 200 0 0 {name=l74 lab=up_vss7}
 C {lab_pin.sym} 1120 230 0 1 {name=l75 lab=vm_stack7_1}
 C {lab_pin.sym} 1120 200 0 1 {name=l76 lab=avdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=M20 l=0.13u w=1.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 200 0 0 {name=M20 l=0.13u w=2.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 170 0 1 {name=l77 lab=vm_stack7_1}
 C {lab_pin.sym} 1280 200 0 0 {name=l78 lab=dn_vss7}
 C {lab_pin.sym} 1320 230 0 1 {name=l79 lab=vm_gate7}
@@ -241,18 +241,18 @@ C {lab_pin.sym} 2220 -30 0 1 {name=l121 lab=vm_gate6}
 C {lab_pin.sym} 2180 0 0 0 {name=l122 lab=s_in}
 C {lab_pin.sym} 2220 30 0 1 {name=l123 lab=avss}
 C {lab_pin.sym} 2220 0 0 1 {name=l124 lab=avss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M32 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M32 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l125 lab=avdd}
 C {lab_pin.sym} 1780 200 0 0 {name=l126 lab=s_in_late}
 C {lab_pin.sym} 1820 230 0 1 {name=l127 lab=vm_stack6_0}
 C {lab_pin.sym} 1820 200 0 1 {name=l128 lab=avdd}
-T {vm gate rise in 0.5 ns} 1840 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=M33 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {three high on the msb group, so wider there} 1840 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=M33 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 1 {name=l129 lab=vm_stack6_0}
 C {lab_pin.sym} 1980 200 0 0 {name=l130 lab=up_vss6}
 C {lab_pin.sym} 2020 230 0 1 {name=l131 lab=vm_stack6_1}
 C {lab_pin.sym} 2020 200 0 1 {name=l132 lab=avdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 200 0 0 {name=M34 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 200 0 0 {name=M34 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 170 0 1 {name=l133 lab=vm_stack6_1}
 C {lab_pin.sym} 2180 200 0 0 {name=l134 lab=dn_vss6}
 C {lab_pin.sym} 2220 230 0 1 {name=l135 lab=vm_gate6}

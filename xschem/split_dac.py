@@ -206,8 +206,8 @@ def top_switches(sheet, x0, y0):
     x = x0 + 500
     for row, side in enumerate(SIDES):
         yy = y0 + 200 * row
-        sheet.mos("nmos", x, yy, top_name("top", side), "s_top", "vm", "avss", 8.0, L_VM,
-                  "t tracks vm, tau 1.3 ns" if row == 0 else None)
+        sheet.mos("nmos", x, yy, top_name("top", side), "s_top", "vm", "avss", 4.0, L_VM,
+                  "t tracks vm in 2.6 ns, narrow for low leakage" if row == 0 else None)
         sheet.mos("nmos", x + 200, yy, top_name("x1", side), "s_top", "vm", "avss", 2.0, L_VM,
                   "x error counts 1/8" if row == 0 else None)
         sheet.mos("nmos", x + 400, yy, top_name("x2", side), "s_top", "vm", "avss", 2.0, L_VM)
@@ -235,7 +235,7 @@ def drivers(sheet, x0, y0):
         # for both vss gates (and s_in_late), so the vm leg makes only after the vss leg
         # (and the input leg) breaks
         w_pull = grid(0.2 * w_vm)
-        w_stack = grid(0.35 * w_vm)
+        w_stack = grid((0.6 if msb else 0.35) * w_vm)
         inputs = ["up", "dn"] + (["s_in"] if msb else [])
         for i, name in enumerate(inputs):
             signal = name if name == "s_in" else f"{name}{k}"
@@ -246,6 +246,7 @@ def drivers(sheet, x0, y0):
         for i, gate in enumerate(stack):
             lower = vm_gate if i == len(stack) - 1 else f"vm_stack{k}_{i}"
             sheet.mos("pmos", x + 200 * i, y0 + 200, lower, gate, upper, "avdd", w_stack, 0.13,
+                      "three high on the msb group, so wider there" if i == 0 and msb else
                       "vm gate rise in 0.5 ns" if i == 0 else None)
             upper = lower
 
