@@ -113,3 +113,16 @@ Comparator tail headroom at the input common-mode crossings
    the tail from 0.13 um to 0.2 um long. The bench now maps the input common mode to the top nodes' (they move
    against it once the bottom plates leave the input), which makes 0.45 V the worst case, with 0.105 V of tail
    Vsd against 0.1 V (crossings, run B). The wider pair also lowered the offset sigma from 1.7 mV to 1.1 mV.
+
+Weight settling missed at the slow_cold 55% duty crossing
+   With the clock high for 55% of the period the DAC has 4.79 ns, and the MSB group's VM leg left 0.282 LSB on
+   the extracted array against 0.25 (crossings, run C). The VM gate rose 0.5 to 0.9 ns after the control edge
+   through a three-high PMOS stack, and the leg itself settles with about 0.9 ns because its NMOS has only about
+   0.1 V of overdrive at VM. The stack on the MSB group went from 0.35 to 0.6 of the leg's width, which gives
+   0.210 LSB at that crossing without touching the drawn array.
+
+Top node drifted at the fast_hot 0.55 V crossing
+   At ff, 1.32 V and 85 C with a 0.55 V input common mode the p top node sits at 17 mV after a full-scale sample,
+   and the off 8 um top-node switch leaked 52 uV/ns into it from VM, so the weight-settling figure read 0.260 LSB
+   although the node had settled within 3 ns. The switch went to 4 um (tau 2.6 ns, still far inside the three
+   tracking clocks) in the schematic and the layout, which gives 0.084 LSB there.
