@@ -4,17 +4,33 @@ root="$(cd "$(dirname "$0")/.." && pwd)"
 work="$root/build/flow"
 : "${FLOW_HOME:?FLOW_HOME must point at OpenROAD-flow-scripts}"
 : "${PDK_ROOT:?PDK_ROOT must point at the kit}"
+export SABSAR_SDC="$root/flow/sar_ctrl.sdc"
 
 rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 
 # stock flow, run from build/flow so that nothing lands in FLOW_HOME
-start=$(date +%s)
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-    FLOW_HOME="$FLOW_HOME" NUM_CORES="${NUM_CORES:-2}" > flow.log 2>&1 || {
+TIMEFORMAT="%R %U %S"
+if ! { time make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+        FLOW_HOME="$FLOW_HOME" NUM_CORES="${NUM_CORES:-2}" > flow.log 2>&1; } 2> flow_time.txt; then
     tail -n 40 flow.log
     echo "flow failed, log in $work/flow.log"
     exit 1
-}
-echo "flow took $(( $(date +%s) - start )) s"
+fi
+read -r wall user system < flow_time.txt
+echo "wall_minutes = $(awk -v t="$wall" 'BEGIN { printf "%.2f", t / 60 }')"
+echo "cpu_minutes = $(awk -v u="$user" -v s="$system" 'BEGIN { printf "%.2f", (u + s) / 60 }')"
+
+# sign-off timing of the routed block, one corner a session
+export FLOW_RESULTS="$work/results/ihp-sg13g2/sar_ctrl/base"
+lib="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+FLOW_LIBERTY="$lib/sg13g2_stdcell_slow_1p08V_125C.lib" \
+    openroad -no_init -threads 1 -exit "$root/flow/timing.tcl" > timing_slow.log 2>&1
+FLOW_LIBERTY="$lib/sg13g2_stdcell_fast_1p32V_m40C.lib" \
+    openroad -no_init -threads 1 -exit "$root/flow/timing.tcl" > timing_fast.log 2>&1
+
+reports="$work/reports/ihp-sg13g2/sar_ctrl/base"
+python3 "$root/flow/figures.py" --route-log "$work/logs/ihp-sg13g2/sar_ctrl/base/5_2_route.log" \
+    --drc-report "$reports/5_route_drc.rpt" --slow timing_slow.log --fast timing_fast.log \
+    --table clock_to_output.txt

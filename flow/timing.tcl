@@ -1,0 +1,35 @@
+# one corner a session, so no corner's latency leaks into another's checks
+set results $::env(FLOW_RESULTS)
+read_db $results/6_final.odb
+read_liberty $::env(FLOW_LIBERTY)
+
+set ::clock_tree_built 1
+source $::env(SABSAR_SDC)
+read_spef $results/6_final.spef
+
+# the check's own derate, whatever the constraints set
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# parasitics
+report_parasitic_annotation -report_unannotated
+# a pin without a net comes back as NULL, not as an empty list
+foreach pin [get_pins -hierarchical *] {
+    if {[get_property $pin direction] eq "output" && [get_nets -quiet -of_objects $pin] in {"" NULL}} {
+        puts "floating [get_full_name $pin]"
+    }
+}
+
+# slack
+puts "setup_slack_ns [format %.4f [worst_slack -max]]"
+puts "hold_slack_ns [format %.4f [worst_slack -min]]"
+report_checks -path_delay max -format full_clock_expanded -digits 4
+report_checks -path_delay min -format full_clock_expanded -digits 4
+
+# clock to output at the core's pins
+foreach port [get_ports {sample comp_en up[*] dn[*]}] {
+    report_checks -path_delay max -to $port -format full_clock_expanded -digits 4
+}
+
+# antennas
+check_antennas
