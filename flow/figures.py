@@ -69,11 +69,14 @@ def clock_to_output(text):
         endpoint = re.search(r"^Endpoint: (\S+) \(output port", block, re.M)
         if not endpoint or not re.search(r"^Path Type: max$", block, re.M):
             continue
-        edge = re.search(rf"^\s*{NUMBER}\s+{NUMBER}\s+clock \S+ \((?:rise|fall) edge\)$", block, re.M)
+        # the launching edge is the first line under the column heads
+        edge = re.search(rf"Description\n-+\n\s*{NUMBER}\s+{NUMBER}\s+clock \S+ \((?:rise|fall) edge\)\n", block)
         arrival = re.search(rf"^\s+{NUMBER}\s+data arrival time$", block, re.M)
         if not edge or not arrival:
             raise ReportError(f"path to {endpoint.group(1)} has no launching edge or arrival")
         delay = float(arrival.group(1)) - float(edge.group(2))
+        if delay < 0:
+            raise ReportError(f"path to {endpoint.group(1)} arrives before its launching edge")
         port = endpoint.group(1)
         delays[port] = max(delay, delays.get(port, delay))
     return delays
