@@ -105,3 +105,8 @@ Comparator tail headroom at the input common-mode crossings
    the tail from 0.13 um to 0.2 um long. The bench now maps the input common mode to the top nodes' (they move
    against it once the bottom plates leave the input), which makes 0.45 V the worst case, with 0.105 V of tail
    Vsd against 0.1 V (crossings, run B). The wider pair also lowered the offset sigma from 1.7 mV to 1.1 mV.
+
+Controller clock root above the fanout limit
+   With CTS_BUF_DISTANCE at 100 um the clock tree's root buffer drove its 16 leaf buffers directly, a fanout of
+   16 against the Liberty limit of 8, because the block is too small for the flow to buffer the upper levels of
+   the tree. At 50 um the tree has an intermediate level and no fanout violation is left (flow bench).

@@ -1,0 +1,176 @@
+Controller flow
+===============
+
+The controller (sar_ctrl) is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
+ihp-sg13g2) and then timed at the slow and fast Liberty corners of the kit's standard cells. It holds 63
+registers. The 29 that act on the falling edge (decision, up, dn, comp_en) are the kit's rising-edge flip-flop
+behind a clock inverter of their own, which the flow clones at each register. The routed block has 318 cells
+besides the fill cells, with 5,561 um2 on a die of 25,278 um2 (37% of the core).
+
+``make flow`` runs ``flow/run.sh``, which starts the flow's own Makefile in build/flow with
+``DESIGN_CONFIG=flow/config.mk`` and ``WORK_HOME=build/flow``, so that nothing is written into the flow's
+installation or the source tree. It then opens the routed database (6_final.odb) with the flow's extracted
+parasitics (6_final.spef, from OpenRCX with the platform's rules) in two OpenROAD sessions, one for each corner,
+and prints the figures. The script exits non-zero when the flow or a session fails, or when a report is missing
+or cannot be read. The same command is the bench flow of signoff/sabsar.toml.
+
+Flow settings
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - variable
+     - value
+     - reason
+   * - CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES
+     - slow fast, the kit's sg13g2_stdcell slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+     - the stock flow repairs a single corner otherwise, so setup and hold are repaired where each binds
+   * - LIB_FILES
+     - the kit's typical Liberty (1.2 V, 25 C)
+     - synthesis maps with the same Liberty version as the corners
+   * - SYNTH_HDL_FRONTEND
+     - slang
+     - the RTL is SystemVerilog
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 30%, 0.6
+     -
+   * - MAKE_TRACKS
+     - 0.48 um in x and 0.42 um in y on Metal1 to Metal5
+     - the platform's tracks miss the cells' grid
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 50 um
+     - the Liberty fanout limit of 8 holds on the clock tree too
+   * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
+     - 1, flow/post_cts.tcl
+     - timing is repaired after the tree is built, with the SDC read again so that the clock is propagated
+   * - HOLD_SLACK_MARGIN
+     - 0.1 ns
+     - margin against the difference between the flow's timing and the check below
+   * - FASTROUTE_TCL
+     - layer adjustment 0.3 on Metal2 to Metal5
+     -
+   * - FILL_CELLS
+     - sg13g2_fill_1, sg13g2_fill_2
+     - decap cells placed before detailed routing break its rules
+
+Note that the flow clears SDC_FILE before the clock tree step, so the constraints reach flow/post_cts.tcl under
+the name SABSAR_SDC.
+
+Constraints
+-----------
+
+flow/sar_ctrl.sdc sets the 70 MHz clock (14.286 ns) on clk, a 5% derate (early 0.95, late 1.05) on cells and
+nets, an sg13g2_buf_4 driving every input and 10 fF on every output. Input and output delays count from the
+clock edge at the clk pin and follow the analog core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - edge
+     - delay (max, min)
+     - reason
+   * - cmp
+     - rising
+     - 4.286 ns, 0
+     - the comparator evaluates on the rising edge, and its result must be settled 40% of the half period
+       before the falling edge that registers it
+   * - up, dn, comp_en
+     - rising, launched on the falling edge
+     - 5.5 ns, 0
+     - the DAC needs 5.5 ns to settle from its drivers' inputs before the next rising edge, so these outputs
+       have 1.643 ns from their launching edge
+   * - sample
+     - falling, launched on the rising edge
+     - 5.5 ns, 0
+     - the same 1.643 ns as the other outputs to the core
+   * - start
+     - rising
+     - 5.714 ns, 0
+     - 40% of the period, from the user's logic
+   * - eoc, ready, dout
+     - rising
+     - 5.714 ns, 0
+     - 40% of the period, to the user's logic
+   * - rst_n, pd
+     - none
+     - false path
+     - both clear the registers asynchronously, and their release reaches the logic only through the two-stage
+       synchroniser
+
+Timing check
+------------
+
+Each corner is loaded alone in its own OpenROAD session, with the SDC read as after the clock tree
+(``::clock_tree_built`` set, clock propagated) and the 5% derate set again by the check itself. Setup slack is
+taken at the slow corner and hold slack at the fast corner, over every path group including recovery and
+removal. Every driver that has a load must be annotated from the SPEF; only the tree's dummy loads (clkload),
+whose outputs have no net, are exempt. The route violations are the final count of the detailed router, which
+must agree with the number listed in 5_route_drc.rpt, plus the pin violations of ``check_antennas`` on the
+routed database. flow/figures.py reads the reports and is tested in tests/test_flow_figures.py.
+
+Results
+-------
+
+All figures come from one run of ``signoff sim signoff/sabsar.toml flow --corner typical`` on the routed layout,
+with parasitics from the flow's extraction at nominal RC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - value
+   * - setup slack, slow corner (setup_slack_ns)
+     - >= 0 ns
+     - 0.661 ns
+   * - hold slack, fast corner (hold_slack_ns)
+     - >= 0 ns
+     - 0.121 ns
+   * - route and antenna violations (route_violations)
+     - 0
+     - 0
+   * - setup slack, fast corner
+     -
+     - 1.226 ns
+   * - hold slack, slow corner
+     -
+     - 0.286 ns
+   * - run time of the flow
+     -
+     - 1.2 minutes of wall time, 1.5 core-minutes
+
+The worst setup path ends at an up output. The worst hold path is the second stage of the reset synchroniser, a
+direct connection between two registers.
+
+The clock-to-output delay runs from the clock edge at the clk pin to the output pin with its 10 fF load, and
+includes the 5% late derate. It is the latest arrival over the pins of each group.
+
+.. list-table::
+   :header-rows: 1
+
+   * - output
+     - slow corner (ns)
+     - fast corner (ns)
+   * - sample
+     - 0.921
+     - 0.390
+   * - comp_en
+     - 0.940
+     - 0.400
+   * - up[8:0]
+     - 0.953 to 0.982
+     - 0.406 to 0.417
+   * - dn[8:0]
+     - 0.954 to 0.979
+     - 0.407 to 0.417
+
+The whole-circuit decks stand this delay in as 300 ps (the d_cosim delay of the controller), which is shorter
+than both corners give here.
+
+Not run
+-------
+
+The flow's ``make lvs`` fails as installed and is not run, so the routed block has no LVS. The flow's KLayout
+DRC (``make drc``) is not run either. The typical corner is not timed.
