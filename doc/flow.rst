@@ -108,7 +108,8 @@ taken at the slow corner and hold slack at the fast corner, over every path grou
 removal. Every driver that has a load must be annotated from the SPEF; only the tree's dummy loads (clkload),
 whose outputs have no net, are exempt. The route violations are the final count of the detailed router, which
 must agree with the number listed in 5_route_drc.rpt, plus the pin violations of ``check_antennas`` on the
-routed database. flow/figures.py reads the reports and is tested in tests/test_flow_figures.py.
+routed database. The Liberty limits of slew, capacitance and fanout are counted at each corner as well.
+flow/figures.py reads the reports and is tested in tests/test_flow_figures.py.
 
 Results
 -------
@@ -137,9 +138,12 @@ with parasitics from the flow's extraction at nominal RC.
    * - hold slack, slow corner
      -
      - 0.286 ns
+   * - slew, capacitance and fanout violations at either corner
+     -
+     - 0
    * - run time of the flow
      -
-     - 1.2 minutes of wall time, 1.5 core-minutes
+     - 1.35 minutes of wall time, 1.75 core-minutes
 
 The worst setup path ends at an up output. The worst hold path is the second stage of the reset synchroniser, a
 direct connection between two registers.

@@ -49,6 +49,10 @@ def antenna_violations(text):
     return int(max(nets, pins))
 
 
+def electrical_violations(text):
+    return int(one_number(r"^electrical_violations (\d+)$", text, "electrical violations"))
+
+
 def check_annotation(text):
     count = one_number(r"^Found (\d+) unannotated drivers\.", text, "unannotated drivers")
     partial = one_number(r"^Found (\d+) partially unannotated drivers\.", text, "partial drivers")
@@ -113,6 +117,7 @@ def figures(route_log, drc_report, slow_log, fast_log):
         "hold_slack_slow_ns": slack("hold_slack_ns", slow),
         "route_violations": route_violations(read(route_log), read(drc_report))
         + max(antenna_violations(slow), antenna_violations(fast)),
+        "electrical_violations": max(electrical_violations(slow), electrical_violations(fast)),
     }
     table = {}
     for corner, text in (("slow", slow), ("fast", fast)):

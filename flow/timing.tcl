@@ -26,6 +26,14 @@ puts "hold_slack_ns [format %.4f [worst_slack -min]]"
 report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
 
+# electrical limits from the liberty
+# the violation counters crash openroad unless report_check_types has run first
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+set slews [sta::max_slew_violation_count]
+set loads [sta::max_capacitance_violation_count]
+set fanouts [sta::max_fanout_violation_count]
+puts "electrical_violations [expr {$slews + $loads + $fanouts}]"
+
 # clock to output at the core's pins
 foreach port [get_ports {sample comp_en up[*] dn[*]}] {
     report_checks -path_delay max -to $port -format full_clock_expanded -digits 4

@@ -43,6 +43,7 @@ def test_known_reports(tmp_path):
     assert found["setup_slack_fast_ns"] == pytest.approx(1.2260)
     assert found["hold_slack_slow_ns"] == pytest.approx(0.2859)
     assert found["route_violations"] == 2
+    assert found["electrical_violations"] == 0
 
 
 def test_clock_to_output_from_the_launching_edge(tmp_path):
@@ -115,6 +116,18 @@ def test_unconstrained_slack_fails(tmp_path):
     slow = case("timing_slow.log").replace("setup_slack_ns 0.6610", "setup_slack_ns 1e+30")
     with pytest.raises(ReportError):
         run(tmp_path, slow=slow)
+
+
+def test_electrical_violations_worst_corner(tmp_path):
+    fast = case("timing_fast.log").replace("electrical_violations 0", "electrical_violations 4")
+    assert run(tmp_path, fast=fast)["electrical_violations"] == 4
+    slow = case("timing_slow.log").replace("electrical_violations 0", "electrical_violations 3")
+    assert run(tmp_path, slow=slow)["electrical_violations"] == 3
+
+
+def test_missing_electrical_count_fails(tmp_path):
+    with pytest.raises(ReportError):
+        run(tmp_path, slow=case("timing_slow.log").replace("electrical_violations 0\n", ""))
 
 
 def test_missing_antenna_check_fails(tmp_path):

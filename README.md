@@ -84,9 +84,11 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then 
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn array (layout/rules.py) |
 | `make layout-png` | draws doc/split_dac_layout.png from the GDS |
 | `make crossings` | runs the block benches at the crossing corners of bench/crossings.toml, outside CI ([record](doc/crossings.rst)) |
+| `make flow` | places and routes the controller with the kit's stock OpenROAD flow into build/flow and times it at the slow and fast corners ([record](doc/flow.rst)); it is also the bench flow |
 
 The project needs these tools on the machine: ngspice (45), xschem, Magic, Icarus Verilog, GNU make, Python 3
-with numpy, pytest and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
+with numpy, pytest and the klayout module, OpenROAD, Yosys and KLayout with OpenROAD-flow-scripts under
+`$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
 command, which runs every bench at the corners and judges each figure against the locked limits. `.ci/run`
 installs the Python packages and fails when a tool is missing.
 
@@ -100,5 +102,6 @@ installs the Python packages and fails when a tool is missing.
 | rtl/ | sar_ctrl.sv, the controller, and its d_cosim wrapper |
 | bench/ | ngspice decks, the shared fixture, the measurement scripts, crossings.toml |
 | signoff/ | sabsar.toml, the locked sabsar.limits.toml, split_dac.toml for the drawn array, pending |
-| doc/ | design review, design failures, crossings, CPU time of the benches, the layout picture |
+| flow/ | the controller's flow configuration, its SDC, the run script, the timing session and figures.py |
+| doc/ | design review, design failures, crossings, CPU time of the benches, the controller's flow, the layout picture |
 | tests/ | pytest for the measurement scripts and the rule check, cases/, faults/ |
