@@ -94,8 +94,8 @@ clock edge at the clk pin and follow the analog core.
      - 5.714 ns, 0
      - 40% of the period, to the user's logic
    * - rst_n, pd
-     - none
-     - false path
+     - rising
+     - 0, false path
      - both clear the registers asynchronously, and their release reaches the logic only through the two-stage
        synchroniser
 
@@ -103,7 +103,8 @@ Timing check
 ------------
 
 Each corner is loaded alone in its own OpenROAD session, with the SDC read as after the clock tree
-(``::clock_tree_built`` set, clock propagated) and the 5% derate set again by the check itself. Setup slack is
+(``::clock_tree_built`` set, clock propagated) and the 5% derate set again by the check itself. ``check_setup``
+must report nothing, so every input and output has its delay and every endpoint is constrained. Setup slack is
 taken at the slow corner and hold slack at the fast corner, over every path group including recovery and
 removal. Every driver that has a load must be annotated from the SPEF; only the tree's dummy loads (clkload),
 whose outputs have no net, are exempt. The route violations are the final count of the detailed router, which
@@ -115,7 +116,8 @@ Results
 -------
 
 All figures come from one run of ``signoff sim signoff/sabsar.toml flow --corner typical`` on the routed layout,
-with parasitics from the flow's extraction at nominal RC.
+with parasitics from the flow's extraction at nominal RC. The flow's run time varied from 1.1 to 1.35 minutes of
+wall time (1.4 to 1.75 core-minutes) over five runs on the shared machine, with the same figures each time.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +145,7 @@ with parasitics from the flow's extraction at nominal RC.
      - 0
    * - run time of the flow
      -
-     - 1.35 minutes of wall time, 1.75 core-minutes
+     - 1.1 minutes of wall time, 1.4 core-minutes
 
 The worst setup path ends at an up output. The worst hold path is the second stage of the reset synchroniser, a
 direct connection between two registers.

@@ -53,6 +53,14 @@ def electrical_violations(text):
     return int(one_number(r"^electrical_violations (\d+)$", text, "electrical violations"))
 
 
+def check_constraints(text):
+    found = re.findall(r"^check_setup begin\n(.*?)^check_setup end$", text, re.M | re.S)
+    if len(found) != 1:
+        raise ReportError("no check_setup section")
+    if found[0].strip():
+        raise ReportError("check_setup: " + " ".join(found[0].split()))
+
+
 def check_annotation(text):
     count = one_number(r"^Found (\d+) unannotated drivers\.", text, "unannotated drivers")
     partial = one_number(r"^Found (\d+) partially unannotated drivers\.", text, "partial drivers")
@@ -109,6 +117,7 @@ def figures(route_log, drc_report, slow_log, fast_log):
     slow = read(slow_log)
     fast = read(fast_log)
     for text in (slow, fast):
+        check_constraints(text)
         check_annotation(text)
     found = {
         "setup_slack_ns": slack("setup_slack_ns", slow),

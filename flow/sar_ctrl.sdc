@@ -43,3 +43,6 @@ set_output_delay -clock clk -min 0 $user_outputs
 # release reaches the logic only through the two-stage synchroniser, so no path from
 # the pins has a timing relation to clk
 set_false_path -from [get_ports {rst_n pd}]
+
+# an input delay as well, so that check_setup finds every input constrained
+set_input_delay -clock clk 0 [get_ports {rst_n pd}]

@@ -20,6 +20,11 @@ foreach pin [get_pins -hierarchical *] {
     }
 }
 
+# constraints
+puts "check_setup begin"
+check_setup -verbose
+puts "check_setup end"
+
 # slack
 puts "setup_slack_ns [format %.4f [worst_slack -max]]"
 puts "hold_slack_ns [format %.4f [worst_slack -min]]"

@@ -135,6 +135,17 @@ def test_missing_antenna_check_fails(tmp_path):
         run(tmp_path, slow=case("timing_slow.log").replace("[INFO ANT-0001]", "[INFO ANT-9999]"))
 
 
+def test_constraint_warning_fails(tmp_path):
+    warning = "check_setup begin\nWarning: There is 1 unconstrained endpoint.\n  ready\n"
+    with pytest.raises(ReportError, match="ready"):
+        run(tmp_path, fast=case("timing_fast.log").replace("check_setup begin\n", warning))
+
+
+def test_missing_constraint_check_fails(tmp_path):
+    with pytest.raises(ReportError):
+        run(tmp_path, slow=case("timing_slow.log").replace("check_setup end\n", ""))
+
+
 def test_unannotated_loaded_net_fails(tmp_path):
     with pytest.raises(ReportError):
         run(tmp_path, slow=case("timing_slow.log").replace("floating clkload1/Y\n", ""))
