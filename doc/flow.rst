@@ -106,11 +106,11 @@ Each corner is loaded alone in its own OpenROAD session, with the SDC read as af
 (``::clock_tree_built`` set, clock propagated) and the 5% derate set again by the check itself. ``check_setup``
 must report nothing, so every input and output has its delay and every endpoint is constrained. Setup slack is
 taken at the slow corner and hold slack at the fast corner, over every path group including recovery and
-removal. Every driver that has a load must be annotated from the SPEF; only the tree's dummy loads (clkload),
-whose outputs have no net, are exempt. The route violations are the final count of the detailed router, which
-must agree with the number listed in 5_route_drc.rpt, plus the pin violations of ``check_antennas`` on the
-routed database. The Liberty limits of slew, capacitance and fanout are counted at each corner as well.
-flow/figures.py reads the reports and is tested in tests/test_flow_figures.py.
+removal. Every driver that has a load must be annotated from the SPEF. Only the tree's dummy loads (clkload) are
+exempt, because their outputs have no net. The route violations are the final count of the detailed router,
+which must agree with the number listed in 5_route_drc.rpt, plus the antenna violations that ``check_antennas``
+finds on the routed database. The Liberty limits of slew, capacitance and fanout are counted at each corner as
+well. flow/figures.py reads the reports and is tested in tests/test_flow_figures.py.
 
 Results
 -------

@@ -22,13 +22,18 @@ read -r wall user system < flow_time.txt
 echo "wall_minutes = $(awk -v t="$wall" 'BEGIN { printf "%.2f", t / 60 }')"
 echo "cpu_minutes = $(awk -v u="$user" -v s="$system" 'BEGIN { printf "%.2f", (u + s) / 60 }')"
 
-# sign-off timing of the routed block, one corner a session
+# sign-off timing of the routed block, one corner a session so that no corner's latency leaks into another's checks
 export FLOW_RESULTS="$work/results/ihp-sg13g2/sar_ctrl/base"
 lib="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
-FLOW_LIBERTY="$lib/sg13g2_stdcell_slow_1p08V_125C.lib" \
-    openroad -no_init -threads 1 -exit "$root/flow/timing.tcl" > timing_slow.log 2>&1
-FLOW_LIBERTY="$lib/sg13g2_stdcell_fast_1p32V_m40C.lib" \
-    openroad -no_init -threads 1 -exit "$root/flow/timing.tcl" > timing_fast.log 2>&1
+time_corner() {
+    FLOW_LIBERTY="$lib/$2" openroad -no_init -threads 1 -exit "$root/flow/timing.tcl" > "timing_$1.log" 2>&1 || {
+        tail -n 20 "timing_$1.log"
+        echo "timing at the $1 corner failed, log in $work/timing_$1.log"
+        exit 1
+    }
+}
+time_corner slow sg13g2_stdcell_slow_1p08V_125C.lib
+time_corner fast sg13g2_stdcell_fast_1p32V_m40C.lib
 
 reports="$work/reports/ihp-sg13g2/sar_ctrl/base"
 python3 "$root/flow/figures.py" --route-log "$work/logs/ihp-sg13g2/sar_ctrl/base/5_2_route.log" \

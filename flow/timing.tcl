@@ -1,4 +1,3 @@
-# one corner a session, so no corner's latency leaks into another's checks
 set results $::env(FLOW_RESULTS)
 read_db $results/6_final.odb
 read_liberty $::env(FLOW_LIBERTY)
