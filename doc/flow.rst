@@ -5,7 +5,7 @@ The controller (sar_ctrl) is placed and routed by the kit's stock OpenROAD flow 
 ihp-sg13g2) and then timed at the slow and fast Liberty corners of the kit's standard cells. It holds 63
 registers. The 29 that act on the falling edge (decision, up, dn, comp_en) are the kit's rising-edge flip-flop
 behind a clock inverter of their own, which the flow clones at each register. The routed block has 318 cells
-besides the fill cells, with 5,561 um2 on a die of 25,278 um2 (37% of the core).
+besides the fill cells, 5,561 um2 of cell area on a die of 25,278 um2 (37% of the core).
 
 ``make flow`` runs ``flow/run.sh``, which starts the flow's own Makefile in build/flow with
 ``DESIGN_CONFIG=flow/config.mk`` and ``WORK_HOME=build/flow``, so that nothing is written into the flow's
