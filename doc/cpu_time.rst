@@ -47,8 +47,8 @@ time, but the static runs shared the cores with the 30 offset and 30 DNL samples
      - 0.2
    * - flow (the controller through OpenROAD, timed at two corners)
      - once
-     - 1.4 to 1.75 (two threads)
-     - 1.4 to 1.75
+     - 1.4 to 1.8 (two threads)
+     - 1.4 to 1.8
 
 The whole run costs about 134 core-minutes, within the 150 allowed, and ``.ci/run`` took 37 minutes of wall
 time, bounded by the dynamic record. That record alone takes 35.5 minutes, at the edge of the 35 minutes that a
@@ -56,6 +56,6 @@ single run may take, and is the first run to shorten. Moving the wake from nine 
 minute from each static run, while the extracted array added about as much. On a 2-core machine the whole run
 would take about 70 minutes.
 
-The flow row is not from that whole run but from five runs of ``signoff sim signoff/sabsar.toml flow --corner
-typical``, timed by the bench's own script (1.1 to 1.35 minutes of wall time). It adds under 2 core-minutes to
-the whole run.
+The flow row is not from that whole run but from the runs of the bench made while it was built (``make flow``
+and ``signoff sim signoff/sabsar.toml flow --corner typical``), timed by its own script at 1.1 to 1.45 minutes of
+wall time. It adds under 2 core-minutes to the whole run.

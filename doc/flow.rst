@@ -116,8 +116,8 @@ Results
 -------
 
 All figures come from one run of ``signoff sim signoff/sabsar.toml flow --corner typical`` on the routed layout,
-with parasitics from the flow's extraction at nominal RC. The flow's run time varied from 1.1 to 1.35 minutes of
-wall time (1.4 to 1.75 core-minutes) over five runs on the shared machine, with the same figures each time.
+with parasitics from the flow's extraction at nominal RC. The flow's run time varied from 1.1 to 1.45 minutes of
+wall time (1.4 to 1.8 core-minutes) over the runs made on the shared machine, with the same figures each time.
 
 .. list-table::
    :header-rows: 1
