@@ -126,3 +126,8 @@ Top node drifted at the fast_hot 0.55 V crossing
    and the off 8 um top-node switch leaked 52 uV/ns into it from VM, so the weight-settling figure read 0.260 LSB
    although the node had settled within 3 ns. The switch went to 4 um (tau 2.6 ns, still far inside the three
    tracking clocks) in the schematic and the layout, which gives 0.084 LSB there.
+
+Controller clock root above the fanout limit
+   With CTS_BUF_DISTANCE at 100 um the clock tree's root buffer drove its 16 leaf buffers directly, a fanout of
+   16 against the Liberty limit of 8, because the block is too small for the flow to buffer the upper levels of
+   the tree. At 50 um the tree has an intermediate level and no fanout violation is left (flow bench).
