@@ -3,7 +3,7 @@ Crossings
 
 Each block's shortest bench was run once outside CI at the crossings of the specification's ranges, with the
 rows' limits of the sign-off configuration. The corners are kept in bench/crossings.toml and run by
-``make crossings``. Every figure below is a schematic run, with the split array from its capacitance-only extraction in run C. The split array was still the schematic with
+``make crossings``. Every figure below is a schematic run, with the split array from its capacitance-only extraction in runs C and D. The split array was still the schematic with
 estimated wire loads in the runs marked A, and the schematic without them, split from its drivers, in the
 runs marked B.
 
@@ -75,7 +75,8 @@ Run A is ``make crossings`` on the design before the array was split from its dr
 ``signoff sim -j 2 bench/crossings.toml comparator powerdown_cells`` on the merged design, after the comparator's
 input pair was widened for the 0.55 V common mode. Run C is ``signoff sim -j 2 bench/crossings.toml comparator
 dac_settle`` with the drawn array from its extraction (bench/crossings.toml has the layout key) and the comparator
-bench's first evaluation at -5 mV.
+bench's first evaluation at -5 mV. Run D is ``signoff sim -j 3 bench/crossings.toml dac_settle`` after the two
+repairs of the open cases of run C (a wider VM-gate pull-up on the MSB group and a 6 um top-node switch).
 
 Results
 -------
@@ -103,41 +104,31 @@ Results
      - 0.050
      - slow_hot
      - 0.041 to 0.050
-   * - dac_settle.settle_error_lsb (C)
+   * - dac_settle.settle_error_lsb (D)
      - at most 0.25 LSB
-     - **0.282, missed**
+     - 0.209
      - slow_cold_duty55
-     - 0.001 to 0.282, also missed at fast_hot_vcm055 (0.260)
-   * - dac_settle.track_error_lsb (C)
+     - 0.004 to 0.209 (0.282 and 0.260 in run C)
+   * - dac_settle.track_error_lsb (D)
      - at most 0.25 LSB
-     - 0.0032
-     - fast_hot_vcm055
-     - 0.00001 to 0.0032
-   * - dac_settle.x_low_v, x_high_v (C)
+     - 0.012
+     - slow_hot
+     - 0.000003 to 0.012
+   * - dac_settle.x_low_v, x_high_v (D)
      - 0 to 1.08 V
-     - 0.060, 0.930
+     - 0.056, 0.931
      - slow_cold_vcm055, slow_cold_vcm045
-     - 0.060 to 0.930
-   * - dac_settle.vgs_min_ratio (C)
+     - 0.056 to 0.931
+   * - dac_settle.vgs_min_ratio (D)
      - at least 0.9
      - 0.962
      - fast_hot_vcm055
      - 0.962 to 0.972
-   * - dac_settle.boot_stress_v (C)
+   * - dac_settle.boot_stress_v (D)
      - at most 1.45 V
-     - 1.432
+     - 1.431
      - avdd_high_dvdd_low
-     - 1.416 to 1.432
-   * - static.max_error_lsb (A)
-     - at most 3 LSB
-     - 2
-     - duty 45% and 55%, vcm 0.45 V
-     - 1 to 2
-   * - static.overrange_error_lsb (A)
-     - 0 LSB
-     - 0
-     - every duty and common-mode case
-     - 0
+     - 1.416 to 1.431
    * - comparator.resolve_ns (C)
      - at most 6 ns
      - 4.19
@@ -157,22 +148,28 @@ Results
 The static runs cover the duty and common-mode corners only. The supply and passive crossings ran the block
 benches alone.
 
-Open cases
-----------
+Cases mended
+------------
 
 Weight settling at slow_cold with the clock high for 55% of the period
-   The low half of the clock leaves 4.79 ns, and the MSB group's VM legs settle with a time constant of about
-   0.8 ns on the extracted array, which leaves 0.282 LSB against 0.25 (0.049 LSB at 45% and 0.122 LSB at 50%).
-   A time constant of 0.79 ns would meet the row, so the VM legs of the top group need about 10% more width.
-   In the drawn switch row that takes two-finger devices, and the case is listed in signoff/pending.
+   The low half of the clock leaves 4.79 ns. In run C the MSB group's VM leg left 0.282 LSB against 0.25, and
+   its gate rose 0.5 to 0.9 ns after the control edge through a three-high PMOS stack. With that stack at 0.6 of
+   the leg's width instead of 0.35 the figure is 0.209 LSB (run D). It is 0.035 LSB at 45% duty.
 
 Weight settling at fast_hot with 0.55 V input common mode
-   The worst node is 0.260 LSB from its final value 5.5 ns after its control edge, against 0.25 (run C; 0.295
-   before the split). The p top node has settled within 3 ns, but it sits at 17 mV in the VM window, and the off
-   top-node switch leaks from VM, so the node drifts by 52 uV/ns towards its final value. Only the first decision
-   of a conversion near full scale sees the top node that low. The case is listed in signoff/pending.
+   The p top node sits at 17 mV after a full-scale sample there, and in run C the off 8 um top-node switch
+   leaked 52 uV/ns into it, which read as 0.260 LSB of settling error although the node had settled within
+   3 ns. With a 6 um switch the figure is 0.159 LSB (run D), and the tracking error stays within 0.012 LSB at
+   every crossing.
 
-The comparator case at slow_hot of run B was a bench fault (Design failures) and resolves in 3.74 ns.
+Comparator at slow_hot
+   In run B the first evaluation of the bench tipped the output latch the wrong way from its metastable start,
+   so the positive resolve time was not measured. The bench now sets the latch with a -5 mV evaluation first,
+   and the comparator resolves in 3.74 ns there (run C).
 
-The input common-mode range that every bench above holds is therefore 0.45 to 0.55 V at slow_cold, apart from
-the weight-settling case at 55% duty, and 0.45 V to under 0.55 V at fast_hot, with the open case above at 0.55 V.
+The static runs of run A were made before the array was split and drawn, and were not repeated on the extracted
+array at the crossings, because each takes about 13 core-minutes. At the three locked corners the static bench
+runs on the extracted array in CI.
+
+Every bench above therefore holds over an input common mode of 0.45 to 0.55 V at slow_cold and fast_hot, and
+over 45% to 55% clock duty at slow_cold.

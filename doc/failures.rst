@@ -124,8 +124,10 @@ Weight settling missed at the slow_cold 55% duty crossing
 Top node drifted at the fast_hot 0.55 V crossing
    At ff, 1.32 V and 85 C with a 0.55 V input common mode the p top node sits at 17 mV after a full-scale sample,
    and the off 8 um top-node switch leaked 52 uV/ns into it from VM, so the weight-settling figure read 0.260 LSB
-   although the node had settled within 3 ns. The switch went to 4 um (tau 2.6 ns, still far inside the three
-   tracking clocks) in the schematic and the layout, which gives 0.084 LSB there.
+   although the node had settled within 3 ns. A 4 um switch cut that to 0.084 LSB but left 0.5 LSB of tracking
+   error at slow_cold, where the switch has only about 0.6 V of gate drive at VM, so its time constant there is
+   about 3.5 ns at 8 um and not the 1.3 ns of the first sizing. At 6 um, in the schematic and the layout, the
+   weight settling is 0.159 LSB at that crossing and the tracking error 0.012 LSB at worst (crossings, run D).
 
 Controller clock root above the fanout limit
    With CTS_BUF_DISTANCE at 100 um the clock tree's root buffer drove its 16 leaf buffers directly, a fanout of

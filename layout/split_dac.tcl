@@ -315,7 +315,7 @@ foreach side {p n} {
         mos $side nmos $u 4.0 0.13 vm tie avss
     }
     set u [expr {$u + $slot_pitch}]
-    mos $side nmos $u 4.0 0.5 top s_top vm
+    mos $side nmos $u 6.0 0.5 top s_top vm
     set u [expr {$u + $slot_pitch}]
     mos $side nmos $u 0.6 0.13 top tie avss
     set u [expr {$u + $slot_pitch}]

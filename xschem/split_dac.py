@@ -206,8 +206,8 @@ def top_switches(sheet, x0, y0):
     x = x0 + 500
     for row, side in enumerate(SIDES):
         yy = y0 + 200 * row
-        sheet.mos("nmos", x, yy, top_name("top", side), "s_top", "vm", "avss", 4.0, L_VM,
-                  "t tracks vm in 2.6 ns, narrow for low leakage" if row == 0 else None)
+        sheet.mos("nmos", x, yy, top_name("top", side), "s_top", "vm", "avss", 6.0, L_VM,
+                  "t tracks vm in 3 clocks at slow_cold, no wider for low leakage" if row == 0 else None)
         sheet.mos("nmos", x + 200, yy, top_name("x1", side), "s_top", "vm", "avss", 2.0, L_VM,
                   "x error counts 1/8" if row == 0 else None)
         sheet.mos("nmos", x + 400, yy, top_name("x2", side), "s_top", "vm", "avss", 2.0, L_VM)

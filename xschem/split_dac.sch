@@ -604,12 +604,12 @@ C {lab_pin.sym} 220 1970 0 1 {name=l353 lab=bsn}
 C {lab_pin.sym} 180 2000 0 0 {name=l354 lab=s_in_b}
 C {lab_pin.sym} 220 2030 0 1 {name=l355 lab=vm}
 C {lab_pin.sym} 220 2000 0 1 {name=l356 lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1800 0 0 {name=M65 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1800 0 0 {name=M65 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1770 0 1 {name=l357 lab=topp}
 C {lab_pin.sym} 480 1800 0 0 {name=l358 lab=s_top}
 C {lab_pin.sym} 520 1830 0 1 {name=l359 lab=vm}
 C {lab_pin.sym} 520 1800 0 1 {name=l360 lab=avss}
-T {t tracks vm in 2.6 ns, narrow for low leakage} 540 1840 0 0 0.2 0.2 {}
+T {t tracks vm in 3 clocks at slow_cold, no wider for low leakage} 540 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1800 0 0 {name=M66 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1770 0 1 {name=l361 lab=x1p}
 C {lab_pin.sym} 680 1800 0 0 {name=l362 lab=s_top}
@@ -621,7 +621,7 @@ C {lab_pin.sym} 920 1770 0 1 {name=l365 lab=x2p}
 C {lab_pin.sym} 880 1800 0 0 {name=l366 lab=s_top}
 C {lab_pin.sym} 920 1830 0 1 {name=l367 lab=vm}
 C {lab_pin.sym} 920 1800 0 1 {name=l368 lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 2000 0 0 {name=M68 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2000 0 0 {name=M68 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1970 0 1 {name=l369 lab=topn}
 C {lab_pin.sym} 480 2000 0 0 {name=l370 lab=s_top}
 C {lab_pin.sym} 520 2030 0 1 {name=l371 lab=vm}
