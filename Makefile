@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory'
 STATIC_RUN := build/signoff/sabsar.sim.static/spec/static/typical
 
-.PHONY: all netlists cosim logic logic-bench layout convert rules unit-check layout-png crossings flow test unit signoff clean
+.PHONY: all netlists cosim logic logic-bench layout convert rules unit-check layout-png datasheet crossings flow test unit signoff clean
 
 all: netlists cosim layout
 
@@ -84,6 +84,13 @@ layout-png:
 # controller through the kit's stock OpenROAD flow into build/flow, then timed at slow and fast
 flow:
 	flow/run.sh
+
+# datasheet tables and wake plot from the last whole signoff run in build/signoff
+WAKE_RUN := build/signoff/sabsar/spec/wake/slow_cold
+
+datasheet:
+	python3 doc/datasheet_tables.py build
+	python3 doc/wake_plot.py $(WAKE_RUN)/wake_waveform.txt slow_cold doc/wake.png
 
 # corners outside the locked three, never part of CI; judged into build/signoff/crossings
 crossings: all

@@ -87,12 +87,14 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then 
 | `make logic-bench` | builds the controller bench and reset test in Icarus and runs them, printing their figures |
 | `make layout` | draws split_dac in batch Magic into build/layout/split_dac.gds |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn array (layout/rules.py) |
+| `make unit-check` | extracts one array unit with a wire under it and checks that its top plate carries only its fringe (layout/unit_check.tcl, bench/unit_fringe.py) |
 | `make layout-png` | draws doc/split_dac_layout.png from the GDS |
+| `make datasheet` | writes doc/datasheet_tables.rst and doc/wake.png from the last whole `make test` run in build/signoff |
 | `make crossings` | runs the block benches at the crossing corners of bench/crossings.toml, outside CI ([record](doc/crossings.rst)) |
 | `make flow` | places and routes the controller with the kit's stock OpenROAD flow into build/flow and times it at the slow and fast corners ([record](doc/flow.rst)); it is also the bench flow |
 
 The project needs these tools on the machine: ngspice (45), xschem, Magic, Icarus Verilog, GNU make, Python 3
-with numpy, pytest and the klayout module, OpenROAD, Yosys and KLayout with OpenROAD-flow-scripts under
+with numpy, pytest and the klayout module (matplotlib for the datasheet's plots, which CI does not draw), OpenROAD, Yosys and KLayout with OpenROAD-flow-scripts under
 `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
 command, which runs every bench at the corners and judges each figure against the locked limits. `.ci/run`
 installs the Python packages and fails when a tool is missing.
@@ -102,12 +104,12 @@ installs the Python packages and fails when a tool is missing.
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics and xschemrc; split_dac.sch and dac_drive.sch are typed by split_dac.py, and the bias, VM and decoupling cells by leaf_cells.py |
-| layout/ | split_dac.tcl, the Magic script of the drawn array; rules.py, the own rule check; plot.py, the layout picture |
+| layout/ | split_dac.tcl, the Magic script of the drawn array; unit_check.tcl, one extracted unit; rules.py, the own rule check; plot.py, the layout picture |
 | spice/ | sabsar_core.spice and sabsar_top.spice, the levels above the leaves |
 | rtl/ | sar_ctrl.sv, the controller, and its d_cosim wrapper |
 | tb/ | the controller bench, its reference model and the reset test |
 | bench/ | ngspice decks, the shared fixture, the measurement scripts, crossings.toml |
 | signoff/ | sabsar.toml, the locked sabsar.limits.toml, split_dac.toml for the drawn array, pending |
 | flow/ | the controller's flow configuration, its SDC, the run script, the timing session and figures.py |
-| doc/ | controller, design review, design failures, crossings, CPU time of the benches, the controller's flow, the layout picture |
+| doc/ | datasheet with its table generator and plots, controller, design review, design failures, crossings, CPU time of the benches, the controller's flow |
 | tests/ | pytest for the measurement scripts, the rule check, the controller benches and the flow's figures, cases/, faults/ |
