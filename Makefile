@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory'
 STATIC_RUN := build/signoff/sabsar.sim.static/spec/static/typical
 
-.PHONY: all netlists cosim layout convert rules layout-png crossings test unit signoff clean
+.PHONY: all netlists cosim layout convert rules layout-png crossings model-plots test unit signoff clean
 
 all: netlists cosim layout
 
@@ -54,6 +54,10 @@ rules:
 
 layout-png:
 	python3 layout/plot.py $(SPLIT_DAC_GDS) doc/split_dac_layout.png
+
+# datasheet plots from the model parameters that the last signoff run left in build/signoff
+model-plots:
+	python3 model/plots.py
 
 # corners outside the locked three, never part of CI; judged into build/signoff/crossings
 crossings: all
