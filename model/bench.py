@@ -42,11 +42,11 @@ def dac_deck(differential):
 def block_runs(folder):
     """Each block deck once at this corner; {name: log text}."""
     jobs = {
+        "noise": ("comparator noise estimate", decks.body(ROOT / "bench/comparator_noise.spice")),
+        "offset": ("comparator offset", decks.body(ROOT / "bench/comparator_offset.spice")),
         "dac_plus": ("split_dac weights after sampling +0.6 V", dac_deck(0.6)),
         "dac_minus": ("split_dac weights after sampling -0.6 V", dac_deck(-0.6)),
         "settle": ("split_dac settling and tracking", decks.body(ROOT / "bench/dac_settle.spice")),
-        "noise": ("comparator noise estimate", decks.body(ROOT / "bench/comparator_noise.spice")),
-        "offset": ("comparator offset", decks.body(ROOT / "bench/comparator_offset.spice")),
         "static": ("whole circuit at the eight static levels", decks.body(ROOT / "model/static_levels.spice")),
     }
     logs = {}

@@ -9,6 +9,10 @@ ROOT = Path(__file__).resolve().parents[1]
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
+# figure names such as settle_error_lsb must not count as errors
+FATAL = re.compile(r"^.*(^\s*error\b|\berror:|timestep too small|simulation\(s\) aborted).*$", re.M | re.I)
+
+
 class RunError(Exception):
     pass
 
@@ -61,7 +65,7 @@ def run(deck):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise RunError(f"ngspice exited with {result.returncode} on {deck.name}, see {log}")
-    fatal = re.search(r"^.*(error|timestep too small|simulation\(s\) aborted).*$", text, re.M | re.I)
-    if fatal and "no error" not in fatal[0].lower():
+    fatal = FATAL.search(text)
+    if fatal:
         raise RunError(f"{deck.name}: {fatal[0].strip()}")
     return text

@@ -36,15 +36,16 @@ let code = v(dout0)+2*v(dout1)+4*v(dout2)+8*v(dout3)+16*v(dout4)+32*v(dout5)+64*
 let clock = 1/70e6
 let first = 73*clock
 
-* level at each sampling instant, code one frame later
+* level at each sampling instant, code one frame later; a measure named
+* like the vector it reads would overwrite that vector
 let frame = 0
 while frame < 8
   let when = first + frame*14*clock + 3*clock
-  meas tran level find v(diff) at=$&when
+  meas tran level_now find v(diff) at=$&when
   let when = first + (frame + 1)*14*clock + 0.5*clock
-  meas tran code find code at=$&when
-  echo level$&frame = $&level
-  echo code$&frame = $&code
+  meas tran code_now find code at=$&when
+  echo level$&frame = $&level_now
+  echo code$&frame = $&code_now
   let frame = frame + 1
 end
 

@@ -175,3 +175,14 @@ def test_bench_without_netlist_exits_non_zero(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     assert bench.main() == 1
+
+
+@pytest.mark.parametrize("line, fatal", [
+    ("settle_error_lsb    =  1.09e-03", False),
+    ("track_error_lsb = 0.2", False),
+    ("Error: no such vector code_now", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-09", True),
+    ("ngspice.c: Simulation(s) aborted", True),
+])
+def test_log_errors(line, fatal):
+    assert bool(decks.FATAL.search(f"Circuit: * deck\n{line}\n")) == fatal
