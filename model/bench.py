@@ -12,15 +12,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import decks  # noqa: E402
 import sar  # noqa: E402
 from array_caps import NetlistError, read_lines  # noqa: E402
-from carry_dnl import scale_to_lsb  # noqa: E402
 from measure import LSB, MeasureError, as_code, figures, named, series  # noqa: E402
 
 ROOT = decks.ROOT
 DRAWS = 30
 RECORD = 4096
-
-# comparator input load of the block decks (fF), also taken for the sampling noise
-COMPARATOR_LOAD_FF = 10.0
 
 
 def values(text, names):
@@ -32,8 +28,21 @@ def values(text, names):
     return found
 
 
+# the real comparator, held in reset, in place of the deck's load estimate
+COMPARATOR = """xen comp_en digital_source vhigh={vdd} delay=0 width=1 period=2
+vclk clk 0 0
+vsample sample 0 0
+xclockgen avdd avss clk comp_en sample clkc s_top_idle s_in_idle clockgen
+xw_clkc clkc avss cparasitic c=15f
+xcmp avdd avss clkc topn topp cmpp cmpn comparator
+xcmp_buf cmp cmpp dvdd avss sg13g2_buf_1
+xcmpn_load cmpn_load cmpn dvdd avss sg13g2_buf_1
+"""
+
+
 def dac_deck(differential):
     text = decks.body(ROOT / "bench/dac_dnl.spice")
+    text = decks.replace(text, "xcomp_p topp avss cparasitic c=10f\nxcomp_n topn avss cparasitic c=10f\n", COMPARATOR)
     text = decks.replace(text, "vinp_source vinp_board 0 0.8", f"vinp_source vinp_board 0 {0.5 + differential / 2:g}")
     text = decks.replace(text, "vinn_source vinn_board 0 0.2", f"vinn_source vinn_board 0 {0.5 - differential / 2:g}")
     return text
@@ -62,13 +71,13 @@ def fit(logs, array, cap_corner, temp_c):
     area_ff = sar.AREA_FF[cap_corner]
 
     # top step per volt of input and the pedestal left by sampling
-    needed = ["top_hold", "vin_sampled", "win"] + [f"w{k}" for k in range(9)]
+    needed = ["top_hold", "vin_sampled"] + [f"w{k}" for k in range(9)]
     plus, minus = values(logs["dac_plus"], needed), values(logs["dac_minus"], needed)
     gain = (plus["top_hold"] - minus["top_hold"]) / (plus["vin_sampled"] - minus["vin_sampled"])
     if gain >= 0:
         raise MeasureError(f"top step per input volt is {gain:.4g}; the top nodes must fall as the input rises")
     pedestal = (plus["top_hold"] + minus["top_hold"]) / 2 - gain * (plus["vin_sampled"] + minus["vin_sampled"]) / 2
-    superposition = [plus[f"w{k}"] * scale_to_lsb(plus) for k in range(9)]
+    superposition = [plus[f"w{k}"] / -gain / LSB for k in range(9)]
 
     # the comparator takes topn on its positive input
     offset = values(logs["offset"], ["offset_mv"])["offset_mv"] / 1e3
@@ -76,8 +85,10 @@ def fit(logs, array, cap_corner, temp_c):
     settle = values(logs["settle"], ["settle_error_lsb", "track_error_lsb"])
 
     weights = sar.weights_lsb(array, area_ff)
-    gains = sar.top_gains(array, "p", area_ff, load_ff=COMPARATOR_LOAD_FF)
-    top_ff = gains["total_ff"]
+    # capacitance of T with the comparator's input, from the array alone scaled to the measured gain
+    unloaded = [sar.top_gains(array, side, area_ff) for side in sar.SIDES]
+    sampled = sum(side[group] for side in unloaded for group in sar.INPUT_GROUPS) / 2
+    top_ff = sum(side["total_ff"] for side in unloaded) / 2 * sampled / abs(gain)
     kelvin = temp_c + 273.15
 
     # weight settling from the msb legs, scaled to the others by their drawn time constants
@@ -135,6 +146,7 @@ def converter(parameters, weights=None, noise=True):
         sampling_noise_v=parameters["sampling_noise_v"] if noise else 0.0,
         settle_error=np.asarray(parameters["settle_error"]),
         track_error=parameters["track_error"],
+
         vref_error=np.asarray(parameters["vref_error"]),
     )
 

@@ -116,8 +116,8 @@ def test_fit_from_case_logs():
     assert parameters["vref_error"][1] == pytest.approx(-2e-5)
     assert parameters["weights_superposition_lsb"] == pytest.approx(list(IDEAL), rel=1e-5)
 
-    # kT/C of the ideal array's T node, 9 units and the comparator load, at 300.15 K
-    top_ff = 9 * 151.6 + bench.COMPARATOR_LOAD_FF
+    # kT/C at 300.15 K on T: 9 units unloaded, where the input weight would be 8/9, loaded to a gain of 0.8
+    top_ff = 9 * 151.6 * (8 / 9) / 0.8
     kt_c = math.sqrt(2 * 1.380649e-23 * 300.15 / (top_ff * 1e-15)) / 0.8
     assert parameters["sampling_noise_v"] == pytest.approx(kt_c, rel=1e-3)
 
@@ -141,6 +141,7 @@ def test_worst_difference_either_order(order):
     ("static", "code3 = 443", "code3 = 443.5"),
     ("static", "vref_delta9", "vref_deltax"),
     ("dac_plus", "top_hold", "top_held"),
+    ("dac_minus", "vin_sampled", "vin_held"),
     ("noise", "noise_estimate_mv = 0.2", "noise_estimate_mv = nan"),
 ])
 def test_garbled_or_missing_result_fails(log, old, new):
