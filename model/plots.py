@@ -71,7 +71,8 @@ def main():
     axes[1].plot(np.arange(1, CODES), inl, linewidth=0.5)
     axes[1].set_ylabel("INL (LSB)")
     axes[1].set_xlabel("code")
-    axes[0].set_title(f"{source(parameters, path)}, mismatch draw {draw + 1} of {bench.DRAWS}", fontsize=7)
+    axes[0].set_title(f"{source(parameters, path)}\nmismatch draw {draw + 1} of {bench.DRAWS}, the one with the largest DNL",
+                      fontsize=7)
     figure.tight_layout()
     figure.savefig(doc / "model_linearity.png")
     plt.close(figure)
@@ -81,13 +82,13 @@ def main():
     record = bench.converter(parameters, weights).convert(inputs, seed=draw + 1)
     power = spectrum_db(record)
     bins = np.arange(len(power)) * 5.0 / LONG_RECORD
-    figure, axis = plt.subplots(figsize=(6, 2.8))
+    figure, axis = plt.subplots(figsize=(6, 3))
     axis.plot(bins, power, linewidth=0.4)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("dBFS")
     axis.set_ylim(-140, 5)
-    axis.set_title(f"{source(parameters, path)}, {LONG_RECORD} samples at 5 MS/s, {frequency / 1e6:.3f} MHz, "
-                   f"ENOB {sar.enob(record):.2f} bit", fontsize=7)
+    axis.set_title(f"{source(parameters, path)}\nmismatch draw {draw + 1}, {LONG_RECORD} samples at 5 MS/s, "
+                   f"{frequency / 1e6:.3f} MHz at -0.5 dBFS, ENOB {sar.enob(record):.2f} bit", fontsize=7)
     figure.tight_layout()
     figure.savefig(doc / "model_spectrum.png")
     plt.close(figure)
