@@ -41,6 +41,10 @@ time, but the static runs shared the cores with the 30 offset and 30 DNL samples
      - 3 corners, in each configuration
      - 1.2 to 1.4
      - 3.9 twice
+   * - model (its own static conversion of eight levels after wake, and six block runs)
+     - 3 corners
+     - 13.7 to 14.7
+     - 42.2
    * - comparator, vm_loop, bias_startup, powerdown_cells
      - 3 corners each
      - under 0.1
@@ -51,3 +55,7 @@ time, bounded by the dynamic record. That record alone takes 35.5 minutes, at th
 single run may take, and is the first run to shorten. Moving the wake from nine frames to four took about one
 minute from each static run, while the extracted array added about as much. On a 2-core machine the whole run
 would take about 70 minutes.
+
+The model row is the user CPU time of three ``signoff sim`` runs of the model bench, one a corner, run at the same
+time and not part of the whole run above. Its static conversion alone took 10.3 to 11.1 minutes in a separate run of the same deck. With the model
+bench the whole run would cost about 176 core-minutes, above the 150 allowed.

@@ -61,8 +61,9 @@ Parameters
      - capacitances of the extracted array at the corner
      - ``SIGNOFF_NETLIST``
    * - top gain :math:`g` (top volts per input volt) and pedestal
-     - top voltage after sampling +0.6 V and -0.6 V
-     - ``bench/dac_dnl.spice`` with its input changed
+     - top voltage after sampling +0.6 V and -0.6 V, with the comparator held in reset as the load of the top
+       nodes
+     - ``bench/dac_dnl.spice`` with its input and load changed
    * - superposition weights (check only)
      - the nine weights stepped one at a time after sampling +0.6 V
      - ``bench/dac_dnl.spice``
@@ -73,9 +74,9 @@ Parameters
      - input noise density of the input pair from .noise, over the integration time of one evaluation
      - ``bench/comparator_noise.spice``
    * - sampling noise :math:`\sigma_s`
-     - :math:`\sqrt{2kT/C_T}/|g|` with :math:`C_T` the capacitance of T from the extraction and 10 fF of
-       comparator input
-     - ``SIGNOFF_NETLIST``
+     - :math:`\sqrt{2kT/C_T}/|g|`, where :math:`C_T` is the capacitance of T from the extraction, raised by the
+       comparator's input until the input weight equals the measured :math:`g`
+     - ``SIGNOFF_NETLIST`` and the weight runs
    * - settling :math:`\varepsilon_k`
      - error of the MSB legs 5.5 ns after a control edge, scaled to the MID and LSB legs by their drawn time
        constants (0.55, 0.8 and 1.2 ns)
@@ -95,6 +96,68 @@ comparator's noise is the white input noise density of its input pair, frozen at
 integrated over the measured integration time. The sampling noise counts only the top-node switch of T, whose
 charge is trapped at the sampling instant. The X1 and X2 switches reach T through the bridges and are left out.
 
+Results
+-------
+
+The figures come from ``signoff sim signoff/sabsar.toml model --corner CORNER``, one run at each corner, and the
+plots and the table from ``make model-plots``, which reads the parameters that those runs left in
+``build/signoff/model_CORNER/spec/model/CORNER/model.json``. Noise figures are estimates referred to the
+differential input, and the offset is that of the nominal circuit, untrimmed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - ENOB, 2.401 MHz at -0.5 dBFS, worst of 30 draws (bit)
+     - 9.60
+     - 9.61
+     - 9.58
+   * - ENOB, median of 30 draws (bit)
+     - 9.76
+     - 9.77
+     - 9.74
+   * - largest DNL, worst draw (LSB)
+     - 0.70
+     - 0.70
+     - 0.70
+   * - largest INL, worst draw (LSB)
+     - 0.75
+     - 0.76
+     - 0.74
+   * - comparator noise estimate (mV rms)
+     - 0.172
+     - 0.133
+     - 0.213
+   * - sampling noise estimate (mV rms)
+     - 0.090
+     - 0.079
+     - 0.104
+   * - static offset (LSB)
+     - 0.02
+     - 0.02
+     - -0.01
+   * - top gain :math:`g`
+     - -0.836
+     - -0.841
+     - -0.828
+   * - codes against the transistors (LSB)
+     - 1
+     - 2
+     - 2
+
+The comparator noise is lowest at slow_cold because its integration time is longest there (4.3 ns against 2.6 ns
+at typical and 1.8 ns at fast_hot). The largest DNL of every draw lies at the mid-scale carry, where the nominal
+array already gives -0.43 LSB.
+
+.. image:: model_linearity.png
+
+.. image:: model_spectrum.png
+
+.. image:: model_enob_frequency.png
+
 Agreement with the transistors
 ------------------------------
 
@@ -102,6 +165,65 @@ Benches share no results, so the model bench converts the eight static levels it
 extracted array (``model/static_levels.spice``, the static bench's stimulus without its two levels beyond full
 scale). The nominal model, without noise or mismatch, converts the same levels, and ``model.agreement_lsb`` is the
 largest difference between the two codes.
+
+The codes below come from ``signoff sim signoff/sabsar.toml model --corner CORNER`` at each corner, with the
+extracted array and every other block as a schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input (V)
+     - ideal
+     - typical, transistors / model
+     - slow_cold, transistors / model
+     - fast_hot, transistors / model
+   * - -0.93750
+     - 32
+     - 31 / 32
+     - 30 / 31
+     - 30 / 31
+   * - -0.66964
+     - 169
+     - 168 / 169
+     - 167 / 169
+     - 167 / 169
+   * - -0.40179
+     - 306
+     - 305 / 306
+     - 305 / 306
+     - 305 / 306
+   * - -0.13393
+     - 443
+     - 442 / 443
+     - 442 / 443
+     - 442 / 443
+   * - 0.13393
+     - 580
+     - 580 / 580
+     - 580 / 580
+     - 580 / 580
+   * - 0.40179
+     - 717
+     - 717 / 717
+     - 718 / 717
+     - 717 / 717
+   * - 0.66964
+     - 854
+     - 855 / 854
+     - 855 / 854
+     - 855 / 854
+   * - 0.93750
+     - 992
+     - 992 / 991
+     - 993 / 992
+     - 992 / 992
+
+The limit of 1 LSB is met at typical and missed by 1 LSB at slow_cold and fast_hot. The transistor codes show
+0.1 to 0.3 % more gain and about 0.5 LSB more negative offset than the model. The model's weights agree with the
+weights stepped on the extracted array within 0.24 LSB, and those stepped weights would lower the gain rather than
+raise it. The sampling pedestal, the comparator's nominal offset, the VREF error at the decision edges and the
+settling terms are each 0.12 LSB or less at the input, so none of the fitted terms accounts for the difference. Note
+that -0.9375 V and +0.9375 V lie exactly on code transitions, where a difference of 1 LSB carries no information.
 
 Figures
 -------

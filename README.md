@@ -51,7 +51,8 @@ corners.
 | AVDD current in power-down | powerdown.iavdd_ua | <= 2 uA | 0.027 | 0.0025 | 0.533 | 1.47 uA |
 | VM buffer phase margin | vm_loop.phase_margin_deg | >= 60 deg | 73.6 | 74.8 | 71.6 | 11.6 deg |
 | bias start-up | bias_startup.start_us | <= 0.5 us | 0.044 | 0.050 | 0.039 | 0.45 us |
-| model ENOB, model agreement | model.* | | not built | not built | not built | |
+| model ENOB, 2.40 MHz at -0.5 dBFS, worst of 30 draws (model) | model.enob_bits | >= 9.2 bit at slow_cold | 9.60 | 9.61 | 9.58 | 0.41 bit |
+| model codes against transistor codes, eight levels | model.agreement_lsb | <= 1 LSB | 1 | 2 | 2 | missed by 1 LSB |
 
 The dynamic record runs at typical only, as its locked row sets, and signoff draws the 30 mismatch samples of the
 carry DNL at typical. The same run holds the project's own rows, all met: comparator and VM buffer tail Vsd at
@@ -61,6 +62,11 @@ fast_hot, codes 1023 and 0 at +-1.05 V, VREF at every decision edge within 0.036
 (0.141 mV), 0.041 uA of VREF current and 0.533 uA summed over the cells in power-down. The array's own
 configuration passes DRC and LVS, holds the weight settling on the extracted array, finds the drawn bridges within
 0.09 fF (B1) and 0.19 fF (B2) of the sizes that the extraction asks for, and catches the planted layout fault.
+
+The two model rows come from `signoff sim signoff/sabsar.toml model --corner CORNER`, one run at each corner,
+and not from the whole run. The model is fitted at each corner from block runs of that corner and converts the
+eight static levels on transistors itself. The stretch goal of 9.5 bit is met at slow_cold, and the agreement row
+stays open (see [doc/model.rst](doc/model.rst), which also holds the model's equations, parameters and plots).
 
 The comparator's untrimmed offset over the 30 mismatch samples at typical is 0.05 mV on average with a sigma of
 1.10 mV, from -1.94 to +1.96 mV (comparator_offset, schematic); the 1 LSB stretch row is missed by 0.01 mV.
@@ -83,10 +89,11 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then 
 | `make layout` | draws split_dac in batch Magic into build/layout/split_dac.gds |
 | `make rules` | measures LU.b and the wide-metal spacing rules on the drawn array (layout/rules.py) |
 | `make layout-png` | draws doc/split_dac_layout.png from the GDS |
+| `make model-plots` | draws the model's linearity, spectrum and ENOB against frequency into doc/ from the parameters that the last model runs left in build/signoff, and prints the datasheet's noise, offset, linearity and ENOB figures |
 | `make crossings` | runs the block benches at the crossing corners of bench/crossings.toml, outside CI ([record](doc/crossings.rst)) |
 
 The project needs these tools on the machine: ngspice (45), xschem, Magic, Icarus Verilog, GNU make, Python 3
-with numpy, pytest and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
+with numpy, pytest, matplotlib and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
 command, which runs every bench at the corners and judges each figure against the locked limits. `.ci/run`
 installs the Python packages and fails when a tool is missing.
 
@@ -99,6 +106,7 @@ installs the Python packages and fails when a tool is missing.
 | spice/ | sabsar_core.spice and sabsar_top.spice, the levels above the leaves |
 | rtl/ | sar_ctrl.sv, the controller, and its d_cosim wrapper |
 | bench/ | ngspice decks, the shared fixture, the measurement scripts, crossings.toml |
+| model/ | the converter model, its command bench with the static deck that it runs, and the plot script |
 | signoff/ | sabsar.toml, the locked sabsar.limits.toml, split_dac.toml for the drawn array, pending |
-| doc/ | design review, design failures, crossings, CPU time of the benches, the layout picture |
+| doc/ | design review, design failures, crossings, CPU time of the benches, the converter model and its plots, the layout picture |
 | tests/ | pytest for the measurement scripts and the rule check, cases/, faults/ |
