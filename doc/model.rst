@@ -246,3 +246,11 @@ Figures
      - static shift of the nominal circuit
    * - ``model.weight_check_lsb``
      - largest difference between the weights from the capacitances and those stepped on the extracted array
+
+Planted fault
+-------------
+
+The fault ``tests/faults/short_bridge1.patch`` draws B1 of both sides 1 um short, about 16 fF below its size. On
+that array the model at typical gives an ENOB of 6.76 bit and a largest DNL of 5.16 LSB, against 9.60 bit and
+0.70 LSB on the committed array, and still agrees with the transistor codes within 1 LSB. The bridge carry DNL row
+catches the fault with 4.98 to 5.16 LSB over its 30 samples.

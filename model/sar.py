@@ -1,5 +1,4 @@
-"""Behavioural model of the sabsar conversion: the split array's charge redistribution,
-comparator offset and noise, sampling noise, settling and reference error."""
+"""Behavioural model of the converter, decision by decision."""
 
 import math
 import sys
@@ -13,6 +12,7 @@ from array_caps import NetlistError, number  # noqa: E402
 from carry_dnl import transition_levels  # noqa: E402
 from measure import BITS, CODES, LSB  # noqa: E402
 from sine_enob import sine_fit  # noqa: E402
+from split_dac import BITS as LEGS  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 
@@ -22,14 +22,13 @@ AREA_FF = {"typ": 1.5, "wcs": 1.65, "bcs": 1.35}
 EDGE_FF = 0.04
 MISMATCH = 0.01
 
-# top node, sub-array and units of each weight; the input is sampled on the msb groups and cs
+# bottom-plate group of each weight; the input is sampled on the msb groups and cs
 GROUPS = {8: "b8", 7: "b7", 6: "b6", 5: "b5", 4: "b4", 3: "b3", 2: "b2", 1: "b1", 0: "b0"}
 INPUT_GROUPS = ("b8", "b7", "b6", "bs")
 SIDES = ("p", "n")
 
-# settling time constants of the three sub-arrays' legs as drawn, relative to the msb legs
-TAU_RATIO = {8: 1.0, 7: 1.0, 6: 1.0, 5: 0.8 / 0.55, 4: 0.8 / 0.55, 3: 0.8 / 0.55,
-             2: 1.2 / 0.55, 1: 1.2 / 0.55, 0: 1.2 / 0.55}
+# settling time constants of the legs as sized, relative to the msb legs
+TAU_RATIO = {k: tau / LEGS[8][2] for k, (_, _, tau) in LEGS.items()}
 SETTLE_NS = 5.5
 
 
