@@ -222,7 +222,11 @@ The limit of 1 LSB is met at typical and missed by 1 LSB at slow_cold and fast_h
 0.1 to 0.3 % more gain and about 0.5 LSB more negative offset than the model. The model's weights agree with the
 weights stepped on the extracted array within 0.24 LSB, and those stepped weights would lower the gain rather than
 raise it. The sampling pedestal, the comparator's nominal offset, the VREF error at the decision edges and the
-settling terms are each 0.12 LSB or less at the input, so none of the fitted terms accounts for the difference. Note
+settling terms are each 0.12 LSB or less at the input, so none of the fitted terms accounts for the difference.
+Two further causes were tried by hand at each corner and ruled out. The comparator offset deck with the inputs and
+outputs of the comparator swapped gives the same trip point, so the comparator keeps no memory of its last
+decision above the ramp's 0.05 mV step. One evaluation of a 0.5 V residue on the floating top nodes moves them
+4.3 mV toward zero at typical, which would lower the gain rather than raise it. Note
 that -0.9375 V and +0.9375 V lie exactly on code transitions, where a difference of 1 LSB carries no information.
 
 Figures
