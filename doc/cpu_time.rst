@@ -41,6 +41,10 @@ time, but the static runs shared the cores with the 30 offset and 30 DNL samples
      - 3 corners, in each configuration
      - 1.2 to 1.4
      - 3.9 twice
+   * - model (its own static conversion of eight levels after wake, and six block runs)
+     - 3 corners
+     - 13.7 to 14.7
+     - 42.2
    * - comparator, vm_loop, bias_startup, powerdown_cells
      - 3 corners each
      - under 0.1
@@ -59,3 +63,7 @@ would take about 70 minutes.
 The flow row is not from that whole run but from the runs of the bench made while it was built (``make flow``
 and ``signoff sim signoff/sabsar.toml flow --corner typical``), timed by its own script at 1.1 to 1.45 minutes of
 wall time. It adds under 2 core-minutes to the whole run.
+
+The model row is the user CPU time of three ``signoff sim`` runs of the model bench, one a corner, run at the same
+time and not part of the whole run above. Its static conversion alone took 10.3 to 11.1 minutes in a separate run of the same deck. With the model
+bench the whole run would cost about 176 core-minutes, above the 150 allowed.

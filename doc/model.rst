@@ -1,0 +1,260 @@
+Converter model
+===============
+
+The model in ``model/`` converts a record of input samples the way the transistor circuit does, decision by
+decision, with parameters fitted at each corner from block simulations of that corner. It gives the records that
+are too long for transistor simulation (linearity over all codes, spectra, ENOB against frequency) and the
+specification's model ENOB. The model bench (``model`` in ``signoff/sabsar.toml``) runs the block decks, fits the
+parameters, writes them to ``model.json`` in its run folder and prints the model's figures.
+
+Conversion
+----------
+
+All quantities are referred to the differential input and expressed in LSB (2 V / 1024). The sampled input is
+
+.. math::
+
+   x = v_{in} + \varepsilon_t (v_{prev} - v_{in}) + s + n_s
+
+where :math:`\varepsilon_t` is the share of the previous sample that tracking leaves, :math:`s` the static shift
+from the sampling pedestal and the comparator offset, and :math:`n_s` the sampling noise. Decision :math:`n`
+(:math:`n = 0 \dots 9`, bit :math:`9-n`) takes the sign of
+
+.. math::
+
+   d_n = x - (1 + \delta_n) \sum_{j<n} b_j W_{8-j} + b_{n-1} W_{9-n} \varepsilon_{9-n} + n_c
+
+with :math:`b_j = \pm 1` the earlier decisions, :math:`W_k` the nine weights, :math:`\delta_n` the relative VREF
+error at the decision edge, :math:`\varepsilon_k` the share of weight :math:`k` that has not settled when the next
+decision is taken, and :math:`n_c` the comparator noise. A decision is 1 when :math:`d_n \ge 0`. With ideal weights
+:math:`W_k = 2^k` and no error terms the transfer is the ideal one of the static bench.
+
+Array weights
+-------------
+
+Each weight is computed by charge conservation on the three floating top nodes (T, X1, X2) of each side, from every
+``cap_cmim`` and wiring capacitor of the extracted split_dac netlist. A unit step on the bottom plates of a group
+gives a step :math:`H_k` on T. The weights are
+
+.. math::
+
+   W_k = \frac{V_{REF}}{\mathrm{LSB}} \cdot \frac{H_{k,p} + H_{k,n}}{\sum_{in} (H_{p} + H_{n})}
+
+where the input sum runs over the MSB groups and the sampling unit Cs. A load on T scales every :math:`H` alike and
+cancels, so the comparator's input capacitance does not enter the weights. The area capacitance follows the corner's
+capacitor model (1.5 fF/um2 at typical, 1.1 times that at wcs and 0.9 times at bcs) and the edge term of 40 aF/um
+stays. The bridges and their wiring parasitics enter as drawn and extracted.
+
+Mismatch is drawn per capacitor from the PDK's area mismatch (a relative sigma of 1 % divided by the square root of
+the area in um2, 0.1 % for a 10 um unit). The model's ENOB, DNL and INL are the worst of 30 draws with fixed seeds.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - fitted from
+     - deck
+   * - weights :math:`W_k`
+     - capacitances of the extracted array at the corner
+     - ``SIGNOFF_NETLIST``
+   * - top gain :math:`g` (top volts per input volt) and pedestal
+     - top voltage after sampling +0.6 V and -0.6 V, with the comparator held in reset as the load of the top
+       nodes
+     - ``bench/dac_dnl.spice`` with its input and load changed
+   * - superposition weights (check only)
+     - the nine weights stepped one at a time after sampling +0.6 V
+     - ``bench/dac_dnl.spice``
+   * - comparator offset
+     - trip point of a slow ramp, nominal devices
+     - ``bench/comparator_offset.spice``
+   * - comparator noise :math:`\sigma_c`
+     - input noise density of the input pair from .noise, over the integration time of one evaluation
+     - ``bench/comparator_noise.spice``
+   * - sampling noise :math:`\sigma_s`
+     - :math:`\sqrt{2kT/C_T}/|g|`, where :math:`C_T` is the capacitance of T from the extraction, raised by the
+       comparator's input until the input weight equals the measured :math:`g`
+     - ``SIGNOFF_NETLIST`` and the weight runs
+   * - settling :math:`\varepsilon_k`
+     - error of the MSB legs 5.5 ns after a control edge, scaled to the MID and LSB legs by their drawn time
+       constants (0.55, 0.8 and 1.2 ns)
+     - ``bench/dac_settle.spice``
+   * - tracking :math:`\varepsilon_t`
+     - error after 3 clocks of tracking a full-scale step
+     - ``bench/dac_settle.spice``
+   * - VREF error :math:`\delta_n`
+     - VREF against the board's at each decision edge, mean of eight conversions
+     - ``model/static_levels.spice``
+
+The shift is :math:`s = (v_{ped} + v_{os})/g`, because the comparator takes topn on its positive input and
+:math:`g` is negative. The comparator noise is :math:`\sigma_c/|g|` at the input.
+
+The comparator noise and the sampling noise are estimates. ngspice has no periodic noise analysis, so the
+comparator's noise is the white input noise density of its input pair, frozen at its evaluation operating point,
+integrated over the measured integration time. The sampling noise counts only the top-node switch of T, whose
+charge is trapped at the sampling instant. The X1 and X2 switches reach T through the bridges and are left out.
+
+Results
+-------
+
+The figures come from ``signoff sim signoff/sabsar.toml model --corner CORNER``, one run at each corner, and the
+plots and the table from ``make model-plots``, which reads the parameters that those runs left in
+``build/signoff/model_CORNER/spec/model/CORNER/model.json``. Noise figures are estimates referred to the
+differential input, and the offset is that of the nominal circuit, untrimmed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - ENOB, 2.401 MHz at -0.5 dBFS, worst of 30 draws (bit)
+     - 9.60
+     - 9.61
+     - 9.58
+   * - ENOB, median of 30 draws (bit)
+     - 9.76
+     - 9.77
+     - 9.74
+   * - largest DNL, worst draw (LSB)
+     - 0.70
+     - 0.70
+     - 0.70
+   * - largest INL, worst draw (LSB)
+     - 0.75
+     - 0.76
+     - 0.74
+   * - comparator noise estimate (mV rms)
+     - 0.172
+     - 0.133
+     - 0.213
+   * - sampling noise estimate (mV rms)
+     - 0.090
+     - 0.079
+     - 0.104
+   * - static offset (LSB)
+     - 0.02
+     - 0.02
+     - -0.01
+   * - top gain :math:`g`
+     - -0.836
+     - -0.841
+     - -0.828
+   * - codes against the transistors (LSB)
+     - 1
+     - 2
+     - 2
+
+The comparator noise is lowest at slow_cold because its integration time is longest there (4.3 ns against 2.6 ns
+at typical and 1.8 ns at fast_hot). The largest DNL of every draw lies at the mid-scale carry, where the nominal
+array already gives -0.43 LSB.
+
+.. image:: model_linearity.png
+
+.. image:: model_spectrum.png
+
+.. image:: model_enob_frequency.png
+
+Agreement with the transistors
+------------------------------
+
+Benches share no results, so the model bench converts the eight static levels itself on transistors with the
+extracted array (``model/static_levels.spice``, the static bench's stimulus without its two levels beyond full
+scale). The nominal model, without noise or mismatch, converts the same levels, and ``model.agreement_lsb`` is the
+largest difference between the two codes.
+
+The codes below come from ``signoff sim signoff/sabsar.toml model --corner CORNER`` at each corner, with the
+extracted array and every other block as a schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input (V)
+     - ideal
+     - typical, transistors / model
+     - slow_cold, transistors / model
+     - fast_hot, transistors / model
+   * - -0.93750
+     - 32
+     - 31 / 32
+     - 30 / 31
+     - 30 / 31
+   * - -0.66964
+     - 169
+     - 168 / 169
+     - 167 / 169
+     - 167 / 169
+   * - -0.40179
+     - 306
+     - 305 / 306
+     - 305 / 306
+     - 305 / 306
+   * - -0.13393
+     - 443
+     - 442 / 443
+     - 442 / 443
+     - 442 / 443
+   * - 0.13393
+     - 580
+     - 580 / 580
+     - 580 / 580
+     - 580 / 580
+   * - 0.40179
+     - 717
+     - 717 / 717
+     - 718 / 717
+     - 717 / 717
+   * - 0.66964
+     - 854
+     - 855 / 854
+     - 855 / 854
+     - 855 / 854
+   * - 0.93750
+     - 992
+     - 992 / 991
+     - 993 / 992
+     - 992 / 992
+
+The limit of 1 LSB is met at typical and missed by 1 LSB at slow_cold and fast_hot. The transistor codes show
+0.1 to 0.3 % more gain and about 0.5 LSB more negative offset than the model. The model's weights agree with the
+weights stepped on the extracted array within 0.24 LSB, and those stepped weights would lower the gain rather than
+raise it. The sampling pedestal, the comparator's nominal offset, the VREF error at the decision edges and the
+settling terms are each 0.12 LSB or less at the input, so none of the fitted terms accounts for the difference.
+Two further causes were tried by hand at each corner and ruled out. The comparator offset deck with the inputs and
+outputs of the comparator swapped gives the same trip point, so the comparator keeps no memory of its last
+decision above the ramp's 0.05 mV step. One evaluation of a 0.5 V residue on the floating top nodes moves them
+4.3 mV toward zero at typical, which would lower the gain rather than raise it. Note
+that -0.9375 V and +0.9375 V lie exactly on code transitions, where a difference of 1 LSB carries no information.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``model.enob_bits``
+     - IEEE 1241 ENOB against full scale, four-parameter sine fit, -0.5 dBFS coherent tone near 2.4 MHz,
+       4096 samples at 5 MS/s, worst of 30 mismatch draws
+   * - ``model.agreement_lsb``
+     - largest difference between model and transistor codes at the eight static levels
+   * - ``model.max_dnl_lsb``, ``model.max_inl_lsb``
+     - largest DNL and end-point INL over codes 1 to 1022, worst draw
+   * - ``model.comparator_noise_mv``, ``model.sampling_noise_mv``
+     - input-referred noise estimates
+   * - ``model.offset_lsb``
+     - static shift of the nominal circuit
+   * - ``model.weight_check_lsb``
+     - largest difference between the weights from the capacitances and those stepped on the extracted array
+
+Planted fault
+-------------
+
+The fault ``tests/faults/short_bridge1.patch`` draws B1 of both sides 1 um short, about 16 fF below its size. On
+that array the model at typical gives an ENOB of 6.76 bit and a largest DNL of 5.16 LSB, against 9.60 bit and
+0.70 LSB on the committed array, and still agrees with the transistor codes within 1 LSB. The bridge carry DNL row
+catches the fault with 4.98 to 5.16 LSB over its 30 samples.
