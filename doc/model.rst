@@ -229,6 +229,11 @@ decision above the ramp's 0.05 mV step. One evaluation of a 0.5 V residue on the
 4.3 mV toward zero at typical, which would lower the gain rather than raise it. Note
 that -0.9375 V and +0.9375 V lie exactly on code transitions, where a difference of 1 LSB carries no information.
 
+Two attempts at the row are recorded. The first is the model as described above. The second takes the weights
+stepped on the extracted array (the superposition runs of the same bench) in place of the weights from the
+capacitances, and gives the same codes at every level and corner (parameters of the three model runs above,
+converted again with ``bench.converter(parameters, weights=parameters["weights_superposition_lsb"])``).
+
 Figures
 -------
 
