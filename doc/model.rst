@@ -232,7 +232,12 @@ that -0.9375 V and +0.9375 V lie exactly on code transitions, where a difference
 Two attempts at the row are recorded. The first is the model as described above. The second takes the weights
 stepped on the extracted array (the superposition runs of the same bench) in place of the weights from the
 capacitances, and gives the same codes at every level and corner (parameters of the three model runs above,
-converted again with ``bench.converter(parameters, weights=parameters["weights_superposition_lsb"])``).
+converted again with ``bench.converter(parameters, weights=parameters["weights_superposition_lsb"])``). The third
+measures the charge that the comparator leaves on floating top nodes of the extracted array's capacitance over
+one evaluation and its reset (bench comparator_kickback of signoff/sabsar.toml, top differences from 0.5 to
+400 mV of either sign). The worst change of the top difference is 12.5 uV at typical, 53.7 uV at slow_cold and
+12.1 uV at fast_hot (``signoff sim signoff/sabsar.toml comparator_kickback --corner CORNER``), under 0.03 LSB at
+the input over a whole conversion, so a kickback term cannot move the model's codes and the row stays open.
 
 Figures
 -------
