@@ -133,3 +133,10 @@ Controller clock root above the fanout limit
    With CTS_BUF_DISTANCE at 100 um the clock tree's root buffer drove its 16 leaf buffers directly, a fanout of
    16 against the Liberty limit of 8, because the block is too small for the flow to buffer the upper levels of
    the tree. At 50 um the tree has an intermediate level and no fanout violation is left (flow bench).
+
+Model codes apart from the transistor codes (open)
+   At the eight static levels the model's codes are up to 2 LSB from the transistor codes at slow_cold and
+   fast_hot, against 1 LSB allowed, because the transistor transfer has 0.1% to 0.3% more gain and about 0.5 LSB
+   more negative offset. Weights stepped on the extracted array in place of those from its capacitances, and a
+   comparator kickback term measured on floating top nodes, leave the model's codes where they were. The three
+   attempts are recorded in the converter model's page, and the row stays open.
