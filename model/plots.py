@@ -127,6 +127,21 @@ def main():
         print(f"{corner}: {path.relative_to(ROOT)}")
     print(f"LSB = {LSB * 1e3:.4f} mV")
 
+    # spread of the dynamic bench's 32-sample ENOB with its sampling phase
+    sys.path.insert(0, str(ROOT / "bench"))
+    from sine_enob import enob as record_enob
+    parameters, _ = found["typical"]
+    nominal = bench.converter(parameters, noise=False)
+    amplitude, frequency, rate = 10 ** (-0.5 / 20), 15 / 32 * 5e6, 5e6
+    model_bits, ideal_bits = [], []
+    for shift in np.linspace(0, 200e-9, 41):
+        inputs = amplitude * np.sin(2 * np.pi * frequency * (np.arange(32) / rate + shift))
+        model_bits.append(record_enob(nominal.convert(inputs).astype(float))["enob_bits"])
+        ideal = np.clip(np.floor((inputs + 1) / LSB), 0, CODES - 1)
+        ideal_bits.append(record_enob(ideal)["enob_bits"])
+    print(f"32-sample ENOB over 41 sampling phases in 200 ns: ideal quantiser {min(ideal_bits):.2f} to "
+          f"{max(ideal_bits):.2f} bit, nominal model at typical {min(model_bits):.2f} to {max(model_bits):.2f} bit")
+
 
 if __name__ == "__main__":
     main()
