@@ -172,8 +172,9 @@ includes the 5% late derate. It is the latest arrival over the pins of each grou
      - 0.954 to 0.979
      - 0.407 to 0.417
 
-The whole-circuit decks stand this delay in as 300 ps (the d_cosim delay of the controller), which is shorter
-than both corners give here.
+The whole-circuit decks take the worst of these, rounded up to 1 ns, as the d_cosim delay of the controller at
+every corner (spice/sabsar_top.spice), so the DAC never gets more of the clock than the slowest routed
+controller leaves it.
 
 Not run
 -------

@@ -1,0 +1,368 @@
+sabsar datasheet
+================
+
+sabsar is a 10-bit successive-approximation ADC hard macro for IHP SG13G2. It converts a fully differential
+input of 2 Vpp about 0.5 V against an external 1.0 V reference at 5 MS/s, with a 70 MHz clock and 14 clocks a
+conversion. The DAC is a split capacitive array of 10 x 10 um cap_cmim units, three balanced 3-bit sub-arrays a
+side joined by two series bridges, with VM-based switching of the bottom plates, so that nine weights give ten
+decisions. The input is sampled on the bottom plates of the MSB sub-array through bootstrapped NMOS switches. A
+StrongARM comparator decides, and a SystemVerilog controller sequences the conversion. The macro powers down
+between frames and wakes to a valid first conversion in 0.82 us.
+
+Every figure below names its source: the transistor-level simulation with the drawn array from its
+capacitance-only extraction ("extracted array"), a block schematic ("schematic"), or the Python model of the
+converter ("model"). Figures without a named run come from the whole ``.ci/run`` of commit a164970 on a fresh clone.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 66
+
+   * - pin
+     - direction
+     - domain
+     - function
+   * - AVDD, AVSS
+     - supply
+     -
+     - analog supply, 1.08 to 1.32 V, and ground
+   * - DVDD
+     - supply
+     -
+     - controller and interface supply, 1.08 to 1.32 V
+   * - VREF
+     - input
+     - AVDD
+     - reference, 1.0 V from the board, decoupled off chip. The DAC and the VM divider draw from it.
+   * - VINP, VINN
+     - input
+     - AVDD
+     - differential input, 0 to 1 V each, common mode 0.45 to 0.55 V
+   * - CLK
+     - input
+     - DVDD
+     - 70 MHz clock, 45% to 55% duty
+   * - RST_N
+     - input
+     - DVDD
+     - reset, active low, asynchronous assertion
+   * - PD
+     - input
+     - DVDD
+     - power-down, active high, asynchronous assertion
+   * - START
+     - input
+     - DVDD
+     - converts back to back while high
+   * - DOUT[9:0]
+     - output
+     - DVDD
+     - code of the last conversion, offset binary (0 at -1 V, 1023 near +1 V)
+   * - EOC
+     - output
+     - DVDD
+     - high for one clock when DOUT holds a new code
+   * - READY
+     - output
+     - DVDD
+     - high once the wake after power-down or reset is over
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - AVDD, DVDD
+     - 1.08 to 1.32 V, each independently
+   * - temperature
+     - -20 to 85 C
+   * - VREF
+     - 1.0 V
+   * - input range
+     - 2 Vpp differential, 1 LSB = 1.953 mV
+   * - input common mode
+     - 0.45 to 0.55 V
+   * - clock
+     - 70 MHz, high for 45% to 55% of the period
+   * - source impedance
+     - 50 ohm on each input (the benches' source)
+
+The signed-off corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C, passives wcs) and fast_hot
+(ff, 1.32 V, 85 C, passives bcs). The crossings of these ranges (supplies split, passives against transistors,
+duty and common mode) were run on the block benches and are recorded in `Crossings <crossings.rst>`_.
+
+Timing
+------
+
+A frame is 14 clocks, and SAMPLE, the controller's internal tracking signal, is shown for reference. A conversion starts in every frame that begins while START is high, and START is read
+only at the last rising edge of a frame. The input is tracked for the first three cycles of a conversion and is
+sampled when SAMPLE falls at the rising edge that starts cycle 3. The ten decisions follow, one a cycle, on the
+falling edges of cycles 4 to 13. The code appears on DOUT at the first rising edge of the next frame, with EOC
+high for that clock, so the latency from the sampling instant to EOC is 11 clocks (157 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - clock edge, from the start of the frame
+   * - SAMPLE high, input tracked
+     - rising edges 0 to 2
+   * - sampling instant (SAMPLE falls)
+     - rising edge 3
+   * - decisions, MSB first
+     - falling edges of cycles 4 to 13
+   * - DOUT valid, EOC high for one clock
+     - rising edge 0 of the next frame
+
+While START is low the array keeps tracking, and SAMPLE drops for the last cycle of each waiting frame so that
+the bootstrap capacitors recharge. The cycle-level behaviour and the controller's test are described in
+`Controller <controller.rst>`_. The controller meets timing at 70 MHz after place and route at the slow and fast
+corners with a 5% derate, and its worst clock-to-output delay is 0.98 ns at the slow corner
+(`Controller flow <flow.rst>`_). The transistor-level benches apply 1 ns from the clock edge to every controller
+output at every corner.
+
+Power-down and wake
+-------------------
+
+PD and RST_N act at once. PD opens the input and top-node switches, discharges the boosted gates, then ties the
+bottom plates and top nodes to AVSS, opens the VM divider and stops every bias current. A conversion that is cut
+by PD gives no EOC. When PD falls, the controller counts four frames with the array tracking and VM settling,
+then raises READY, and the first conversion starts at once if START is high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - limit
+   * - PD falling to the start of the first conversion (us)
+     - 0.822
+     - 0.822
+     - 0.822
+     - 2
+   * - VM at the first sampling instant, error (LSB)
+     - 0.0008
+     - 0.0009
+     - 0.0004
+     - 0.5
+   * - first code against the ideal transfer (LSB)
+     - 0
+     - 1
+     - 1
+     - 3
+   * - AVDD current in power-down, clock stopped (uA)
+     - 0.027
+     - 0.0025
+     - 0.534
+     - 2 at fast_hot
+   * - VREF current in power-down (uA)
+     - 0.039
+     - 0.037
+     - 0.041
+     - 1
+
+.. image:: wake.png
+   :alt: PD, READY, VM error and DOUT through a wake at slow_cold, whole circuit on transistors
+
+Supply currents
+---------------
+
+While converting DC levels back to back at 5 MS/s (the static bench, extracted array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - AVDD (uA)
+     - DVDD (uA)
+     - VREF (uA)
+   * - typical
+     - 129.4
+     - 1.0
+     - 10.2
+   * - slow_cold
+     - 84.9
+     - 0.9
+     - 10.0
+   * - fast_hot
+     - 196.6
+     - 1.3
+     - 10.5
+
+The DVDD figure holds the interface buffers only, because the controller is co-simulated as logic. The routed
+controller has 318 cells (`Controller flow <flow.rst>`_). Analog power at typical is 0.155 mW (dynamic
+bench, reference current excluded), against 0.6 mW.
+
+Static and dynamic performance
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - specification row
+     - limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - source
+   * - static codes, eight DC levels (LSB)
+     - 3
+     - 1
+     - 2
+     - 2
+     - extracted array
+   * - comparator, 0.5 mV resolved (ns)
+     - 6
+     - 2.31
+     - 3.77
+     - 1.84
+     - schematic
+   * - DNL at every bridge carry, 30 mismatch samples (LSB)
+     - 1
+     - 0.535
+     - not run
+     - not run
+     - extracted array
+   * - analog power at 5 MS/s (mW)
+     - 0.6
+     - 0.155
+     - not run
+     - not run
+     - extracted array
+   * - ENOB, 32 conversions of a 2.34 MHz tone at -0.5 dBFS (bit)
+     - 9.2
+     - 9.41
+     - not run
+     - not run
+     - extracted array, no device noise
+   * - model ENOB, 2.4 MHz (bit)
+     - 9.2 at slow_cold
+     - 9.60
+     - 9.62
+     - 9.58
+     - model
+
+The eight static levels return codes within 2 LSB of the ideal transfer at every corner, and the inputs of
++-1.05 V give 1023 and 0. The transistor-level ENOB rests on 32 samples, whose quantisation alone moves the
+figure with the sampling phase: over 41 phases in 200 ns an ideal quantiser gives 9.78 to 10.22 bit and the
+nominal model at typical 9.51 to 10.22 bit (``make model-plots``). The same record shows 3.4 LSB of VREF swing,
+which falls between the decision edges. At the edges VREF is within 0.036 LSB of the 256 LSB weight.
+
+The figure of every row at every corner, with its margin and source, is in `Rows at each corner
+<datasheet_tables.rst>`_.
+
+Model records
+-------------
+
+Records too long for transistor simulation come from the converter model (`Converter model <model.rst>`_). It
+is fitted at each corner from block runs of that corner: the nine weights of each side from the extracted array's
+capacitances, unit mismatch from the kit's cap_cmim figure, the comparator's offset and noise, the sampling noise,
+the settling of each weight and of tracking, and the VREF error at each decision. ENOB is that of a -0.5 dBFS tone
+at 2.4 MHz over 4096 samples at 5 MS/s, the worst of 30 fixed-seed mismatch draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (model)
+     - typical
+     - slow_cold
+     - fast_hot
+     - limit
+   * - ENOB, worst of 30 draws (bit)
+     - 9.60
+     - 9.62
+     - 9.58
+     - 9.2 at slow_cold
+   * - ENOB, median of 30 draws (bit)
+     - 9.76
+     - 9.77
+     - 9.74
+     -
+   * - largest DNL, worst draw (LSB)
+     - 0.70
+     - 0.70
+     - 0.70
+     -
+   * - largest INL, worst draw (LSB)
+     - 0.75
+     - 0.76
+     - 0.74
+     -
+   * - codes against the transistors at the eight static levels (LSB)
+     - 1
+     - 2
+     - 2
+     - 1
+
+.. image:: model_linearity.png
+   :alt: model DNL and INL over all codes at slow_cold, worst mismatch draw
+
+.. image:: model_spectrum.png
+   :alt: model spectrum of a 2.4 MHz tone at slow_cold, worst mismatch draw
+
+.. image:: model_enob_frequency.png
+   :alt: model ENOB against input frequency at each corner, worst mismatch draw
+
+The model's codes differ from the transistor codes at the eight static levels by up to 2 LSB, against the
+1 LSB that the specification allows. The transistor transfer has 0.1% to 0.3% more gain and about 0.5 LSB more
+negative offset than the model, and the cause has not been found, so that row is open.
+
+Comparator offset and noise
+---------------------------
+
+The comparator is not trimmed. Over 30 fixed-seed mismatch samples at typical its offset is 0.05 mV on average
+with a sigma of 1.10 mV, from -1.94 mV to +1.96 mV (bench comparator_offset, schematic), which misses the 1 LSB
+stretch goal by 0.01 mV in one sample. The nominal circuit's offset, with the sampling pedestal, is within
+0.03 LSB at every corner (model bench).
+
+.. list-table:: Noise estimates, referred to the differential input (model bench, from .noise)
+   :header-rows: 1
+
+   * - source (mV rms)
+     - typical
+     - slow_cold
+     - fast_hot
+   * - comparator, input pair over one evaluation
+     - 0.172
+     - 0.134
+     - 0.212
+   * - sampling, kT/C of the top nodes
+     - 0.090
+     - 0.079
+     - 0.104
+
+Both are estimates, because ngspice has no periodic noise analysis. Together they stay near 0.1 LSB rms. The
+comparator leaves at most 54 uV of kickback on the floating top nodes over an evaluation and its reset
+(bench comparator_kickback, slow_cold).
+
+Layout
+------
+
+.. image:: split_dac_layout.png
+   :alt: split_dac layout, both sides mirrored about the centre, units above and legs below
+
+The drawn split array with its bridges, bottom-plate legs, top-node switches and substrate ties covers 45,835
+um2 (split_dac, Magic). It passes the kit's DRC and LVS. Extraction gives 1247 fF on each X1 node, of which
+29.6 fF is wiring and switches, and 3.8 fF of coupling from the top node to X1, so B1 is drawn at 174.3 fF and B2
+at 170.1 fF, within 0.09 fF and 0.19 fF of the sizes that the extraction asks for. One extracted unit with a
+wire under it carries 1.45 fF from its top plate to everything but its bottom plate (1% of the unit), and
+0.08 fF to the wire against 0.99 fF from its bottom plate, so the bottom plate shields the top plate
+(``make unit-check``). The other blocks are schematics with estimated wire loads and are not drawn.
+
+Limitations
+-----------
+
+- The bootstrap shorts each input to ground for 0.6 to 0.9 ns when it leaves tracking. The source sees peaks
+  of 0.45 to 0.90 mA from 50 ohm. The input source must tolerate them, and three reworks of the bootstrap did not
+  remove them (`Design failures <failures.rst>`_).
+- Noise figures are estimates from .noise, because ngspice has no periodic noise analysis and its devices are
+  silent in a transient. The transistor-level ENOB carries no device noise.
+- The comparator offset is untrimmed.
+- The controller's own DVDD current is not simulated.

@@ -31,55 +31,68 @@ ground and 3.8 fF of T-to-X1 coupling, so B1 is drawn at 174.3 fF and B2 at 170.
 
 ## Results
 
-Every figure below comes from one whole `make test` of the committed design on a fresh clone, which runs
-`signoff run` on signoff/sabsar.toml and signoff/split_dac.toml at typical (tt, 1.2 V, 27 C), slow_cold (ss,
-1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The split array is simulated from its
-extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. The
+Every figure below comes from one whole `.ci/run` of commit a164970 on a fresh clone with an empty HOME, which
+runs `signoff run` on signoff/sabsar.toml and signoff/split_dac.toml at typical (tt, 1.2 V, 27 C), slow_cold
+(ss, 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The split array is simulated from
+its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. The
 transistor simulations carry no device noise. The margin column gives each row's smallest margin over its
-corners.
+corners. The [datasheet](doc/datasheet.rst) holds these figures for a designer who integrates the macro, and
+[every row at every corner](doc/datasheet_tables.rst) with its source.
 
 | row | figure | limit | typical | slow_cold | fast_hot | margin |
 |---|---|---|---|---|---|---|
 | static codes, eight levels (extracted array) | static.max_error_lsb | <= 3 LSB | 1 | 2 | 2 | 1 LSB |
-| ENOB, 2.34 MHz at -0.5 dBFS | dynamic.enob_bits | >= 9.2 bit | 9.73 | not run | not run | 0.53 bit |
-| analog power at 5 MS/s | dynamic.analog_power_mw | <= 0.6 mW | 0.154 | not run | not run | 0.446 mW |
-| comparator, 0.5 mV | comparator.resolve_ns | <= 6 ns | 2.28 | 3.71 | 1.83 | 2.29 ns |
-| bridge carry DNL, 30 mismatch samples (extracted array) | dac_dnl.max_carry_dnl_lsb | <= 1 LSB | 0.547 | not run | not run | 0.453 LSB |
+| ENOB, 2.34 MHz at -0.5 dBFS, 32 samples | dynamic.enob_bits | >= 9.2 bit | 9.41 | not run | not run | 0.21 bit |
+| analog power at 5 MS/s | dynamic.analog_power_mw | <= 0.6 mW | 0.155 | not run | not run | 0.445 mW |
+| comparator, 0.5 mV | comparator.resolve_ns | <= 6 ns | 2.31 | 3.77 | 1.84 | 2.24 ns |
+| bridge carry DNL, 30 mismatch samples (extracted array) | dac_dnl.max_carry_dnl_lsb | <= 1 LSB | 0.535 | not run | not run | 0.465 LSB |
 | first conversion after power-down | wake.first_conversion_us | <= 2 us | 0.82 | 0.82 | 0.82 | 1.18 us |
-| VM at the first sampling instant | wake.vm_error_lsb | <= 0.5 LSB | 0.0008 | 0.0008 | 0.0003 | 0.499 LSB |
+| VM at the first sampling instant | wake.vm_error_lsb | <= 0.5 LSB | 0.0008 | 0.0009 | 0.0004 | 0.499 LSB |
 | first code after wake | wake.first_code_error_lsb | <= 3 LSB | 0 | 1 | 1 | 2 LSB |
-| AVDD current in power-down | powerdown.iavdd_ua | <= 2 uA | 0.027 | 0.0025 | 0.533 | 1.47 uA |
+| AVDD current in power-down | powerdown.iavdd_ua | <= 2 uA | 0.027 | 0.0025 | 0.534 | 1.47 uA |
 | VM buffer phase margin | vm_loop.phase_margin_deg | >= 60 deg | 73.6 | 74.8 | 71.6 | 11.6 deg |
 | bias start-up | bias_startup.start_us | <= 0.5 us | 0.044 | 0.050 | 0.039 | 0.45 us |
-| model ENOB, 2.40 MHz at -0.5 dBFS, worst of 30 draws (model) | model.enob_bits | >= 9.2 bit at slow_cold | 9.60 | 9.61 | 9.58 | 0.41 bit |
+| model ENOB, 2.40 MHz at -0.5 dBFS, worst of 30 draws (model) | model.enob_bits | >= 9.2 bit at slow_cold | 9.60 | 9.62 | 9.58 | 0.42 bit |
 | model codes against transistor codes, eight levels | model.agreement_lsb | <= 1 LSB | 1 | 2 | 2 | missed by 1 LSB |
+| controller bench failures, conversions, unknown outputs | logic.* | 0, >= 256, 0 | 0, 744, 0 | | | |
+| routed controller, setup and hold slack, violations | flow.* | >= 0, >= 0, 0 | 0.661 ns, 0.121 ns, 0 | | | |
 
 The dynamic record runs at typical only, as its locked row sets, and signoff draws the 30 mismatch samples of the
-carry DNL at typical. The same run holds the project's own rows, all met: comparator and VM buffer tail Vsd at
-least 0.142 V, DAC weight settling within 0.122 LSB in 5.5 ns (slow_cold) and tracking within 0.001 LSB, X1 and
-X2 between 0.066 and 0.924 V, input switch Vgs at least 0.963 of the supply, bootstrap stress 1.416 V at
-fast_hot, codes 1023 and 0 at +-1.05 V, VREF at every decision edge within 0.036 LSB of the 256 LSB weight
-(0.141 mV), 0.041 uA of VREF current and 0.533 uA summed over the cells in power-down. The array's own
-configuration passes DRC and LVS, holds the weight settling on the extracted array, finds the drawn bridges within
-0.09 fF (B1) and 0.19 fF (B2) of the sizes that the extraction asks for, and catches the planted layout fault.
+carry DNL at typical. The ENOB of the 32-sample record fell from 9.73 bit in the run before to 9.41 bit, after the
+controller's delay in the co-simulation went from 300 ps to 1 ns and the top-node switch from 8 um to 6 um. Its
+quantisation alone moves a 32-sample ENOB with the sampling phase: an ideal quantiser gives 9.78 to 10.22 bit and
+the nominal model at typical 9.51 to 10.22 bit over 41 phases in 200 ns (`make model-plots`). The model's 4096
+samples give 9.60 bit at typical with noise and mismatch.
 
-The two model rows come from `signoff sim signoff/sabsar.toml model --corner CORNER`, one run at each corner,
-and not from the whole run. The model is fitted at each corner from block runs of that corner and converts the
-eight static levels on transistors itself. The stretch goal of 9.5 bit is met at slow_cold, and the agreement row
-stays open (see [doc/model.rst](doc/model.rst), which also holds the model's equations, parameters and plots).
+The same run holds the project's own rows, all met: comparator and VM buffer tail Vsd at least 0.142 V, DAC weight
+settling within 0.087 LSB in 5.5 ns (slow_cold) and tracking within 0.010 LSB, X1 and X2 between 0.061 and
+0.925 V, input switch Vgs at least 0.963 of the supply, bootstrap stress 1.416 V at fast_hot, codes 1023 and 0 at
++-1.05 V, VREF at every decision edge within 0.036 LSB of the 256 LSB weight, 0.041 uA of VREF current and
+0.534 uA summed over the cells in power-down. The array's own configuration passes DRC and LVS, holds the weight
+settling on the extracted array, finds the drawn bridges within 0.09 fF (B1) and 0.19 fF (B2) of the sizes that
+the extraction asks for, and catches the planted layout fault. The four planted faults (an open unit in the
+drawing, B1 drawn 1 um short, the VM buffer's Miller capacitor a tenth of its size, and the controller's first
+decision a cycle early) are each caught by their row.
+
+The model is fitted at each corner from block runs of that corner and converts the eight static levels on
+transistors itself. The 9.5 bit stretch goal is met at slow_cold. The agreement row stays open after three
+recorded attempts, because the transistor transfer has 0.1% to 0.3% more gain than the model and the cause has not
+been found ([converter model](doc/model.rst)).
+
+The co-simulated controller now drives its outputs 1 ns after the clock edge at every corner, the worst
+clock-to-output delay of the routed controller at the slow Liberty corner (0.98 ns, [controller flow](doc/flow.rst)),
+in place of the 300 ps assumed before. The flow's own `make lvs` fails as installed and was not run, so the routed
+controller has no LVS of its own.
 
 The comparator's untrimmed offset over the 30 mismatch samples at typical is 0.05 mV on average with a sigma of
-1.10 mV, from -1.94 to +1.96 mV (comparator_offset, schematic); the 1 LSB stretch row is missed by 0.01 mV.
+1.10 mV, from -1.94 to +1.96 mV (comparator_offset, schematic). The 1 LSB stretch row is missed by 0.01 mV.
 
-The run also prints figures that no row holds yet: a peak of 0.45 to 0.68 mA from the 50 ohm input source when
-the array leaves tracking (powerdown bench, from the bootstrap's turn-off, which is open), and 4.0 LSB of VREF
-swing over the dynamic record at typical, which falls between decisions. The crossings outside the three corners
-are recorded in [doc/crossings.rst](doc/crossings.rst), and the CPU time of every bench in
-[doc/cpu_time.rst](doc/cpu_time.rst).
-
-The controller's own bench and reset test, run alone with `signoff sim signoff/sabsar.toml logic --corner
-typical`, give 0 failures over 744 checked conversions and 0 unknown output bits after reset
-([controller](doc/controller.rst)). They are not yet part of a whole `make test` run.
+The run also prints figures that no row holds: a peak of 0.45 to 0.90 mA from the 50 ohm input source when the
+array leaves tracking (powerdown bench, from the bootstrap's turn-off, which is open), and 3.4 LSB of VREF swing
+over the dynamic record at typical, which falls between decisions. The whole run took 49 minutes and about 190
+core-minutes, above the 35 minutes for one run and the 150 core-minutes that it should stay within
+([CPU time](doc/cpu_time.rst)). The crossings outside the three corners are recorded in
+[doc/crossings.rst](doc/crossings.rst).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then the open items stand in
 [signoff/pending](signoff/pending), which CI prints.
