@@ -1,5 +1,11 @@
 * whole-circuit harness shared by the converter benches
 
+* the whole-circuit decks run at reltol 3e-4 in place of the 1e-4 of the block benches: against 1e-4, the
+* differential top-node voltage before every comparator decision moved by at most 0.04 mV (about 0.02 LSB
+* there), the static codes at the three corners and the 32 dynamic codes at typical stayed the same, and the
+* runs took 25 to 35% less time (doc/cpu_time.rst)
+.options reltol=3e-4
+
 .param tclk={1/70meg}
 .param lsb={2/1024}
 .param duty=0.5
