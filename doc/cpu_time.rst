@@ -1,7 +1,7 @@
 CPU time of the benches
 =======================
 
-Each figure is the time of one run in a whole ``.ci/run`` of commit a164970 on a fresh clone on this machine
+Each figure is the time of one run in the whole ``.ci/run`` of commit 39c45f5 on a fresh clone on this machine
 (8 cores, one thread an ngspice run), taken from the run folder's file times. The split array is simulated from
 its capacitance-only extraction. With eight runs or fewer at once the wall time of a run is close to its CPU
 time, but the whole-circuit runs shared the cores with the 30 offset and 30 DNL samples and with each other.
@@ -15,53 +15,96 @@ time, but the whole-circuit runs shared the cores with the 30 offset and 30 DNL 
      - minutes together
    * - dynamic (whole circuit, 32 conversions after wake)
      - typical
-     - 40.9
-     - 40.9
+     - 26.7
+     - 26.7
    * - model (its own static conversion of eight levels after wake, and six block runs)
      - 3 corners
-     - 13.6 to 14.6
-     - 42.3
+     - 9.7 to 10.2
+     - 30.0
    * - static (whole circuit, 10 conversions after wake)
      - 3 corners
-     - 13.0 to 14.2
-     - 40.6
+     - 9.7 to 10.2
+     - 29.7
    * - wake (whole circuit, wake and two conversions)
      - 3 corners
-     - 5.5 to 5.9
-     - 17.0
+     - 3.4 to 3.6
+     - 10.6
    * - comparator_offset (comparator, two ramps)
      - 30 mismatch samples at typical
-     - 0.6 to 0.8
-     - 19.6
+     - 0.5 to 0.7
+     - 16.5
    * - dac_dnl (split_dac, dac_drive and bootstraps)
      - 30 mismatch samples at typical
-     - 0.3 to 0.4
-     - 10.1
+     - 0.3 to 0.5
+     - 11.7
    * - dac_settle (split_dac, dac_drive and bootstraps)
      - 3 corners, in each configuration
-     - 1.0 to 1.3
-     - 3.4 and 3.6
+     - 1.1 to 1.4
+     - 3.5 and 3.9
    * - powerdown (whole circuit, mostly idle)
      - 3 corners
-     - 0.6
-     - 1.8
+     - 0.4 to 0.5
+     - 1.4
    * - flow (the controller through OpenROAD, timed at two corners)
      - once
-     - 1.6 (two threads)
-     - 1.6
+     - 1.3 (two threads)
+     - 2.7
    * - comparator, vm_loop, bias_startup, powerdown_cells, logic
      - 3 corners each, logic once
      - under 0.1
-     - 0.3
+     - 0.2
    * - faults (the planted bridge reruns the 30 DNL samples)
      - 4 faults
-     -
-     - about 11
+     - 5.1 wall for the bridge
+     - about 10
 
-The whole run costs about 190 core-minutes, above the 150 that it is meant to stay within, and ``.ci/run`` took
-49 minutes of wall time, bounded by the dynamic record, which alone took 40.9 minutes against the 35 that a single
-run may take. Both limits are missed. The dynamic record took 35.5 minutes in the run before, with the same
-number of conversions, so most of the increase is the heavier sharing of the cores with the three model runs. The
-model bench adds 42 core-minutes, most of it its own static conversion, which benches may not share with the
-static bench. The comparator_kickback bench (three runs of about a minute) came after that run and is not in the
-table. On a 2-core machine the whole run would take about 100 minutes.
+The whole ``.ci/run`` took 33.9 minutes of wall time and 146.6 core-minutes (user and system time of the processes
+that it waited for, from the shell's ``time``), within the 150 core-minutes that it is meant to stay within, and its
+longest run, the dynamic record, took 26.7 minutes against the 35 that a single run may take. The remainder
+beyond the runs above is the build, the extraction of the array, the measurement tests and the rule check. On a
+2-core machine the whole run would take about 75 minutes.
+
+The comparator_kickback bench in signoff/sabsar.toml feeds no row, so ``signoff run`` does not run it; its
+figures in the converter model's page come from ``signoff sim`` runs by hand.
+
+The run before, of commit a164970, took 49 minutes and about 190 core-minutes, with the dynamic record at 40.9
+minutes. Since then the whole-circuit decks (``bench/converter.spice``, which the static, dynamic, wake and
+powerdown benches and the model's own static deck include) run at an ngspice reltol of 3e-4 in place of the 1e-4
+that signoff/sabsar.toml gives every deck. Before that change the static deck was run by hand at both tolerances
+at each corner, and the dynamic deck at typical, from decks that ``signoff sim`` wrote, copied, with the top nodes
+saved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck and corner
+     - minutes at 1e-4
+     - minutes at 3e-4
+     - codes
+     - top-node difference before each decision, largest change
+   * - static, typical
+     - 13.0
+     - 9.9
+     - all ten the same
+     - 0.021 mV
+   * - static, slow_cold
+     - 13.5
+     - 10.3
+     - all ten the same
+     - 0.033 mV
+   * - static, fast_hot
+     - 12.5
+     - 8.8
+     - all ten the same
+     - 0.038 mV
+   * - dynamic, typical
+     - 37.2
+     - 28.1
+     - all 32 the same
+     - not saved
+
+Eight runs shared the cores. A top-node LSB is about 1.6 mV (0.84 V of top-node difference a volt of input, model bench), so the
+largest change is about 0.02 LSB, and the
+mean change is under 0.001 mV. At reltol 1e-3 the static deck at typical took 6.6 minutes but moved one code by
+1 LSB, so 3e-4 was kept. The block benches stay at 1e-4, since they measure offsets and carry DNL below the LSB
+and cost little.

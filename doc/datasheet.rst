@@ -11,7 +11,7 @@ between frames and wakes to a valid first conversion in 0.82 us.
 
 Every figure below names its source: the transistor-level simulation with the drawn array from its
 capacitance-only extraction ("extracted array"), a block schematic ("schematic"), or the Python model of the
-converter ("model"). Figures without a named run come from the whole ``.ci/run`` of commit a164970 on a fresh clone.
+converter ("model"). Figures without a named run come from the whole ``.ci/run`` of commit 39c45f5 on a fresh clone.
 
 Pins
 ----
@@ -190,7 +190,7 @@ While converting DC levels back to back at 5 MS/s (the static bench, extracted a
    * - slow_cold
      - 84.9
      - 0.9
-     - 10.0
+     - 9.9
    * - fast_hot
      - 196.6
      - 1.3
@@ -340,7 +340,7 @@ stretch goal by 0.01 mV in one sample. The nominal circuit's offset, with the sa
 
 Both are estimates, because ngspice has no periodic noise analysis. Together they stay near 0.1 LSB rms. The
 comparator leaves at most 54 uV of kickback on the floating top nodes over an evaluation and its reset
-(bench comparator_kickback, slow_cold).
+(bench comparator_kickback at slow_cold, run by hand with ``signoff sim``; no row uses it, so CI does not run it).
 
 Layout
 ------

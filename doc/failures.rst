@@ -134,6 +134,14 @@ Controller clock root above the fanout limit
    16 against the Liberty limit of 8, because the block is too small for the flow to buffer the upper levels of
    the tree. At 50 um the tree has an intermediate level and no fanout violation is left (flow bench).
 
+CI above its CPU budget
+   With the model bench added, the whole ``.ci/run`` of commit a164970 took about 190 core-minutes and 49 minutes,
+   and its dynamic record alone 40.9 minutes, against 150 core-minutes and 35 minutes for one run. The
+   whole-circuit decks ran at the reltol of 1e-4 that signoff/sabsar.toml gives every deck. At 3e-4 they take 25
+   to 35% less time with the same codes at every corner and at most 0.038 mV of change in the top-node difference
+   before any decision, and the whole run of commit 39c45f5 took 146.6 core-minutes and 33.9 minutes, the dynamic
+   record 26.7 (CPU time of the benches).
+
 Model codes apart from the transistor codes (open)
    At the eight static levels the model's codes are up to 2 LSB from the transistor codes at slow_cold and
    fast_hot, against 1 LSB allowed, because the transistor transfer has 0.1% to 0.3% more gain and about 0.5 LSB

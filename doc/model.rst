@@ -166,7 +166,7 @@ extracted array (``model/static_levels.spice``, the static bench's stimulus with
 scale). The nominal model, without noise or mismatch, converts the same levels, and ``model.agreement_lsb`` is the
 largest difference between the two codes.
 
-The codes below come from ``signoff sim signoff/sabsar.toml model --corner CORNER`` at each corner, with the
+The codes below come from the model bench at each corner in the whole ``.ci/run`` of commit 39c45f5, with the
 extracted array and every other block as a schematic.
 
 .. list-table::
@@ -205,7 +205,7 @@ extracted array and every other block as a schematic.
    * - 0.40179
      - 717
      - 717 / 717
-     - 718 / 717
+     - 717 / 717
      - 717 / 717
    * - 0.66964
      - 854
@@ -219,9 +219,11 @@ extracted array and every other block as a schematic.
      - 992 / 992
 
 The limit of 1 LSB is met at typical and missed by 1 LSB at slow_cold and fast_hot. The transistor codes show
-0.1 to 0.3 % more gain and about 0.5 LSB more negative offset than the model. The model's weights agree with the
-weights stepped on the extracted array within 0.24 LSB, and those stepped weights would lower the gain rather than
-raise it. The sampling pedestal, the comparator's nominal offset, the VREF error at the decision edges and the
+0.1 to 0.3 % more gain and about 0.5 LSB more negative offset than the model. In the whole ``.ci/run`` of commit
+39c45f5 the weights stepped on the extracted array after sampling +0.6 V agree with those from the capacitances
+within 0.05 LSB at typical and 0.22 LSB at fast_hot; at slow_cold the upper stepped weights are about 0.6% larger
+(257.5 LSB against 255.9 for the MSB, ``model.weight_check_lsb`` 1.61 LSB). Larger weights lower the gain rather
+than raise it. The sampling pedestal, the comparator's nominal offset, the VREF error at the decision edges and the
 settling terms are each 0.12 LSB or less at the input, so none of the fitted terms accounts for the difference.
 Two further causes were tried by hand at each corner and ruled out. The comparator offset deck with the inputs and
 outputs of the comparator swapped gives the same trip point, so the comparator keeps no memory of its last
@@ -229,15 +231,31 @@ decision above the ramp's 0.05 mV step. One evaluation of a 0.5 V residue on the
 4.3 mV toward zero at typical, which would lower the gain rather than raise it. Note
 that -0.9375 V and +0.9375 V lie exactly on code transitions, where a difference of 1 LSB carries no information.
 
-Two attempts at the row are recorded. The first is the model as described above. The second takes the weights
+Three attempts at the row are recorded. The first is the model as described above. The second takes the weights
 stepped on the extracted array (the superposition runs of the same bench) in place of the weights from the
-capacitances, and gives the same codes at every level and corner (parameters of the three model runs above,
-converted again with ``bench.converter(parameters, weights=parameters["weights_superposition_lsb"])``). The third
+capacitances. With the parameters of the whole ``.ci/run`` of commit 39c45f5, converted again with
+``bench.converter(parameters, weights=parameters["weights_superposition_lsb"], noise=False)``, it gives the same
+codes at typical, codes within 1 LSB of the first at fast_hot, and at slow_cold codes up to 4 LSB further from the
+transistors (35 against 31 at -0.9375 V, where the transistors give 30), so it does not mend the row. The third
 measures the charge that the comparator leaves on floating top nodes of the extracted array's capacitance over
 one evaluation and its reset (bench comparator_kickback of signoff/sabsar.toml, top differences from 0.5 to
 400 mV of either sign). The worst change of the top difference is 12.5 uV at typical, 53.7 uV at slow_cold and
 12.1 uV at fast_hot (``signoff sim signoff/sabsar.toml comparator_kickback --corner CORNER``), under 0.03 LSB at
 the input over a whole conversion, so a kickback term cannot move the model's codes and the row stays open.
+
+The stepped weights depend on where the top nodes sit: the MSB's top step after sampling -0.6 V is 1.7% smaller
+than after +0.6 V (0.4111 V against 0.4184 V at typical, logs dac_plus and dac_minus of the same run), which points to a top-node capacitance that
+changes with voltage (the junctions of the top-node switches and the comparator's input pair). A conversion ends with the top nodes back near their reset level, where that change cancels
+in the sign that the comparator decides, so a weight stepped from a fixed top-node voltage is a check on the
+array and not the weight that a conversion uses. That may also be why the stepped weights leave the capacitances
+at slow_cold; it was not tested.
+
+The simulator's tolerance is not the cause either. The static deck of signoff/sabsar.toml was run by hand with
+ngspice at reltol 1e-4 and 3e-4 at each corner (decks from ``signoff sim``, copied, with the top nodes saved):
+the codes of all ten levels are the same, and the differential top-node voltage before each of the 100
+comparator decisions moves by at most 0.038 mV with a mean change under 0.001 mV, so there is no trend with the
+input that a tighter tolerance would remove. At reltol 1e-3 one code at typical moved by 1 LSB (-0.66964 V,
+168 to 167).
 
 Figures
 -------

@@ -31,11 +31,12 @@ ground and 3.8 fF of T-to-X1 coupling, so B1 is drawn at 174.3 fF and B2 at 170.
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` of commit a164970 on a fresh clone with an empty HOME, which
+Every figure below comes from one whole `.ci/run` of commit 39c45f5 on a fresh clone with an empty HOME, which
 runs `signoff run` on signoff/sabsar.toml and signoff/split_dac.toml at typical (tt, 1.2 V, 27 C), slow_cold
 (ss, 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The split array is simulated from
 its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. The
-transistor simulations carry no device noise. The margin column gives each row's smallest margin over its
+transistor simulations carry no device noise, and the whole-circuit decks run at an ngspice reltol of 3e-4 (the block
+benches at 1e-4; [CPU time](doc/cpu_time.rst) compares the two). The margin column gives each row's smallest margin over its
 corners. The [datasheet](doc/datasheet.rst) holds these figures for a designer who integrates the macro, and
 [every row at every corner](doc/datasheet_tables.rst) with its source.
 
@@ -58,8 +59,8 @@ corners. The [datasheet](doc/datasheet.rst) holds these figures for a designer w
 | routed controller, setup and hold slack, violations | flow.* | >= 0, >= 0, 0 | 0.661 ns, 0.121 ns, 0 | | | |
 
 The dynamic record runs at typical only, as its locked row sets, and signoff draws the 30 mismatch samples of the
-carry DNL at typical. The ENOB of the 32-sample record fell from 9.73 bit in the run before to 9.41 bit, after the
-controller's delay in the co-simulation went from 300 ps to 1 ns and the top-node switch from 8 um to 6 um. Its
+carry DNL at typical. The ENOB of the 32-sample record is 9.41 bit, down from 9.73 bit before the controller's delay in
+the co-simulation went from 300 ps to 1 ns and the top-node switch from 8 um to 6 um. Its
 quantisation alone moves a 32-sample ENOB with the sampling phase: an ideal quantiser gives 9.78 to 10.22 bit and
 the nominal model at typical 9.51 to 10.22 bit over 41 phases in 200 ns (`make model-plots`). The model's 4096
 samples give 9.60 bit at typical with noise and mismatch.
@@ -89,9 +90,8 @@ The comparator's untrimmed offset over the 30 mismatch samples at typical is 0.0
 
 The run also prints figures that no row holds: a peak of 0.45 to 0.90 mA from the 50 ohm input source when the
 array leaves tracking (powerdown bench, from the bootstrap's turn-off, which is open), and 3.4 LSB of VREF swing
-over the dynamic record at typical, which falls between decisions. The whole run took 49 minutes and about 190
-core-minutes, above the 35 minutes for one run and the 150 core-minutes that it should stay within
-([CPU time](doc/cpu_time.rst)). The crossings outside the three corners are recorded in
+over the dynamic record at typical, which falls between decisions. The whole run took 34 minutes of wall time and 147
+core-minutes, its longest run (the dynamic record) 26.7 minutes ([CPU time](doc/cpu_time.rst)). The crossings outside the three corners are recorded in
 [doc/crossings.rst](doc/crossings.rst).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then the open items stand in
