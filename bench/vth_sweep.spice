@@ -3,7 +3,7 @@
 .temp -20
 .param vdd=1.08
 
-* design aid, run by hand with the kit's .spiceinit beside it
+* design aid, run outside CI with the kit's .spiceinit beside it
 * constant-current threshold: |Id| = 1 uA at W/L = 10, |Vds| = 50 mV
 vd dn 0 0.05
 vg gn 0 0

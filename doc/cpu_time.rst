@@ -65,12 +65,12 @@ beyond the runs above is the build, the extraction of the array, the measurement
 2-core machine the whole run would take about 75 minutes.
 
 The comparator_kickback bench in signoff/sabsar.toml feeds no row, so ``signoff run`` does not run it; its
-figures in the converter model's page come from ``signoff sim`` runs by hand.
+figures in the converter model's page come from ``signoff sim`` runs outside CI.
 
 The run before, of commit a164970, took 49 minutes and about 190 core-minutes, with the dynamic record at 40.9
 minutes. Since then the whole-circuit decks (``bench/converter.spice``, which the static, dynamic, wake and
 powerdown benches and the model's own static deck include) run at an ngspice reltol of 3e-4 in place of the 1e-4
-that signoff/sabsar.toml gives every deck. Before that change the static deck was run by hand at both tolerances
+that signoff/sabsar.toml gives every deck. Before that change the static deck was run outside CI at both tolerances
 at each corner, and the dynamic deck at typical, from decks that ``signoff sim`` wrote, copied, with the top nodes
 saved:
 

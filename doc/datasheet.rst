@@ -340,7 +340,7 @@ stretch goal by 0.01 mV in one sample. The nominal circuit's offset, with the sa
 
 Both are estimates, because ngspice has no periodic noise analysis. Together they stay near 0.1 LSB rms. The
 comparator leaves at most 54 uV of kickback on the floating top nodes over an evaluation and its reset
-(bench comparator_kickback at slow_cold, run by hand with ``signoff sim``; no row uses it, so CI does not run it).
+(bench comparator_kickback at slow_cold, run with ``signoff sim`` outside CI; no row uses it, so CI does not run it).
 
 Layout
 ------

@@ -145,6 +145,7 @@ CI above its CPU budget
 Model codes apart from the transistor codes (open)
    At the eight static levels the model's codes are up to 2 LSB from the transistor codes at slow_cold and
    fast_hot, against 1 LSB allowed, because the transistor transfer has 0.1% to 0.3% more gain and about 0.5 LSB
-   more negative offset. Weights stepped on the extracted array in place of those from its capacitances, and a
-   comparator kickback term measured on floating top nodes, leave the model's codes where they were. The three
+   more negative offset. Weights stepped on the extracted array in place of those from its capacitances leave
+   the codes at typical, move them by up to 1 LSB at fast_hot and further from the transistors at slow_cold, and a comparator kickback term
+   measured on floating top nodes is too small to move them. The three
    attempts are recorded in the converter model's page, and the row stays open.

@@ -225,7 +225,7 @@ within 0.05 LSB at typical and 0.22 LSB at fast_hot; at slow_cold the upper step
 (257.5 LSB against 255.9 for the MSB, ``model.weight_check_lsb`` 1.61 LSB). Larger weights lower the gain rather
 than raise it. The sampling pedestal, the comparator's nominal offset, the VREF error at the decision edges and the
 settling terms are each 0.12 LSB or less at the input, so none of the fitted terms accounts for the difference.
-Two further causes were tried by hand at each corner and ruled out. The comparator offset deck with the inputs and
+Two further causes were tried outside CI at each corner and ruled out. The comparator offset deck with the inputs and
 outputs of the comparator swapped gives the same trip point, so the comparator keeps no memory of its last
 decision above the ramp's 0.05 mV step. One evaluation of a 0.5 V residue on the floating top nodes moves them
 4.3 mV toward zero at typical, which would lower the gain rather than raise it. Note
@@ -250,7 +250,7 @@ in the sign that the comparator decides, so a weight stepped from a fixed top-no
 array and not the weight that a conversion uses. That may also be why the stepped weights leave the capacitances
 at slow_cold; it was not tested.
 
-The simulator's tolerance is not the cause either. The static deck of signoff/sabsar.toml was run by hand with
+The simulator's tolerance is not the cause either. The static deck of signoff/sabsar.toml was run outside CI with
 ngspice at reltol 1e-4 and 3e-4 at each corner (decks from ``signoff sim``, copied, with the top nodes saved):
 the codes of all ten levels are the same, and the differential top-node voltage before each of the 100
 comparator decisions moves by at most 0.038 mV with a mean change under 0.001 mV, so there is no trend with the
