@@ -20,7 +20,7 @@ evinn vinn_source 0 vol='vcm-v(diff)/2'
 rvinp vinp_source vinp 50
 rvinn vinn_source vinn 50
 
-.tran 0.2n {tready+32*tframe+tclk} 0 1n
+.tran 0.2n {tready+32*tframe+tclk} 0 0.2n
 
 .control
 set num_threads=1

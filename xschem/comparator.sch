@@ -74,6 +74,17 @@ C {lab_pin.sym} 780 600 0 0 {name=l50 lab=clkb}
 C {lab_pin.sym} 820 630 0 1 {name=l51 lab=avss}
 C {lab_pin.sym} 820 600 0 1 {name=l52 lab=avss}
 T {small: resets in the clock low half} 580 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=Mrstdn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 770 0 1 {name=l53 lab=dn}
+C {lab_pin.sym} 580 800 0 0 {name=l54 lab=clkb}
+C {lab_pin.sym} 620 830 0 1 {name=l55 lab=avss}
+C {lab_pin.sym} 620 800 0 1 {name=l56 lab=avss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=Mrstdp l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 770 0 1 {name=l57 lab=dp}
+C {lab_pin.sym} 780 800 0 0 {name=l58 lab=clkb}
+C {lab_pin.sym} 820 830 0 1 {name=l59 lab=avss}
+C {lab_pin.sym} 820 800 0 1 {name=l60 lab=avss}
+T {drains too: otherwise the pair's gate charge follows earlier decisions onto the floating top nodes} 580 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 200 0 0 {name=Minvsnp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l85 lab=avdd}
 C {lab_pin.sym} 1020 230 0 1 {name=l86 lab=snb}
