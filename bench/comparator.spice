@@ -1,4 +1,5 @@
-* comparator resolve time with its real clock, input network and output load
+* comparator resolve time with its real clock, input network and output load, each measured
+* decision taken from the worst state that a conversion leaves the comparator in
 .include fixture.spice
 
 .param period=14.2857n
@@ -11,6 +12,10 @@
 * bottom plates go from vin to vm; dac_settle shows 0.865 of the step at slow_cold and fast_hot
 .param vtop={vref/2+0.865*(vref/2-vcm)}
 
+* the largest decision that a near-zero decision can follow: a residue of the msb weight (256 lsb,
+* 0.42 v of top-node difference); a full-scale first decision leaves half of itself for the next
+.param vlarge=0.42
+
 xsupply avdd dvdd vref avss board_supplies
 
 * clock and sampling phases
@@ -22,19 +27,50 @@ xcwire_clkc clkc avss cparasitic c=5f
 xcload_top s_top avss cparasitic c=60f
 xcload_in s_in avss cparasitic c=80f
 
-* dac top nodes, settled through the source resistance
-* the differential input steps 3 ns after each evaluate edge: -5 mV, then +0.5 mV and -0.5 mV,
-* which are measured. The first evaluation only sets the output latch, which starts metastable
-* from the operating point and can tip either way at the first edge.
+* evaluate edges, one a clock: the first only sets the output latch, which starts metastable
+* from the operating point and can tip either way; then a large positive decision, the measured
+* -0.5 mV, a large negative decision and the measured +0.5 mV, so that each measured decision
+* comes directly after a large decision of the other sign and flips the output latch
+.param te0={tfirst}
+.param te1={tfirst+period}
+.param te2={tfirst+2*period}
+.param te3={tfirst+3*period}
+.param te4={tfirst+4*period}
+
+* dac top nodes at the top-node common mode, fed through the source resistance. As in the
+* converter, the input moves only after a decision is taken: from the clock's falling edge, after
+* the controller's 1 ns and the drivers' break-before-make, and over about two time constants of
+* the msb legs. The tail falls in the reset half while a large input is still there, and the next
+* evaluation must first charge it back, so a later step is a slower decision.
+.param tstep={duty*period+1.3n}
+.param tmove=1n
 .param vset=-5m
-vinp src_p 0 pwl(0 {vtop+vset/2} {tfirst+3n} {vtop+vset/2} {tfirst+3.1n} {vtop+vstep/2}
-+ {tfirst+period+3n} {vtop+vstep/2} {tfirst+period+3.1n} {vtop-vstep/2})
-vinn src_n 0 pwl(0 {vtop-vset/2} {tfirst+3n} {vtop-vset/2} {tfirst+3.1n} {vtop-vstep/2}
-+ {tfirst+period+3n} {vtop-vstep/2} {tfirst+period+3.1n} {vtop+vstep/2})
+vinp src_p 0 pwl(0 {vtop+vset/2} {te0+tstep} {vtop+vset/2} {te0+tstep+tmove} {vtop+vlarge/2}
++ {te1+tstep} {vtop+vlarge/2} {te1+tstep+tmove} {vtop-vstep/2}
++ {te2+tstep} {vtop-vstep/2} {te2+tstep+tmove} {vtop-vlarge/2}
++ {te3+tstep} {vtop-vlarge/2} {te3+tstep+tmove} {vtop+vstep/2})
+vinn src_n 0 pwl(0 {vtop-vset/2} {te0+tstep} {vtop-vset/2} {te0+tstep+tmove} {vtop-vlarge/2}
++ {te1+tstep} {vtop-vlarge/2} {te1+tstep+tmove} {vtop+vstep/2}
++ {te2+tstep} {vtop+vstep/2} {te2+tstep+tmove} {vtop+vlarge/2}
++ {te3+tstep} {vtop+vlarge/2} {te3+tstep+tmove} {vtop-vstep/2})
 rsrc_p src_p inp 2k
 rsrc_n src_n inn 2k
 xctop_p inp avss cap_cmim w=30.4u l=30.4u
 xctop_n inn avss cap_cmim w=30.4u l=30.4u
+
+* bench only: through 2 kohm and about 1.4 pF a step leaves over 10% of itself at the next edge,
+* far more than 0.5 mV, so a 100 ohm path from the same sources lands each input exactly at its
+* level. It is on from each step to 1 ns before the next evaluate edge, so every evaluation, the
+* measured ones too, sees only the 2 kohm source and the node capacitance.
+vforce force 0 pwl(0 0 {te0+tstep} 0 {te0+tstep+0.1n} 1 {te1-1.1n} 1 {te1-1n} 0
++ {te1+tstep} 0 {te1+tstep+0.1n} 1 {te2-1.1n} 1 {te2-1n} 0
++ {te2+tstep} 0 {te2+tstep+0.1n} 1 {te3-1.1n} 1 {te3-1n} 0
++ {te3+tstep} 0 {te3+tstep+0.1n} 1 {te4-1.1n} 1 {te4-1n} 0)
+.model swforce sw vt=0.5 vh=0.1 ron=1 roff=1e12
+rforce_p src_p force_p 100
+rforce_n src_n force_n 100
+sforce_p force_p inp force 0 swforce
+sforce_n force_n inn force 0 swforce
 
 xcmp avdd avss clkc inp inn outp outn comparator
 
@@ -43,19 +79,34 @@ xbuf_p cmp_p outp dvdd avss sg13g2_buf_1
 xbuf_n cmp_n outn dvdd avss sg13g2_buf_1
 
 * both outputs must reach full swing, so each sign takes the later of the two
-.meas tran t_clk2 when v(clkc)={vdd/2} rise=1 td={tfirst+period-1n}
-.meas tran t_clk3 when v(clkc)={vdd/2} rise=1 td={tfirst+2*period-1n}
-.meas tran t_pos_p when v(outp)={0.9*vdd} rise=1 td={tfirst+period}
-.meas tran t_pos_n when v(outn)={0.1*vdd} fall=1 td={tfirst+period}
-.meas tran t_neg_p when v(outp)={0.1*vdd} fall=1 td={tfirst+2*period}
-.meas tran t_neg_n when v(outn)={0.9*vdd} rise=1 td={tfirst+2*period}
-.meas tran resolve_pos_ns param='(max(t_pos_p, t_pos_n) - t_clk2)*1e9'
-.meas tran resolve_neg_ns param='(max(t_neg_p, t_neg_n) - t_clk3)*1e9'
+.meas tran t_clk_neg when v(clkc)={vdd/2} rise=1 td={te2-1n}
+.meas tran t_clk_pos when v(clkc)={vdd/2} rise=1 td={te4-1n}
+.meas tran t_neg_p when v(outp)={0.1*vdd} fall=1 td={te2}
+.meas tran t_neg_n when v(outn)={0.9*vdd} rise=1 td={te2}
+.meas tran t_pos_p when v(outp)={0.9*vdd} rise=1 td={te4}
+.meas tran t_pos_n when v(outn)={0.1*vdd} fall=1 td={te4}
+.meas tran resolve_neg_ns param='(max(t_neg_p, t_neg_n) - t_clk_neg)*1e9'
+.meas tran resolve_pos_ns param='(max(t_pos_p, t_pos_n) - t_clk_pos)*1e9'
 .meas tran resolve_ns param='max(resolve_pos_ns, resolve_neg_ns)'
 
-* tail vsd mid-integration, where dp crosses vdd/2 in the positive evaluation
-.meas tran v_avdd_mid find v(avdd) when v(xcmp.dp)={vdd/2} rise=1 td={tfirst+period}
-.meas tran v_tail_mid find v(xcmp.tail) when v(xcmp.dp)={vdd/2} rise=1 td={tfirst+period}
+* the input difference and the difference of the pair's drains at each measured evaluate edge:
+* the input must be the measured 0.5 mV, and the reset must have cleared the drains
+.meas tran v_inp_neg find v(inp) when v(clkc)={vdd/2} rise=1 td={te2-1n}
+.meas tran v_inn_neg find v(inn) when v(clkc)={vdd/2} rise=1 td={te2-1n}
+.meas tran v_dn_neg find v(xcmp.dn) when v(clkc)={vdd/2} rise=1 td={te2-1n}
+.meas tran v_dp_neg find v(xcmp.dp) when v(clkc)={vdd/2} rise=1 td={te2-1n}
+.meas tran v_inp_pos find v(inp) when v(clkc)={vdd/2} rise=1 td={te4-1n}
+.meas tran v_inn_pos find v(inn) when v(clkc)={vdd/2} rise=1 td={te4-1n}
+.meas tran v_dn_pos find v(xcmp.dn) when v(clkc)={vdd/2} rise=1 td={te4-1n}
+.meas tran v_dp_pos find v(xcmp.dp) when v(clkc)={vdd/2} rise=1 td={te4-1n}
+.meas tran input_neg_mv param='(v_inp_neg - v_inn_neg)*1e3'
+.meas tran input_pos_mv param='(v_inp_pos - v_inn_pos)*1e3'
+.meas tran drain_neg_mv param='(v_dn_neg - v_dp_neg)*1e3'
+.meas tran drain_pos_mv param='(v_dn_pos - v_dp_pos)*1e3'
+
+* tail vsd mid-integration, where dp crosses vdd/2 in the measured positive evaluation
+.meas tran v_avdd_mid find v(avdd) when v(xcmp.dp)={vdd/2} rise=1 td={te4}
+.meas tran v_tail_mid find v(xcmp.tail) when v(xcmp.dp)={vdd/2} rise=1 td={te4}
 .meas tran tail_vsd param='v_avdd_mid - v_tail_mid'
 
 * bottom-plate sampling gap on the falling edge of sample
@@ -65,8 +116,8 @@ xbuf_n cmp_n outn dvdd avss sg13g2_buf_1
 
 .control
 set num_threads=1
-save clkc outp outn s_top s_in avdd xcmp.tail xcmp.dp
-tran 0.1n 46n
+save clkc outp outn s_top s_in avdd inp inn xcmp.tail xcmp.dp xcmp.dn
+tran 0.1n 67n
 quit
 .endc
 .end
