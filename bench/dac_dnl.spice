@@ -13,24 +13,27 @@ rinp vinp_board vinp 50
 vinn_source vinn_board 0 0.2
 rinn vinn_board vinn 50
 
-* s_top starts high so that the top nodes are defined at the operating point
-vs_top s_top_source 0 pulse({vdd} 0 14n 100p 100p 1u 2u)
+* s_top starts high so that the top nodes are defined at the operating point; the array tracks for
+* three clocks as in the converter, since at slow_cold 13 ns left the top nodes 2.8 mV short of settled
+.param release=43n
+vs_top s_top_source 0 pulse({vdd} 0 {release} 100p 100p 1u 2u)
 rs_top s_top_source s_top 50
-xs_in s_in digital_source vhigh={vdd} delay=1n width=13.2n period=1u
+xs_in s_in digital_source vhigh={vdd} delay=1n width={release-0.8n} period=1u
 vlow low 0 0
 rpd low pd 50
 
-* up8 alone and back to vm, then up0 to up7 added one at a time, then the mid-scale carry at 83 ns:
+* up8 alone and back to vm, then up0 to up7 added one at a time, then the mid-scale carry 69 ns after
+* the release:
 * up8 rises while up7 to up0 fall
-xup8 up8 digital_source vhigh={vdd} delay=24n width=7n period=59n pulses=2
-xup7 up7 digital_source vhigh={vdd} delay=77n width=5.9n period=1u
-xup6 up6 digital_source vhigh={vdd} delay=71n width=11.9n period=1u
-xup5 up5 digital_source vhigh={vdd} delay=65n width=17.9n period=1u
-xup4 up4 digital_source vhigh={vdd} delay=59n width=23.9n period=1u
-xup3 up3 digital_source vhigh={vdd} delay=53n width=29.9n period=1u
-xup2 up2 digital_source vhigh={vdd} delay=48n width=34.9n period=1u
-xup1 up1 digital_source vhigh={vdd} delay=43n width=39.9n period=1u
-xup0 up0 digital_source vhigh={vdd} delay=38n width=44.9n period=1u
+xup8 up8 digital_source vhigh={vdd} delay={release+10n} width=7n period=59n pulses=2
+xup7 up7 digital_source vhigh={vdd} delay={release+63n} width=5.9n period=1u
+xup6 up6 digital_source vhigh={vdd} delay={release+57n} width=11.9n period=1u
+xup5 up5 digital_source vhigh={vdd} delay={release+51n} width=17.9n period=1u
+xup4 up4 digital_source vhigh={vdd} delay={release+45n} width=23.9n period=1u
+xup3 up3 digital_source vhigh={vdd} delay={release+39n} width=29.9n period=1u
+xup2 up2 digital_source vhigh={vdd} delay={release+34n} width=34.9n period=1u
+xup1 up1 digital_source vhigh={vdd} delay={release+29n} width=39.9n period=1u
+xup0 up0 digital_source vhigh={vdd} delay={release+24n} width=44.9n period=1u
 rdn8 low dn8 50
 rdn7 low dn7 50
 rdn6 low dn6 50
@@ -63,23 +66,23 @@ xdac avdd avss vref vm vinp vinn vgp vgn topp topn s_top s_in_b tie
 xcomp_p topp avss cparasitic c=10f
 xcomp_n topn avss cparasitic c=10f
 
-.tran 0.2n 90n
+.tran 0.2n {release+76n}
 
 * differential top voltage at the end of each state
-.meas tran top_track find par('v(topp)-v(topn)') at=13.9n
-.meas tran vin_sampled find par('v(vinp)-v(vinn)') at=13.9n
-.meas tran top_hold find par('v(topp)-v(topn)') at=23.8n
-.meas tran level8 find par('v(topp)-v(topn)') at=30.9n
-.meas tran level_return find par('v(topp)-v(topn)') at=37.8n
-.meas tran level0 find par('v(topp)-v(topn)') at=42.8n
-.meas tran level1 find par('v(topp)-v(topn)') at=47.8n
-.meas tran level2 find par('v(topp)-v(topn)') at=52.8n
-.meas tran level3 find par('v(topp)-v(topn)') at=58.8n
-.meas tran level4 find par('v(topp)-v(topn)') at=64.8n
-.meas tran level5 find par('v(topp)-v(topn)') at=70.8n
-.meas tran level6 find par('v(topp)-v(topn)') at=76.8n
-.meas tran level7 find par('v(topp)-v(topn)') at=82.8n
-.meas tran level_carry find par('v(topp)-v(topn)') at=89.8n
+.meas tran top_track find par('v(topp)-v(topn)') at={release-0.1n}
+.meas tran vin_sampled find par('v(vinp)-v(vinn)') at={release-0.1n}
+.meas tran top_hold find par('v(topp)-v(topn)') at={release+9.8n}
+.meas tran level8 find par('v(topp)-v(topn)') at={release+16.9n}
+.meas tran level_return find par('v(topp)-v(topn)') at={release+23.8n}
+.meas tran level0 find par('v(topp)-v(topn)') at={release+28.8n}
+.meas tran level1 find par('v(topp)-v(topn)') at={release+33.8n}
+.meas tran level2 find par('v(topp)-v(topn)') at={release+38.8n}
+.meas tran level3 find par('v(topp)-v(topn)') at={release+44.8n}
+.meas tran level4 find par('v(topp)-v(topn)') at={release+50.8n}
+.meas tran level5 find par('v(topp)-v(topn)') at={release+56.8n}
+.meas tran level6 find par('v(topp)-v(topn)') at={release+62.8n}
+.meas tran level7 find par('v(topp)-v(topn)') at={release+68.8n}
+.meas tran level_carry find par('v(topp)-v(topn)') at={release+75.8n}
 
 .meas tran win param='top_hold-top_track'
 .meas tran w8 param='level8-top_hold'
