@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory'
 STATIC_RUN := build/signoff/sabsar.sim.static/spec/static/typical
 
-.PHONY: all netlists cosim logic logic-bench layout convert rules unit-check layout-png datasheet model-plots crossings flow test unit signoff clean
+.PHONY: all netlists cosim logic logic-bench layout convert rules unit-check layout-png datasheet model-plots crossings long-record flow test unit signoff clean
 
 all: netlists cosim layout
 
@@ -95,6 +95,12 @@ datasheet:
 # datasheet plots from the model parameters that the last signoff run left in build/signoff
 model-plots:
 	python3 model/plots.py
+
+# 64 conversions near Nyquist at slow_cold, the record that shows a comparator memory; outside CI
+LONG_RUN := build/long_record
+
+long-record: all
+	signoff sim signoff/sabsar.toml long_record --corner slow_cold --out $(LONG_RUN)
 
 # corners outside the locked three, never part of CI; judged into build/signoff/crossings
 crossings: all

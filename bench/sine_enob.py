@@ -11,7 +11,7 @@ from measure import CODES, MeasureError, as_code, main, series  # noqa: E402
 
 
 def sine_fit(samples, iterations=20):
-    """Amplitude, offset, cycles per sample and residual rms of the least-squares sine."""
+    """Amplitude, offset, cycles per sample, residual rms and residuals of the least-squares sine."""
     samples = np.asarray(samples, dtype=float)
     count = len(samples)
     if count < 8:
@@ -39,11 +39,11 @@ def sine_fit(samples, iterations=20):
 
     # the fit spends four degrees of freedom, which a short record would count as lower noise
     noise = math.sqrt(np.sum(residual**2) / (count - 4))
-    return math.hypot(cosine, sine), offset, frequency, noise
+    return math.hypot(cosine, sine), offset, frequency, noise, residual
 
 
 def enob(samples, full_scale_codes=CODES):
-    amplitude, offset, frequency, noise = sine_fit(samples)
+    amplitude, offset, frequency, noise, _ = sine_fit(samples)
     if noise == 0:
         raise MeasureError("the record fits a sine exactly, so it holds no quantisation")
     return {
@@ -59,5 +59,16 @@ def record_enob(text):
     return enob([as_code(value) for value in series(text, "code")])
 
 
+def record_residuals(text):
+    """ENOB of the record with each conversion's residual from the fitted sine, in LSB."""
+    samples = [as_code(value) for value in series(text, "code")]
+    result = enob(samples)
+    residual = sine_fit(samples)[4]
+    result["worst_residual_lsb"] = float(np.abs(residual).max())
+    result["worst_conversion"] = int(np.abs(residual).argmax())
+    result.update({f"residual{index}": float(value) for index, value in enumerate(residual)})
+    return result
+
+
 if __name__ == "__main__":
-    main(record_enob)
+    main(record_residuals if sys.argv[1:] == ["--residuals"] else record_enob)

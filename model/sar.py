@@ -194,7 +194,7 @@ def tone(count=4096, rate=5e6, frequency=2.4e6, dbfs=-0.5):
 
 def enob(codes):
     """IEEE 1241 ENOB against full scale, from the four-parameter sine fit."""
-    amplitude, offset, frequency, noise = sine_fit(codes)
+    amplitude, offset, frequency, noise, _ = sine_fit(codes)
     return math.log2(CODES / (noise * math.sqrt(12)))
 
 

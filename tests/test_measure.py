@@ -115,6 +115,33 @@ def test_enob_refuses_bad_records():
         sine_enob.record_enob("\n".join(f"code{k} = 512" for k in range(4)))
 
 
+def record_of(codes):
+    return "\n".join(f"code{k} = {code:.6e}" for k, code in enumerate(codes)) + "\n"
+
+
+def test_residuals_find_the_one_wrong_conversion():
+    # a clean record holds every residual within one code; a conversion 3 codes high, then 3 low,
+    # stands out at its own index with its own sign
+    clean = quantised_tone(0.944, cycles=31, count=64)
+    result = sine_enob.record_residuals(record_of(clean))
+    assert result["worst_residual_lsb"] < 1.0
+    for index, shift in ((20, 3), (41, -3)):
+        codes = list(clean)
+        codes[index] += shift
+        result = sine_enob.record_residuals(record_of(codes))
+        assert result["worst_conversion"] == index
+        assert 2.5 < result["worst_residual_lsb"] < 3.5
+        assert result[f"residual{index}"] * shift > 0
+        assert len([name for name in result if name.startswith("residual")]) == 64
+
+
+def test_residuals_refuse_bad_records():
+    with pytest.raises(measure.MeasureError):
+        sine_enob.record_residuals(record_of([512] * 10).replace("code4 ", "cod4 "))
+    with pytest.raises(measure.MeasureError):
+        sine_enob.record_residuals(record_of([512] * 10).replace("code3 = 5.120000e+02", "code3 = 5.125000e+02"))
+
+
 def test_first_code_error():
     import first_code
 
