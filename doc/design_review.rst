@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading it against the specification, the kit's models
 and hand calculation. Each finding below names a failing case, and the plan was changed as the fix column says.
-A second review of the plan added R2-1 and R2-2, and the review of the first circuit added R3-1 to R3-6. The last column names the bench whose run covers the case, or
-says that none does yet.
+A second review of the plan added R2-1 and R2-2, the review of the first circuit added R3-1 to R3-6, and the
+review of the drawn array, the model and the controller added R4-1 to R4-13, from substitutions and solved
+extractions in copies of the design. The last column names the bench whose run covers the case, or says that none
+does yet.
 
 .. list-table::
    :header-rows: 1
@@ -138,3 +140,84 @@ says that none does yet.
      - The drivers moved into a leaf of their own, dac_drive, on the schematic. split_dac keeps the units,
        bridges, legs, top-node switches and ties, and is drawn and simulated from its extraction.
      - split_dac configuration (DRC, LVS, dac_settle on the extracted array), and every converter bench
+   * - R4-1
+     - The comparator reset sn and sp but not dn and dp, the input pair's drains, so the pair's gate charge at
+       each decision followed the decisions before it and stayed on the floating top nodes: -1.13 to +1.02 LSB
+       at the eight static levels at slow_cold, the whole model agreement miss.
+     - high
+     - Two 0.5/0.13 NMOS driven by clkb reset dn and dp every clock. A kickback row measures the charge that
+       the comparator leaves on released top nodes up to each decision, and a planted fault removes the reset.
+     - comparator_kickback at every corner (figure kick_lsb, at most 0.2 LSB), fault no_drain_reset, model
+       (figure agreement_lsb)
+   * - R4-2
+     - B1 stands beside B2, so T couples to X2 by 0.318 fF a side, which the B2 formula does not count, and the
+       X2 group is 1.6% heavy.
+     - medium
+     - Bridges sized from the weights solved on the extraction, or T screened from X2.
+     - none yet
+   * - R4-3
+     - T's wiring to each group is not in proportion to its units (1.054 to 1.249 fF a unit), which gives
+       nominal carry errors of -0.32 LSB at b8 and -0.15 LSB at b6 without mismatch.
+     - medium
+     - Buses under the far half of each plate, bridges from the solved weights, and a row on the nominal carry
+       error.
+     - none yet
+   * - R4-4
+     - The switch row is shifted and not mirrored, so T couples to the input by 0.425 fF on p and 0.049 fF on n.
+     - medium
+     - The n side mirrored and the tie split, with a row on the p/n difference.
+     - none yet
+   * - R4-5
+     - Two sites inside the dummy ring are empty.
+     - low
+     - Fill them.
+     - none yet
+   * - R4-6
+     - Leg wiring adds 96 to 137 ohm to the MSB legs' 864 ohm, which leaves 0.080 LSB of settling against
+       0.087 LSB at slow_cold, within its row.
+     - low
+     - Two vias at each joint, and one resistance-and-capacitance extraction run recorded.
+     - none yet
+   * - R4-7
+     - Each decision is sampled by three flip-flops whose clocks arrive up to 0.64 ns apart at the slow corner,
+       so a late decision can set up and dn of one weight together.
+     - high
+     - One flip-flop a decision with up and dn derived from it.
+     - none yet
+   * - R4-8
+     - The constraints' comparator arrival is tied to no figure of the comparator, and at 6.5 ns the slow-corner
+       slack is negative though the comparator row allows 6 ns.
+     - medium
+     - A row on the whole decision chain at slow_cold, whose figure the constraints take.
+     - none yet
+   * - R4-9
+     - ``make rules``, which stands in for the voided rule-check row, exits 0 on a layout with violations.
+     - high
+     - Exit non-zero on any violation, with a test.
+     - none yet
+   * - R4-10
+     - The figure pattern of the measurement scripts lets an empty figure take the next line's name as its
+       value, and truncated records pass.
+     - medium
+     - One line a figure, with the counts checked.
+     - none yet
+   * - R4-11
+     - The model's weight deck tracked for 13 ns, so at slow_cold the top nodes were 2.8 mV short of settled and
+       the stepped MSB read 257.5 LSB against 255.9 LSB.
+     - low
+     - The weight deck tracks for three clocks, as the converter does.
+     - dac_dnl (figure top_track) and model (figure weight_check_lsb)
+   * - R4-12
+     - Figures in the flow, controller, model and failure pages and the README name no run or contradict the
+       current one.
+     - low
+     - Each figure names its run or goes.
+     - none yet
+   * - R4-13
+     - The same unreset drains gave the comparator a memory. In a 64-conversion record of a tone near Nyquist at
+       slow_cold (8.76 bit, two conversions 3 LSB off), the comparator repeated two earlier decisions with
+       +4.76 mV (2.4 LSB) at its input, because its drains started that decision 21 mV apart.
+     - high
+     - The drain reset of R4-1. The comparator bench measures each 0.5 mV decision directly after a large
+       decision of the other sign, and a 64-conversion record at slow_cold runs outside CI.
+     - comparator at every corner (figures resolve_ns, drain_neg_mv and drain_pos_mv), and ``make long-record``
