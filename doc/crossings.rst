@@ -77,6 +77,9 @@ input pair was widened for the 0.55 V common mode. Run C is ``signoff sim -j 2 b
 dac_settle`` with the drawn array from its extraction (bench/crossings.toml has the layout key) and the comparator
 bench's first evaluation at -5 mV. Run D is ``signoff sim -j 3 bench/crossings.toml dac_settle`` after the two
 repairs of the open cases of run C (a wider VM-gate pull-up on the MSB group and a 6 um top-node switch).
+Run E is ``signoff sim -j 6 bench/crossings.toml comparator comparator_kickback`` on commit 6b80898, where the
+comparator resets the drains of its input pair and its bench measures each 0.5 mV decision directly after a
+0.42 V decision of the other sign.
 
 Results
 -------
@@ -129,16 +132,21 @@ Results
      - 1.431
      - avdd_high_dvdd_low
      - 1.416 to 1.431
-   * - comparator.resolve_ns (C)
+   * - comparator.resolve_ns (E)
      - at most 6 ns
-     - 4.19
+     - 6.07
      - slow_cold_vcm045
-     - 1.82 to 4.19 (3.74 at slow_hot)
-   * - comparator.tail_vsd (C)
+     - 2.18 to 6.07 (4.19 in run C)
+   * - comparator.tail_vsd (E)
      - at least 0.1 V
-     - 0.105
+     - 0.094
      - slow_cold_vcm045
-     - 0.105 to 0.503
+     - 0.094 to 0.489 (0.105 in run C)
+   * - comparator_kickback.kick_lsb (E)
+     - at most 0.2 LSB
+     - 0.0038
+     - fast_hot_vcm045
+     - 0.0011 to 0.0038
    * - powerdown_cells.total_ua (B)
      - at most 2 uA
      - 0.533
@@ -167,9 +175,20 @@ Comparator at slow_hot
    so the positive resolve time was not measured. The bench now sets the latch with a -5 mV evaluation first,
    and the comparator resolves in 3.74 ns there (run C).
 
+Cases open
+----------
+
+Comparator at slow_cold with 0.45 V input common mode
+   With the drain reset and the slower history of the bench, the comparator takes 6.07 ns against 6 ns there,
+   with 0.094 V of tail Vsd against 0.1 V (run E). The top nodes then sit at 0.54 V, where the PMOS pair has the
+   least overdrive. Three sizings were tried in copies, at this crossing: a 0.4 um tail gives 5.23 ns but
+   0.086 V, a 44 um pair gives 0.101 V but 7.11 ns, and a 44/0.7 um pair gives 0.098 V and decides the wrong way
+   once. None meets both rows, so the case is listed in signoff/pending. Every locked corner meets both (5.31 ns
+   and 0.127 V at slow_cold, CI).
+
 The static runs of run A were made before the array was split and drawn, and were not repeated on the extracted
 array at the crossings, because each takes about 13 core-minutes. At the three locked corners the static bench
 runs on the extracted array in CI.
 
 Every bench above therefore holds over an input common mode of 0.45 to 0.55 V at slow_cold and fast_hot, and
-over 45% to 55% clock duty at slow_cold.
+over 45% to 55% clock duty at slow_cold, except the comparator at slow_cold with 0.45 V.
