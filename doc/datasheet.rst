@@ -11,7 +11,7 @@ between frames and wakes to a valid first conversion in 0.82 us.
 
 Every figure below names its source: the transistor-level simulation with the drawn array from its
 capacitance-only extraction ("extracted array"), a block schematic ("schematic"), or the Python model of the
-converter ("model"). Figures without a named run come from the whole ``.ci/run`` of commit 39c45f5 on a fresh clone.
+converter ("model"). Figures without a named run come from the whole ``.ci/run`` of commit 6b80898 on a fresh clone.
 
 Pins
 ----
@@ -148,19 +148,19 @@ then raises READY, and the first conversion starts at once if START is high.
      - 0.822
      - 2
    * - VM at the first sampling instant, error (LSB)
-     - 0.0008
-     - 0.0009
-     - 0.0004
+     - 0.0005
+     - 0.0001
+     - 0.0012
      - 0.5
    * - first code against the ideal transfer (LSB)
-     - 0
      - 1
+     - 0
      - 1
      - 3
    * - AVDD current in power-down, clock stopped (uA)
      - 0.027
      - 0.0025
-     - 0.534
+     - 0.535
      - 2 at fast_hot
    * - VREF current in power-down (uA)
      - 0.039
@@ -184,20 +184,20 @@ While converting DC levels back to back at 5 MS/s (the static bench, extracted a
      - DVDD (uA)
      - VREF (uA)
    * - typical
-     - 129.4
+     - 129.9
      - 1.0
      - 10.2
    * - slow_cold
-     - 84.9
+     - 85.3
      - 0.9
-     - 9.9
+     - 10.0
    * - fast_hot
-     - 196.6
+     - 197.0
      - 1.3
-     - 10.5
+     - 10.6
 
 The DVDD figure holds the interface buffers only, because the controller is co-simulated as logic. The routed
-controller has 318 cells (`Controller flow <flow.rst>`_). Analog power at typical is 0.155 mW (dynamic
+controller has 318 cells (`Controller flow <flow.rst>`_). Analog power at typical is 0.156 mW (dynamic
 bench, reference current excluded), against 0.6 mW.
 
 Static and dynamic performance
@@ -215,14 +215,14 @@ Static and dynamic performance
    * - static codes, eight DC levels (LSB)
      - 3
      - 1
-     - 2
-     - 2
+     - 1
+     - 1
      - extracted array
-   * - comparator, 0.5 mV resolved (ns)
+   * - comparator, 0.5 mV resolved after 0.42 V of the other sign (ns)
      - 6
-     - 2.31
-     - 3.77
-     - 1.84
+     - 2.99
+     - 5.31
+     - 2.19
      - schematic
    * - DNL at every bridge carry, 30 mismatch samples (LSB)
      - 1
@@ -232,28 +232,38 @@ Static and dynamic performance
      - extracted array
    * - analog power at 5 MS/s (mW)
      - 0.6
-     - 0.155
+     - 0.156
      - not run
      - not run
      - extracted array
    * - ENOB, 32 conversions of a 2.34 MHz tone at -0.5 dBFS (bit)
      - 9.2
-     - 9.41
+     - 10.17
      - not run
      - not run
      - extracted array, no device noise
    * - model ENOB, 2.4 MHz (bit)
      - 9.2 at slow_cold
      - 9.60
-     - 9.62
+     - 9.61
      - 9.58
      - model
 
-The eight static levels return codes within 2 LSB of the ideal transfer at every corner, and the inputs of
+The eight static levels return codes within 1 LSB of the ideal transfer at every corner, and the inputs of
 +-1.05 V give 1023 and 0. The transistor-level ENOB rests on 32 samples, whose quantisation alone moves the
-figure with the sampling phase: over 41 phases in 200 ns an ideal quantiser gives 9.78 to 10.22 bit and the
-nominal model at typical 9.51 to 10.22 bit (``make model-plots``). The same record shows 3.4 LSB of VREF swing,
-which falls between the decision edges. At the edges VREF is within 0.036 LSB of the 256 LSB weight.
+figure with the sampling phase: over 41 phases in 200 ns an ideal quantiser gives 9.78 to 10.22 bit
+(``make model-plots``). The same record shows 3.3 LSB of VREF swing, which falls between the decision edges. At
+the edges VREF is within 0.037 LSB of the 256 LSB weight.
+
+The comparator resolves 0.5 mV directly after a decision of 0.42 V of the other sign, the largest decision that a
+near-zero one can follow in a conversion, because its tail falls in the reset half while a large input is still
+on the top nodes. After a 5 mV decision it takes 4.79 ns at slow_cold, against 5.31 ns.
+
+Outside CI, ``make long-record`` converts 64 back-to-back samples of a -0.5 dBFS tone at 2.42 MHz at slow_cold
+(extracted array). On commit 6b80898 it gives 9.74 bit, with every conversion within 0.82 LSB of the fitted sine.
+The nominal model with the drawn array's weights gives 9.73 bit on the same samples, so the drawn array's nominal
+carry error sets that figure. CI's 32-sample dynamic deck, run outside CI on the same commit, gives 10.13 bit at
+slow_cold and 9.21 bit at fast_hot.
 
 The figure of every row at every corner, with its margin and source, is in `Rows at each corner
 <datasheet_tables.rst>`_.
@@ -277,11 +287,11 @@ at 2.4 MHz over 4096 samples at 5 MS/s, the worst of 30 fixed-seed mismatch draw
      - limit
    * - ENOB, worst of 30 draws (bit)
      - 9.60
-     - 9.62
+     - 9.61
      - 9.58
      - 9.2 at slow_cold
    * - ENOB, median of 30 draws (bit)
-     - 9.76
+     - 9.75
      - 9.77
      - 9.74
      -
@@ -296,9 +306,9 @@ at 2.4 MHz over 4096 samples at 5 MS/s, the worst of 30 fixed-seed mismatch draw
      - 0.74
      -
    * - codes against the transistors at the eight static levels (LSB)
+     - 0
      - 1
-     - 2
-     - 2
+     - 1
      - 1
 
 .. image:: model_linearity.png
@@ -310,16 +320,15 @@ at 2.4 MHz over 4096 samples at 5 MS/s, the worst of 30 fixed-seed mismatch draw
 .. image:: model_enob_frequency.png
    :alt: model ENOB against input frequency at each corner, worst mismatch draw
 
-The model's codes differ from the transistor codes at the eight static levels by up to 2 LSB, against the
-1 LSB that the specification allows. The transistor transfer has 0.1% to 0.3% more gain and about 0.5 LSB more
-negative offset than the model, and the cause has not been found, so that row is open.
+The model's codes agree with the transistor codes at the eight static levels exactly at typical and within 1 LSB
+at slow_cold and fast_hot, as the specification asks.
 
 Comparator offset and noise
 ---------------------------
 
-The comparator is not trimmed. Over 30 fixed-seed mismatch samples at typical its offset is 0.05 mV on average
-with a sigma of 1.10 mV, from -1.94 mV to +1.96 mV (bench comparator_offset, schematic), which misses the 1 LSB
-stretch goal by 0.01 mV in one sample. The nominal circuit's offset, with the sampling pedestal, is within
+The comparator is not trimmed. Over 30 fixed-seed mismatch samples at typical its offset is 0.22 mV on average
+with a sigma of 1.19 mV, from -2.79 mV to +2.56 mV (bench comparator_offset, schematic), which misses the 1 LSB
+stretch goal by 0.84 mV in two samples. The nominal circuit's offset, with the sampling pedestal, is within
 0.03 LSB at every corner (model bench).
 
 .. list-table:: Noise estimates, referred to the differential input (model bench, from .noise)
@@ -330,17 +339,17 @@ stretch goal by 0.01 mV in one sample. The nominal circuit's offset, with the sa
      - slow_cold
      - fast_hot
    * - comparator, input pair over one evaluation
-     - 0.172
-     - 0.134
-     - 0.212
+     - 0.170
+     - 0.130
+     - 0.210
    * - sampling, kT/C of the top nodes
      - 0.090
      - 0.079
      - 0.104
 
-Both are estimates, because ngspice has no periodic noise analysis. Together they stay near 0.1 LSB rms. The
-comparator leaves at most 54 uV of kickback on the floating top nodes over an evaluation and its reset
-(bench comparator_kickback at slow_cold, run with ``signoff sim`` outside CI; no row uses it, so CI does not run it).
+Both are estimates, because ngspice has no periodic noise analysis. Together they stay near 0.1 LSB rms. Between
+the release of the top nodes and each decision of a conversion the comparator leaves at most 0.004 LSB of charge
+on them (bench comparator_kickback, every corner).
 
 Layout
 ------
@@ -365,4 +374,8 @@ Limitations
 - Noise figures are estimates from .noise, because ngspice has no periodic noise analysis and its devices are
   silent in a transient. The transistor-level ENOB carries no device noise.
 - The comparator offset is untrimmed.
+- At the slow_cold crossing with 0.45 V input common mode the comparator takes 6.07 ns to resolve 0.5 mV after a
+  large decision, against 6 ns (`Crossings <crossings.rst>`_).
+- The 32-conversion dynamic record gives 9.21 bit at fast_hot outside CI, against 10.17 bit at typical, and the
+  cause has not been traced (`Design failures <failures.rst>`_).
 - The controller's own DVDD current is not simulated.

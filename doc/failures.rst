@@ -142,10 +142,65 @@ CI above its CPU budget
    before any decision, and the whole run of commit 39c45f5 took 146.6 core-minutes and 33.9 minutes, the dynamic
    record 26.7 (CPU time of the benches).
 
-Model codes apart from the transistor codes (open)
-   At the eight static levels the model's codes are up to 2 LSB from the transistor codes at slow_cold and
-   fast_hot, against 1 LSB allowed, because the transistor transfer has 0.1% to 0.3% more gain and about 0.5 LSB
-   more negative offset. Weights stepped on the extracted array in place of those from its capacitances leave
-   the codes at typical, move them by up to 1 LSB at fast_hot and further from the transistors at slow_cold, and a comparator kickback term
-   measured on floating top nodes is too small to move them. The three
-   attempts are recorded in the converter model's page, and the row stays open.
+Model codes apart from the transistor codes
+   At the eight static levels the model's codes were up to 2 LSB from the transistor codes at slow_cold and
+   fast_hot in the whole ``.ci/run`` of commit 39c45f5, against 1 LSB allowed. Three attempts in the model (weights
+   stepped on the extracted array, and a kickback term from one evaluation and its reset) did not move them. The
+   cause was in the comparator. It reset sn and sp but not dn and dp, the input pair's drains, which floated at
+   what the last decisions left, so the pair's gate charge at each decision followed the decisions before it and
+   stayed on the floating top nodes. Two 0.5/0.13 NMOS driven by clkb now reset the drains every clock. With the
+   drains left floating, the kickback bench reads 0.64 LSB at slow_cold, 0.79 LSB at typical and 1.01 LSB at
+   fast_hot, and 0.004 LSB or less with the reset (comparator_kickback, the planted fault no_drain_reset in a copy
+   against the committed comparator). In the whole ``.ci/run`` of commit
+   6b80898 the model's codes agree with the transistors' exactly at typical and within 1 LSB at slow_cold and
+   fast_hot, with the model's equations unchanged.
+
+Comparator memory in a long record at slow_cold
+   Before the drain reset, a 64-conversion record of a tone near Nyquist at slow_cold gave 8.76 bit with two
+   conversions 3 LSB off the fitted sine (a run of the design review, in a copy). In the one traced, the
+   comparator repeated its two decisions before with 2.4 LSB at its input, because its drains started that
+   decision 21 mV apart. The comparator bench could not see it, because its measured decisions followed small
+   ones. They now follow a 0.42 V decision of the other sign, and without the drain reset both measured decisions
+   go the wrong way at every corner, with the drains 105 mV apart at slow_cold (comparator, planted fault in a
+   copy). With the reset, ``make long-record`` (64
+   conversions of a 2.42 MHz tone at slow_cold, commit 6b80898) gives 9.74 bit with every conversion within
+   0.82 LSB of the fitted sine. The nominal model with the drawn array's weights gives 9.73 bit on the same
+   samples, so the rest of the error comes from the array's nominal carry error.
+
+Whole-circuit runs stopped after the drain reset
+   With the drain reset, the static deck at slow_cold stopped at 1.589 us with 'timestep too small' and a
+   minimum step of 1.25e-21 s, cause unrecorded (static, slow_cold, at a 1 ns step cap, outside CI). The reset
+   starts dn and dp at avss, and the input pair charges them in a quiet ramp of about 2 ns in which the step
+   grows to about 0.3 ns. Newton then fails on the step where the latch starts to regenerate, and every smaller
+   retry fails too, down to the minimum step. Every whole-circuit deck now caps its step at 0.2 ns on its .tran
+   line. In the whole ``.ci/run`` of commit 6b80898 the
+   static runs took 9.2 to 9.5 minutes against 9.7 to 10.2 before the reset with a 1 ns cap, and the wake runs 4.3
+   to 4.9 minutes against 3.4 to 3.6 (CPU time of the benches).
+
+Comparator decision slower after a large decision
+   The tail node floats while the comparator resets. With the drains held at avss, the input pair discharges the
+   tail while a large input is still on the top nodes, so the next evaluation must first charge it back through
+   the 0.3 um tail device. At slow_cold a 0.5 mV decision takes 4.79 ns after a 5 mV decision and 5.31 ns after
+   a 0.42 V decision of the other sign (comparator bench), against 6 ns allowed and 5 ns aimed at. A tail
+   precharge would conduct through the pair into the reset drains in every reset half and in power-down, so
+   none is fitted, and the bench keeps the slower case.
+
+Comparator offset spread wider after the drain reset
+   Over the 30 mismatch samples at typical the offset went from a sigma of 1.10 mV (-1.94 to +1.96 mV, run of commit
+   39c45f5) to 1.19 mV (-2.79 to +2.56 mV, run of commit 6b80898), so the 1 LSB stretch row is missed by 0.84 mV
+   in two samples. Reset devices of 1/0.26 um in place of 0.5/0.13 um gave the same spread in a copy (1.19 mV,
+   -2.74 to +2.56 mV), so their own mismatch is not the cause. The cause has not been traced, and the offset stays
+   untrimmed and reported.
+
+Comparator slow at the slow_cold 0.45 V crossing (open)
+   With the drain reset and a bench history of 0.42 V decisions, the comparator at ss, 1.08 V, -20 C with 0.45 V
+   input common mode takes 6.07 ns with 0.094 V of tail Vsd, against 6 ns and 0.1 V (crossings, run E). A wider
+   tail buys speed with headroom and a wider pair the reverse, and none of the three sizings tried meets both. The
+   case is listed as open.
+
+Dynamic record below the model at fast_hot (open)
+   CI's 32-conversion dynamic deck, run outside CI at fast_hot on commit 6b80898, gives 9.21 bit against 10.13 bit
+   at slow_cold and 10.17 bit at typical. On commit f50b643, before the drain reset, it gave 9.56 bit there. 13 of
+   the 32 codes differ by 1 LSB from the nominal model's codes of the same samples, in a pattern that changes
+   slowly over the record, while the static levels at fast_hot agree with the model within 1 LSB. The locked
+   dynamic row is taken at typical only. The cause has not been traced.

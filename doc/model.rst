@@ -99,9 +99,10 @@ charge is trapped at the sampling instant. The X1 and X2 switches reach T throug
 Results
 -------
 
-The figures come from ``signoff sim signoff/sabsar.toml model --corner CORNER``, one run at each corner, and the
-plots and the table from ``make model-plots``, which reads the parameters that those runs left in
-``build/signoff/model_CORNER/spec/model/CORNER/model.json``. Noise figures are estimates referred to the
+The figures come from the model bench at each corner in the whole ``.ci/run`` of commit 6b80898. The plots
+come from ``make model-plots``, which reads the parameters that ``signoff sim signoff/sabsar.toml model --corner
+CORNER`` leaves in ``build/signoff/model_CORNER/spec/model/CORNER/model.json``. They were drawn from the runs of
+commit 39c45f5, whose ENOB differs from this run's by 0.01 bit or less. Noise figures are estimates referred to the
 differential input, and the offset is that of the nominal circuit, untrimmed.
 
 .. list-table::
@@ -116,7 +117,7 @@ differential input, and the offset is that of the nominal circuit, untrimmed.
      - 9.61
      - 9.58
    * - ENOB, median of 30 draws (bit)
-     - 9.76
+     - 9.75
      - 9.77
      - 9.74
    * - largest DNL, worst draw (LSB)
@@ -128,28 +129,28 @@ differential input, and the offset is that of the nominal circuit, untrimmed.
      - 0.76
      - 0.74
    * - comparator noise estimate (mV rms)
-     - 0.172
-     - 0.133
-     - 0.213
+     - 0.170
+     - 0.130
+     - 0.210
    * - sampling noise estimate (mV rms)
      - 0.090
      - 0.079
      - 0.104
    * - static offset (LSB)
-     - 0.02
-     - 0.02
+     - -0.01
+     - -0.01
      - -0.01
    * - top gain :math:`g`
-     - -0.836
-     - -0.841
-     - -0.828
+     - -0.833
+     - -0.839
+     - -0.826
    * - codes against the transistors (LSB)
+     - 0
      - 1
-     - 2
-     - 2
+     - 1
 
-The comparator noise is lowest at slow_cold because its integration time is longest there (4.3 ns against 2.6 ns
-at typical and 1.8 ns at fast_hot). The largest DNL of every draw lies at the mid-scale carry, where the nominal
+The comparator noise is lowest at slow_cold because its integration time is longest there (4.6 ns against 2.7 ns
+at typical and 1.9 ns at fast_hot). The largest DNL of every draw lies at the mid-scale carry, where the nominal
 array already gives -0.43 LSB.
 
 .. image:: model_linearity.png
@@ -166,7 +167,7 @@ extracted array (``model/static_levels.spice``, the static bench's stimulus with
 scale). The nominal model, without noise or mismatch, converts the same levels, and ``model.agreement_lsb`` is the
 largest difference between the two codes.
 
-The codes below come from the model bench at each corner in the whole ``.ci/run`` of commit 39c45f5, with the
+The codes below come from the model bench at each corner in the whole ``.ci/run`` of commit 6b80898, with the
 extracted array and every other block as a schematic.
 
 .. list-table::
@@ -179,29 +180,29 @@ extracted array and every other block as a schematic.
      - fast_hot, transistors / model
    * - -0.93750
      - 32
-     - 31 / 32
-     - 30 / 31
-     - 30 / 31
+     - 32 / 32
+     - 32 / 31
+     - 32 / 31
    * - -0.66964
      - 169
+     - 169 / 169
      - 168 / 169
-     - 167 / 169
-     - 167 / 169
+     - 168 / 169
    * - -0.40179
      - 306
-     - 305 / 306
-     - 305 / 306
-     - 305 / 306
+     - 306 / 306
+     - 306 / 306
+     - 306 / 306
    * - -0.13393
      - 443
-     - 442 / 443
-     - 442 / 443
+     - 443 / 443
+     - 443 / 443
      - 442 / 443
    * - 0.13393
      - 580
      - 580 / 580
      - 580 / 580
-     - 580 / 580
+     - 581 / 580
    * - 0.40179
      - 717
      - 717 / 717
@@ -209,53 +210,53 @@ extracted array and every other block as a schematic.
      - 717 / 717
    * - 0.66964
      - 854
-     - 855 / 854
-     - 855 / 854
+     - 854 / 854
+     - 854 / 854
      - 855 / 854
    * - 0.93750
      - 992
-     - 992 / 991
-     - 993 / 992
-     - 992 / 992
+     - 991 / 991
+     - 991 / 992
+     - 991 / 992
 
-The limit of 1 LSB is met at typical and missed by 1 LSB at slow_cold and fast_hot. The transistor codes show
-0.1 to 0.3 % more gain and about 0.5 LSB more negative offset than the model. In the whole ``.ci/run`` of commit
-39c45f5 the weights stepped on the extracted array after sampling +0.6 V agree with those from the capacitances
-within 0.05 LSB at typical and 0.22 LSB at fast_hot; at slow_cold the upper stepped weights are about 0.6% larger
-(257.5 LSB against 255.9 for the MSB, ``model.weight_check_lsb`` 1.61 LSB). Larger weights lower the gain rather
-than raise it. The sampling pedestal, the comparator's nominal offset, the VREF error at the decision edges and the
-settling terms are each 0.12 LSB or less at the input, so none of the fitted terms accounts for the difference.
-Two further causes were tried outside CI at each corner and ruled out. The comparator offset deck with the inputs and
-outputs of the comparator swapped gives the same trip point, so the comparator keeps no memory of its last
-decision above the ramp's 0.05 mV step. One evaluation of a 0.5 V residue on the floating top nodes moves them
-4.3 mV toward zero at typical, which would lower the gain rather than raise it. Note
-that -0.9375 V and +0.9375 V lie exactly on code transitions, where a difference of 1 LSB carries no information.
+The codes agree exactly at typical and within 1 LSB at slow_cold and fast_hot, so the 1 LSB limit is met at every
+corner. At slow_cold the two that differ are -0.9375 V and +0.9375 V, which lie exactly on code transitions,
+where a difference of 1 LSB carries no information, and the code at -0.66964 V.
 
-Three attempts at the row are recorded. The first is the model as described above. The second takes the weights
-stepped on the extracted array (the superposition runs of the same bench) in place of the weights from the
-capacitances. With the parameters of the whole ``.ci/run`` of commit 39c45f5, converted again with
-``bench.converter(parameters, weights=parameters["weights_superposition_lsb"], noise=False)``, it gives the same
-codes at typical, codes within 1 LSB of the first at fast_hot, and at slow_cold codes up to 4 LSB further from the
-transistors (35 against 31 at -0.9375 V, where the transistors give 30), so it does not mend the row. The third
-measures the charge that the comparator leaves on floating top nodes of the extracted array's capacitance over
-one evaluation and its reset (bench comparator_kickback of signoff/sabsar.toml, top differences from 0.5 to
-400 mV of either sign). The worst change of the top difference is 12.5 uV at typical, 53.7 uV at slow_cold and
-12.1 uV at fast_hot (``signoff sim signoff/sabsar.toml comparator_kickback --corner CORNER``), under 0.03 LSB at
-the input over a whole conversion, so a kickback term cannot move the model's codes and the row stays open.
+Before the comparator reset the drains of its input pair, the codes were up to 2 LSB apart at slow_cold and
+fast_hot (the whole ``.ci/run`` of commit 39c45f5), with 0.1 to 0.3% more gain in the transistor transfer. Three
+attempts in the model did not close the gap: weights from the capacitances, weights stepped on the extracted
+array in their place, and a kickback term measured over one evaluation and its reset, which came to at most
+54 uV. The cause was in the circuit. The drains floated at what the last decisions left, so the pair's gate
+charge at each decision followed the decisions before it and stayed on the floating top nodes. With the drains
+reset every clock the transistor codes moved onto the model's, and the model's equations did not change.
 
-The stepped weights depend on where the top nodes sit: the MSB's top step after sampling -0.6 V is 1.7% smaller
-than after +0.6 V (0.4111 V against 0.4184 V at typical, logs dac_plus and dac_minus of the same run), which points to a top-node capacitance that
-changes with voltage (the junctions of the top-node switches and the comparator's input pair). A conversion ends with the top nodes back near their reset level, where that change cancels
-in the sign that the comparator decides, so a weight stepped from a fixed top-node voltage is a check on the
-array and not the weight that a conversion uses. That may also be why the stepped weights leave the capacitances
-at slow_cold; it was not tested.
+The comparator_kickback bench measures that charge as a conversion leaves it. Two top nodes of the array's
+capacitance are released from VM by copies of the top-node switch after a previous conversion's last decisions
+of either sign, and the bench then steps them through their bottom plates for eight decisions of falling size
+and alternating sign. Before each decision the plates return to their released level for 0.5 ns, so the
+top-node difference there holds only charge, and its change since the release is the kick. In the same run
+the largest kick is 0.0024 LSB at typical, 0.0013 LSB at slow_cold and 0.0038 LSB at fast_hot, against the row's
+0.2 LSB, so the model carries no kickback term. With the drain reset left out (the planted fault
+no_drain_reset, run in a copy outside CI) it is 0.64 to 1.01 LSB over the corners.
 
-The simulator's tolerance is not the cause either. The static deck of signoff/sabsar.toml was run outside CI with
-ngspice at reltol 1e-4 and 3e-4 at each corner (decks from ``signoff sim``, copied, with the top nodes saved):
-the codes of all ten levels are the same, and the differential top-node voltage before each of the 100
-comparator decisions moves by at most 0.038 mV with a mean change under 0.001 mV, so there is no trend with the
-input that a tighter tolerance would remove. At reltol 1e-3 one code at typical moved by 1 LSB (-0.66964 V,
-168 to 167).
+The weight deck tracks for three clocks, as the converter does. At 13 ns the top nodes were 2.8 mV short of
+settled at slow_cold and the stepped MSB read 257.5 LSB against 255.9 LSB. In the same run the weights stepped on
+the extracted array after sampling +0.6 V agree with those from the capacitances within 0.054 LSB at typical,
+0.066 LSB at slow_cold and 0.075 LSB at fast_hot (``model.weight_check_lsb``).
+
+The stepped weights still depend on where the top nodes sit. In the run of commit 39c45f5 the MSB's top step
+after sampling -0.6 V was 1.7% smaller than after +0.6 V (0.4111 V against 0.4184 V at typical, logs dac_plus and
+dac_minus), which points to a top-node capacitance that changes with voltage (the junctions of the top-node
+switches and the comparator's input pair). A conversion ends with the top nodes back near their reset level,
+where that change cancels in the sign that the comparator decides, so a weight stepped from a fixed top-node
+voltage is a check on the array and not the weight that a conversion uses.
+
+The simulator's tolerance is not a cause either. Before the whole-circuit decks went to reltol 3e-4, the static
+deck of signoff/sabsar.toml was run outside CI at 1e-4 and 3e-4 at each corner (decks from ``signoff sim``,
+copied, with the top nodes saved). The codes of all ten levels were the same, and the differential top-node
+voltage before each of the 100 comparator decisions moved by at most 0.038 mV. At reltol 1e-3 one code at
+typical moved by 1 LSB.
 
 Figures
 -------

@@ -31,68 +31,89 @@ ground and 3.8 fF of T-to-X1 coupling, so B1 is drawn at 174.3 fF and B2 at 170.
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` of commit 39c45f5 on a fresh clone with an empty HOME, which
+Every figure below comes from one whole `.ci/run` of commit 6b80898 on a fresh clone with an empty HOME, which
 runs `signoff run` on signoff/sabsar.toml and signoff/split_dac.toml at typical (tt, 1.2 V, 27 C), slow_cold
 (ss, 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The split array is simulated from
 its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. The
-transistor simulations carry no device noise, and the whole-circuit decks run at an ngspice reltol of 3e-4 (the block
-benches at 1e-4; [CPU time](doc/cpu_time.rst) compares the two). The margin column gives each row's smallest margin over its
-corners. The [datasheet](doc/datasheet.rst) holds these figures for a designer who integrates the macro, and
-[every row at every corner](doc/datasheet_tables.rst) with its source.
+transistor simulations carry no device noise, and the whole-circuit decks run at an ngspice reltol of 3e-4 with
+the step capped at 0.2 ns (the block benches at 1e-4; [CPU time](doc/cpu_time.rst) compares the two). The margin
+column gives each row's smallest margin over its corners. The [datasheet](doc/datasheet.rst) holds these figures
+for a designer who integrates the macro, and [every row at every corner](doc/datasheet_tables.rst) with its
+source. sabsar ends SIGNOFF PASS with 32 of 32 items and its four planted faults caught. split_dac ends SIGNOFF
+OPEN on its own rule check alone (see below).
 
 | row | figure | limit | typical | slow_cold | fast_hot | margin |
 |---|---|---|---|---|---|---|
-| static codes, eight levels (extracted array) | static.max_error_lsb | <= 3 LSB | 1 | 2 | 2 | 1 LSB |
-| ENOB, 2.34 MHz at -0.5 dBFS, 32 samples | dynamic.enob_bits | >= 9.2 bit | 9.41 | not run | not run | 0.21 bit |
-| analog power at 5 MS/s | dynamic.analog_power_mw | <= 0.6 mW | 0.155 | not run | not run | 0.445 mW |
-| comparator, 0.5 mV | comparator.resolve_ns | <= 6 ns | 2.31 | 3.77 | 1.84 | 2.24 ns |
+| static codes, eight levels (extracted array) | static.max_error_lsb | <= 3 LSB | 1 | 1 | 1 | 2 LSB |
+| ENOB, 2.34 MHz at -0.5 dBFS, 32 samples | dynamic.enob_bits | >= 9.2 bit | 10.17 | not run | not run | 0.97 bit |
+| analog power at 5 MS/s | dynamic.analog_power_mw | <= 0.6 mW | 0.156 | not run | not run | 0.444 mW |
+| comparator, 0.5 mV after 0.42 V of the other sign | comparator.resolve_ns | <= 6 ns | 2.99 | 5.31 | 2.19 | 0.69 ns |
 | bridge carry DNL, 30 mismatch samples (extracted array) | dac_dnl.max_carry_dnl_lsb | <= 1 LSB | 0.535 | not run | not run | 0.465 LSB |
 | first conversion after power-down | wake.first_conversion_us | <= 2 us | 0.82 | 0.82 | 0.82 | 1.18 us |
-| VM at the first sampling instant | wake.vm_error_lsb | <= 0.5 LSB | 0.0008 | 0.0009 | 0.0004 | 0.499 LSB |
-| first code after wake | wake.first_code_error_lsb | <= 3 LSB | 0 | 1 | 1 | 2 LSB |
-| AVDD current in power-down | powerdown.iavdd_ua | <= 2 uA | 0.027 | 0.0025 | 0.534 | 1.47 uA |
+| VM at the first sampling instant | wake.vm_error_lsb | <= 0.5 LSB | 0.0005 | 0.0001 | 0.0012 | 0.499 LSB |
+| first code after wake | wake.first_code_error_lsb | <= 3 LSB | 1 | 0 | 1 | 2 LSB |
+| AVDD current in power-down | powerdown.iavdd_ua | <= 2 uA | 0.027 | 0.0025 | 0.535 | 1.47 uA |
 | VM buffer phase margin | vm_loop.phase_margin_deg | >= 60 deg | 73.6 | 74.8 | 71.6 | 11.6 deg |
 | bias start-up | bias_startup.start_us | <= 0.5 us | 0.044 | 0.050 | 0.039 | 0.45 us |
-| model ENOB, 2.40 MHz at -0.5 dBFS, worst of 30 draws (model) | model.enob_bits | >= 9.2 bit at slow_cold | 9.60 | 9.62 | 9.58 | 0.42 bit |
-| model codes against transistor codes, eight levels | model.agreement_lsb | <= 1 LSB | 1 | 2 | 2 | missed by 1 LSB |
+| model ENOB, 2.40 MHz at -0.5 dBFS, worst of 30 draws (model) | model.enob_bits | >= 9.2 bit at slow_cold | 9.60 | 9.61 | 9.58 | 0.41 bit |
+| model codes against transistor codes, eight levels | model.agreement_lsb | <= 1 LSB | 0 | 1 | 1 | 0 LSB |
 | controller bench failures, conversions, unknown outputs | logic.* | 0, >= 256, 0 | 0, 744, 0 | | | |
 | routed controller, setup and hold slack, violations | flow.* | >= 0, >= 0, 0 | 0.661 ns, 0.121 ns, 0 | | | |
 
 The dynamic record runs at typical only, as its locked row sets, and signoff draws the 30 mismatch samples of the
-carry DNL at typical. The ENOB of the 32-sample record is 9.41 bit, down from 9.73 bit before the controller's delay in
-the co-simulation went from 300 ps to 1 ns and the top-node switch from 8 um to 6 um. Its
-quantisation alone moves a 32-sample ENOB with the sampling phase: an ideal quantiser gives 9.78 to 10.22 bit and
-the nominal model at typical 9.51 to 10.22 bit over 41 phases in 200 ns (`make model-plots`). The model's 4096
-samples give 9.60 bit at typical with noise and mismatch.
+carry DNL at typical. The ENOB of the 32-sample record is 10.17 bit, up from 9.41 bit before the comparator reset
+the drains of its input pair. Its quantisation alone moves a 32-sample ENOB with the sampling phase: an ideal
+quantiser gives 9.78 to 10.22 bit over 41 phases in 200 ns (`make model-plots`). The model's 4096 samples give
+9.60 bit at typical with noise and mismatch.
 
-The same run holds the project's own rows, all met: comparator and VM buffer tail Vsd at least 0.142 V, DAC weight
-settling within 0.087 LSB in 5.5 ns (slow_cold) and tracking within 0.010 LSB, X1 and X2 between 0.061 and
-0.925 V, input switch Vgs at least 0.963 of the supply, bootstrap stress 1.416 V at fast_hot, codes 1023 and 0 at
-+-1.05 V, VREF at every decision edge within 0.036 LSB of the 256 LSB weight, 0.041 uA of VREF current and
-0.534 uA summed over the cells in power-down. The array's own configuration passes DRC and LVS, holds the weight
-settling on the extracted array, finds the drawn bridges within 0.09 fF (B1) and 0.19 fF (B2) of the sizes that
-the extraction asks for, and catches the planted layout fault. The four planted faults (an open unit in the
-drawing, B1 drawn 1 um short, the VM buffer's Miller capacitor a tenth of its size, and the controller's first
-decision a cycle early) are each caught by their row.
+The comparator resets sn and sp and, since this run, dn and dp, the drains of its input pair. Left floating, the
+drains carried earlier decisions into the next ones and onto the floating top nodes, which gave the comparator a
+memory and the transistor transfer up to 2 LSB of difference from the model. Its bench now measures each 0.5 mV
+decision directly after a 0.42 V decision of the other sign, the slowest history that a conversion presents,
+because the tail falls in the reset half while a large input is still there (5.31 ns at slow_cold, against
+4.79 ns after a 5 mV decision). The kickback bench releases two top nodes from VM as the top-node switch does and
+measures the charge that the comparator leaves on them up to each of eight decisions: at most 0.004 LSB, against
+0.2 LSB, and 0.64 to 1.01 LSB with the drain reset left out (the planted fault no_drain_reset).
+
+The same run holds the project's own rows, all met: comparator tail Vsd at least 0.127 V and VM buffer tail Vsd
+at least 0.158 V, DAC weight settling within 0.087 LSB in 5.5 ns (slow_cold) and tracking within 0.010 LSB, X1 and
+X2 between 0.061 and 0.925 V, input switch Vgs at least 0.963 of the supply, bootstrap stress 1.416 V at
+fast_hot, codes 1023 and 0 at +-1.05 V, VREF at every decision edge within 0.037 LSB of the 256 LSB weight,
+comparator kickback within 0.004 LSB, 0.041 uA of VREF current and 0.535 uA summed over the cells in power-down.
+The array's own configuration passes DRC and LVS, holds the weight settling on the extracted array, finds the
+drawn bridges within 0.09 fF (B1) and 0.19 fF (B2) of the sizes that the extraction asks for, and catches the
+planted layout fault. The five planted faults (an open unit in the drawing, B1 drawn 1 um short, the VM buffer's
+Miller capacitor a tenth of its size, the controller's first decision a cycle early, and the comparator without
+its drain reset) are each caught by their row. The own rule check of the drawn array (`make rules`) runs in CI
+in place of its signoff row, which signoff voids, and finds no violation.
 
 The model is fitted at each corner from block runs of that corner and converts the eight static levels on
-transistors itself. The 9.5 bit stretch goal is met at slow_cold. The agreement row stays open after three
-recorded attempts, because the transistor transfer has 0.1% to 0.3% more gain than the model and the cause has not
-been found ([converter model](doc/model.rst)).
+transistors itself. Its codes agree with the transistors' exactly at typical and within 1 LSB at slow_cold and
+fast_hot, with the model's equations unchanged ([converter model](doc/model.rst)). The 9.5 bit stretch goal is
+met at slow_cold.
 
-The co-simulated controller now drives its outputs 1 ns after the clock edge at every corner, the worst
-clock-to-output delay of the routed controller at the slow Liberty corner (0.98 ns, [controller flow](doc/flow.rst)),
-in place of the 300 ps assumed before. The flow's own `make lvs` fails as installed and was not run, so the routed
-controller has no LVS of its own.
+Outside CI, `make long-record` converts 64 back-to-back samples of a -0.5 dBFS tone at 2.42 MHz at slow_cold with
+the extracted array. Its run on commit 6b80898 gives 9.74 bit with every conversion within 0.82 LSB of the fitted
+sine, against 9.8 bit aimed at. The nominal model with the drawn array's weights gives 9.73 bit on the same
+samples and agrees with 57 of the 64 codes, so the shortfall is the drawn array's nominal carry error and not the
+comparator. Before the drain reset such a record gave 8.76 bit with two conversions 3 LSB off (a run of the
+design review, in a copy). The same dynamic
+deck as CI's, run outside CI on commit 6b80898, gives 10.13 bit at slow_cold and 9.21 bit at fast_hot, where 13 of
+the 32 codes differ from the nominal model's by 1 LSB (see [design failures](doc/failures.rst)).
 
-The comparator's untrimmed offset over the 30 mismatch samples at typical is 0.05 mV on average with a sigma of
-1.10 mV, from -1.94 to +1.96 mV (comparator_offset, schematic). The 1 LSB stretch row is missed by 0.01 mV.
+The co-simulated controller drives its outputs 1 ns after the clock edge at every corner, the worst
+clock-to-output delay of the routed controller at the slow Liberty corner (0.98 ns, [controller flow](doc/flow.rst)).
+The flow's own `make lvs` fails as installed and was not run, so the routed controller has no LVS of its own.
+
+The comparator's untrimmed offset over the 30 mismatch samples at typical is 0.22 mV on average with a sigma of
+1.19 mV, from -2.79 to +2.56 mV (comparator_offset, schematic), against -1.94 to +1.96 mV before the drain reset.
+The 1 LSB stretch row is missed by 0.84 mV in two samples.
 
 The run also prints figures that no row holds: a peak of 0.45 to 0.90 mA from the 50 ohm input source when the
-array leaves tracking (powerdown bench, from the bootstrap's turn-off, which is open), and 3.4 LSB of VREF swing
-over the dynamic record at typical, which falls between decisions. The whole run took 34 minutes of wall time and 147
-core-minutes, its longest run (the dynamic record) 26.7 minutes ([CPU time](doc/cpu_time.rst)). The crossings outside the three corners are recorded in
-[doc/crossings.rst](doc/crossings.rst).
+array leaves tracking (powerdown bench, from the bootstrap's turn-off, which is open), and 3.3 LSB of VREF swing
+over the dynamic record at typical, which falls between decisions. The whole run took 32.5 minutes of wall time and
+141 core-minutes, its longest run (the dynamic record) 26.4 minutes ([CPU time](doc/cpu_time.rst)). The crossings
+outside the three corners are recorded in [doc/crossings.rst](doc/crossings.rst).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then the open items stand in
 [signoff/pending](signoff/pending), which CI prints.
@@ -110,6 +131,7 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then 
 | `make layout-png` | draws doc/split_dac_layout.png from the GDS |
 | `make datasheet` | writes doc/datasheet_tables.rst and doc/wake.png from the last whole `make test` run in build/signoff |
 | `make model-plots` | draws the model's linearity, spectrum and ENOB against frequency into doc/ from the parameters that the last model runs left in build/signoff, and prints the datasheet's noise, offset, linearity and ENOB figures |
+| `make long-record` | runs 64 back-to-back conversions of a tone near Nyquist at slow_cold on transistors with the extracted array, outside CI, and prints the ENOB and each conversion's residual from the fitted sine into build/long_record |
 | `make crossings` | runs the block benches at the crossing corners of bench/crossings.toml, outside CI ([record](doc/crossings.rst)) |
 | `make flow` | places and routes the controller with the kit's stock OpenROAD flow into build/flow and times it at the slow and fast corners ([record](doc/flow.rst)); it is also the bench flow |
 
