@@ -43,7 +43,11 @@ def sine_fit(samples, iterations=20):
 
 
 def enob(samples, full_scale_codes=CODES):
-    amplitude, offset, frequency, noise, _ = sine_fit(samples)
+    return fit_figures(sine_fit(samples), full_scale_codes)
+
+
+def fit_figures(fit, full_scale_codes=CODES):
+    amplitude, offset, frequency, noise, _ = fit
     if noise == 0:
         raise MeasureError("the record fits a sine exactly, so it holds no quantisation")
     return {
@@ -61,9 +65,9 @@ def record_enob(text):
 
 def record_residuals(text):
     """ENOB of the record with each conversion's residual from the fitted sine, in LSB."""
-    samples = [as_code(value) for value in series(text, "code")]
-    result = enob(samples)
-    residual = sine_fit(samples)[4]
+    fit = sine_fit([as_code(value) for value in series(text, "code")])
+    result = fit_figures(fit)
+    residual = fit[4]
     result["worst_residual_lsb"] = float(np.abs(residual).max())
     result["worst_conversion"] = int(np.abs(residual).argmax())
     result.update({f"residual{index}": float(value) for index, value in enumerate(residual)})
