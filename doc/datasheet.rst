@@ -257,10 +257,11 @@ the edges VREF is within 0.037 LSB of the 256 LSB weight.
 
 The comparator resolves 0.5 mV directly after a decision of 0.42 V of the other sign, the largest decision that a
 near-zero one can follow in a conversion, because its tail falls in the reset half while a large input is still
-on the top nodes. After a 5 mV decision it takes 4.79 ns at slow_cold, against 5.31 ns.
+on the top nodes. After a 5 mV decision it takes 4.79 ns at slow_cold, against 5.31 ns (comparator bench with
+that history, ``signoff sim`` outside CI, schematic).
 
 Outside CI, ``make long-record`` converts 64 back-to-back samples of a -0.5 dBFS tone at 2.42 MHz at slow_cold
-(extracted array). On commit 6b80898 it gives 9.74 bit, with every conversion within 0.82 LSB of the fitted sine.
+(extracted array). With the circuit and deck of commit 6b80898 it gives 9.74 bit, with every conversion within 0.82 LSB of the fitted sine.
 The nominal model with the drawn array's weights gives 9.73 bit on the same samples, so the drawn array's nominal
 carry error sets that figure. CI's 32-sample dynamic deck, run outside CI on the same commit, gives 10.13 bit at
 slow_cold and 9.21 bit at fast_hot.

@@ -163,7 +163,7 @@ Comparator memory in a long record at slow_cold
    ones. They now follow a 0.42 V decision of the other sign, and without the drain reset both measured decisions
    go the wrong way at every corner, with the drains 105 mV apart at slow_cold (comparator, planted fault in a
    copy). With the reset, ``make long-record`` (64
-   conversions of a 2.42 MHz tone at slow_cold, commit 6b80898) gives 9.74 bit with every conversion within
+   conversions of a 2.42 MHz tone at slow_cold, circuit and deck of commit 6b80898) gives 9.74 bit with every conversion within
    0.82 LSB of the fitted sine. The nominal model with the drawn array's weights gives 9.73 bit on the same
    samples, so the rest of the error comes from the array's nominal carry error.
 
@@ -181,7 +181,8 @@ Comparator decision slower after a large decision
    The tail node floats while the comparator resets. With the drains held at avss, the input pair discharges the
    tail while a large input is still on the top nodes, so the next evaluation must first charge it back through
    the 0.3 um tail device. At slow_cold a 0.5 mV decision takes 4.79 ns after a 5 mV decision and 5.31 ns after
-   a 0.42 V decision of the other sign (comparator bench), against 6 ns allowed and 5 ns aimed at. A tail
+   a 0.42 V decision of the other sign (comparator bench, the first from a ``signoff sim`` run
+   outside CI), against 6 ns allowed and 5 ns aimed at. A tail
    precharge would conduct through the pair into the reset drains in every reset half and in power-down, so
    none is fitted, and the bench keeps the slower case.
 

@@ -71,7 +71,7 @@ drains carried earlier decisions into the next ones and onto the floating top no
 memory and the transistor transfer up to 2 LSB of difference from the model. Its bench now measures each 0.5 mV
 decision directly after a 0.42 V decision of the other sign, the slowest history that a conversion presents,
 because the tail falls in the reset half while a large input is still there (5.31 ns at slow_cold, against
-4.79 ns after a 5 mV decision). The kickback bench releases two top nodes from VM as the top-node switch does and
+4.79 ns after a 5 mV decision in a `signoff sim` run of the same bench outside CI, schematic). The kickback bench releases two top nodes from VM as the top-node switch does and
 measures the charge that the comparator leaves on them up to each of eight decisions: at most 0.004 LSB, against
 0.2 LSB, and 0.64 to 1.01 LSB with the drain reset left out (the planted fault no_drain_reset).
 
@@ -93,7 +93,7 @@ fast_hot, with the model's equations unchanged ([converter model](doc/model.rst)
 met at slow_cold.
 
 Outside CI, `make long-record` converts 64 back-to-back samples of a -0.5 dBFS tone at 2.42 MHz at slow_cold with
-the extracted array. Its run on commit 6b80898 gives 9.74 bit with every conversion within 0.82 LSB of the fitted
+the extracted array. Its run with the circuit and deck of commit 6b80898 gives 9.74 bit with every conversion within 0.82 LSB of the fitted
 sine, against 9.8 bit aimed at. The nominal model with the drawn array's weights gives 9.73 bit on the same
 samples and agrees with 57 of the 64 codes, so the shortfall is the drawn array's nominal carry error and not the
 comparator. Before the drain reset such a record gave 8.76 bit with two conversions 3 LSB off (a run of the
