@@ -30,9 +30,12 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/split_dac.gds
 
-# magic writes the generated device cells beside the top cell, so it runs in build/layout
-build/layout/split_dac.gds: layout/split_dac.tcl
+build/layout/split_dac_sizes.tcl: xschem/split_dac.py
 	@mkdir -p build/layout
+	python3 xschem/split_dac.py sizes > $@
+
+# magic writes the generated device cells beside the top cell, so it runs in build/layout
+build/layout/split_dac.gds: layout/split_dac.tcl build/layout/split_dac_sizes.tcl
 	rm -f build/layout/*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/split_dac.tcl split_dac.gds > magic.log 2>&1
 	test -s $@

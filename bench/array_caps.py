@@ -1,19 +1,38 @@
-"""Top-node capacitances of the extracted split array and the bridges that they imply.
+"""Capacitance network of the extracted split array: the weights that it gives, the bridges
+that make them binary, and the difference between its sides.
 
-B1 = C_X1/7 - C_TX1, where C_X1 is everything on X1 except B1, the T-X1 coupling and
-the X2 branch, plus that branch as seen through B2. B2 = C_X2/7 - C_X1X2 alike.
-C_pX1 is the part of C_X1 that is not a capacitor unit: wiring and the top-node switches.
+A weight is the top-node step of one bottom-plate group, solved by charge conservation on the
+three floating nodes T, X1 and X2 of a side, against the step of the input leaving the msb
+groups and cs. The off switches on X1 and X2 load them by SWITCH_X each.
 """
 
+import math
 import os
 import re
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).parents[1] / "xschem"))
-from split_dac import SWITCH_X, mim  # noqa: E402
+import numpy as np
+
+sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parents[1] / "xschem")]
+from carry_dnl import dnl, transition_levels  # noqa: E402
+from measure import LSB  # noqa: E402
+from split_dac import B1_L, B1_W, B2_L, B2_W, CAREA, CEDGE, SWITCH_X, mim  # noqa: E402
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18, "k": 1e3}
+
+# cap_cmim from the kit (cornerCAP.lib): area capacitance in fF/um2 at each capacitor corner
+AREA_FF = {"typ": CAREA, "wcs": 1.65, "bcs": 1.35}
+EDGE_FF = CEDGE
+
+# bottom-plate group of each weight; the input is sampled on the msb groups and cs
+GROUPS = {8: "b8", 7: "b7", 6: "b6", 5: "b5", 4: "b4", 3: "b3", 2: "b2", 1: "b1", 0: "b0"}
+INPUT_GROUPS = ("b8", "b7", "b6", "bs")
+SIDES = ("p", "n")
+
+# groups of each sub-array, msb first
+SUB_ARRAYS = ((8, 7, 6), (5, 4, 3), (2, 1, 0))
 
 
 class NetlistError(Exception):
@@ -47,100 +66,254 @@ def read_lines(path, seen=None):
     return lines
 
 
-def split_dac_elements(lines):
-    """Wiring capacitors {(a, b): fF} and MIM devices [(top, bottom, fF)] of split_dac."""
-    inside = False
-    found = False
-    wires = {}
-    mims = []
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
+@dataclass
+class Capacitor:
+    plus: str
+    minus: str
+    width_um: float
+    length_um: float
+
+    def value_ff(self, area_ff, scale=1.0):
+        return mim(self.width_um, self.length_um, area_ff) * scale
+
+
+@dataclass
+class Array:
+    """Capacitors and wiring of split_dac, as extracted."""
+    capacitors: list
+    wires: dict = field(default_factory=dict)
+
+    @classmethod
+    def from_netlist(cls, lines):
+        inside = found = False
+        capacitors, wires = [], {}
+        for line in lines:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            head = words[0].lower()
+            if head == ".subckt":
+                inside = words[1] == "split_dac"
+                found = found or inside
+                continue
+            if head == ".ends":
+                inside = False
+            if not inside:
+                continue
+            if head.startswith("c"):
+                if len(words) < 4:
+                    raise NetlistError(f"short capacitor line: {line}")
+                key = tuple(sorted(words[1:3]))
+                wires[key] = wires.get(key, 0.0) + number(words[3]) / 1e-15
+            elif head.startswith("x") and "cap_cmim" in words:
+                values = dict(word.split("=", 1) for word in words if "=" in word)
+                if "w" not in values or "l" not in values:
+                    raise NetlistError(f"cap_cmim without w or l: {line}")
+                capacitors.append(Capacitor(words[1], words[2], number(values["w"]) / 1e-6,
+                                            number(values["l"]) / 1e-6))
+        if not found:
+            raise NetlistError("no subcircuit split_dac")
+        array = cls(capacitors, wires)
+        for side in SIDES:
+            for group in list(GROUPS.values()) + ["bs"]:
+                if not any(cap.minus == group + side for cap in capacitors):
+                    raise NetlistError(f"no capacitor on {group}{side}")
+            for name in ("b1", "b2"):
+                count = sum(1 for cap in capacitors if array.bridge(cap, side) == name)
+                if count != 1:
+                    raise NetlistError(f"{count} capacitors for bridge {name} on side {side}, expected 1")
+        return array
+
+    @staticmethod
+    def bridge(capacitor, side):
+        """'b1' or 'b2' where the capacitor is that bridge of the side."""
+        pair = (capacitor.plus, capacitor.minus)
+        return {(f"x1{side}", f"top{side}"): "b1", (f"x1{side}", f"x2{side}"): "b2"}.get(pair)
+
+    def to_json(self):
+        return {"capacitors": [[c.plus, c.minus, c.width_um, c.length_um] for c in self.capacitors],
+                "wires": [[a, b, value] for (a, b), value in self.wires.items()]}
+
+    @classmethod
+    def from_json(cls, data):
+        return cls([Capacitor(*item) for item in data["capacitors"]],
+                   {(a, b): value for a, b, value in data["wires"]})
+
+
+def top_gains(array, side, area_ff, scales=None, load_ff=0.0, x_load_ff=SWITCH_X, bridges=None):
+    """Top-node step per volt on each bottom-plate group of one side, from charge conservation
+    on the three floating nodes T, X1 and X2; bridges = {'b1': fF, 'b2': fF} replaces the drawn ones."""
+    nodes = [f"top{side}", f"x1{side}", f"x2{side}"]
+    elements = []
+    for i, capacitor in enumerate(array.capacitors):
+        name = array.bridge(capacitor, side)
+        if bridges and name in bridges:
+            value = bridges[name]
+        else:
+            value = capacitor.value_ff(area_ff, 1.0 if scales is None else scales[i])
+        elements.append(((capacitor.plus, capacitor.minus), value))
+    elements += list(array.wires.items())
+    matrix = np.diag([load_ff, x_load_ff, x_load_ff])
+    drive = {}
+    for (a, b), value in elements:
+        if a == b:
             continue
-        head = words[0].lower()
-        if head == ".subckt":
-            inside = words[1] == "split_dac"
-            found = found or inside
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
-        if head.startswith("c"):
-            if len(words) < 4:
-                raise NetlistError(f"short capacitor line: {line}")
-            key = tuple(sorted((words[1], words[2])))
-            wires[key] = wires.get(key, 0.0) + number(words[3]) / 1e-15
-        elif head.startswith("x") and "cap_cmim" in words:
-            values = dict(word.split("=", 1) for word in words if "=" in word)
-            if "w" not in values or "l" not in values:
-                raise NetlistError(f"cap_cmim without w or l: {line}")
-            w = number(values["w"]) / 1e-6
-            l = number(values["l"]) / 1e-6
-            mims.append((words[1], words[2], mim(w, l)))
-    if not found:
-        raise NetlistError("no subcircuit split_dac")
-    if not mims:
-        raise NetlistError("split_dac has no cap_cmim")
-    return wires, mims
+        for node, other in ((a, b), (b, a)):
+            if node not in nodes:
+                continue
+            i = nodes.index(node)
+            matrix[i, i] += value
+            if other in nodes:
+                matrix[i, nodes.index(other)] -= value
+            else:
+                drive.setdefault(other, np.zeros(3))[i] += value
+    gains = {}
+    for group in list(GROUPS.values()) + ["bs"]:
+        rhs = drive.get(group + side)
+        if rhs is None:
+            raise NetlistError(f"{group}{side} drives no top node")
+        gains[group] = np.linalg.solve(matrix, rhs)[0]
+    gains["total_ff"] = matrix[0, 0] - matrix[0, 1:] @ np.linalg.solve(matrix[1:, 1:], matrix[1:, 0])
+    return gains
 
 
-def coupling(wires, a, b):
-    return wires.get(tuple(sorted((a, b))), 0.0)
+def side_weights(gains, vref=1.0):
+    """The nine weights of one side in input LSB, against that side's own input step."""
+    sampled = sum(gains[group] for group in INPUT_GROUPS)
+    return np.array([vref * gains[GROUPS[k]] / sampled / LSB for k in range(9)])
 
 
-def wiring_except(wires, node, others):
-    return sum(value for (a, b), value in wires.items()
-               if node in (a, b) and a != b and not ({a, b} & set(others)))
+def weights_lsb(array, area_ff, scales=None, vref=1.0, x_load_ff=SWITCH_X):
+    """The nine weights in input LSB: the top step of a weight switched to VREF on one side and
+    VSS on the other, against the top step of the input leaving the msb groups and cs."""
+    gains = [top_gains(array, side, area_ff, scales, x_load_ff=x_load_ff) for side in SIDES]
+    sampled = sum(gain[group] for gain in gains for group in INPUT_GROUPS)
+    return np.array([vref * sum(gain[GROUPS[k]] for gain in gains) / sampled / LSB for k in range(9)])
 
 
-def side_figures(wires, mims, side):
+def group_errors(weights):
+    """Relative error of the X1 and X2 sub-arrays: eight times their summed weights against the
+    sub-array above, zero when the bridges make the weights binary."""
+    sums = [sum(weights[k] for k in group) for group in SUB_ARRAYS]
+    return np.array([8 * sums[1] / sums[0] - 1, 8 * sums[2] / sums[1] - 1])
+
+
+def solve_bridges(array, side, area_ff=CAREA, iterations=8):
+    """B1 and B2 in fF that make the weights of the side binary, by Newton's method."""
+    bridges = np.array([mim(B1_W, B1_L, area_ff), mim(B2_W, B2_L, area_ff)])
+
+    def errors(values):
+        gains = top_gains(array, side, area_ff, bridges={"b1": values[0], "b2": values[1]})
+        return group_errors(side_weights(gains))
+
+    for _ in range(iterations):
+        error = errors(bridges)
+        jacobian = np.empty((2, 2))
+        for j in range(2):
+            step = np.zeros(2)
+            step[j] = 0.01
+            jacobian[:, j] = (errors(bridges + step) - error) / 0.01
+        bridges = bridges - np.linalg.solve(jacobian, error)
+    if np.abs(errors(bridges)).max() > 1e-9:
+        raise NetlistError(f"side {side}: the bridge solution did not converge")
+    return bridges
+
+
+def grid_size(target_ff, width_um, step_um=0.01, reach=5):
+    """Width and length on the generator's grid, within a few steps of the width, nearest the target."""
+    best = None
+    for i in range(-reach, reach + 1):
+        w = round(width_um / step_um + i) * step_um
+        l = round((target_ff - 2 * EDGE_FF * w) / (CAREA * w + 2 * EDGE_FF) / step_um) * step_um
+        error = abs(mim(w, l) - target_ff)
+        if best is None or error < best[2] - 1e-12:
+            best = (round(w, 3), round(l, 3), error)
+    return best[:2]
+
+
+def carry_error(weights):
+    """Largest DNL magnitude at a code that carries into the X1 or T sub-array."""
+    errors, _ = dnl(transition_levels(list(weights)))
+    return max(abs(errors[code]) for code in errors if code % 8 == 0)
+
+
+def mirror(net):
+    """The n-side name of a p-side net and the reverse; shared nets are their own mirror."""
+    match = re.fullmatch(r"(top|x1|x2|b[0-9s]|vin|vg)([pn])", net)
+    if match:
+        return match[1] + {"p": "n", "n": "p"}[match[2]]
+    match = re.fullmatch(r"(up|dn)_(ref_b[0-9]|vss[0-9])", net)
+    if match:
+        return {"up": "dn", "dn": "up"}[match[1]] + "_" + match[2]
+    return net
+
+
+def pn_coupling(wires):
+    """Largest difference between a p-side top node's wiring to any net and its mirror's."""
+    largest = 0.0
+    for node in ("top", "x1", "x2"):
+        p, n = f"{node}p", f"{node}n"
+        to_p = {b if a == p else a: value for (a, b), value in wires.items() if p in (a, b) and a != b}
+        to_n = {mirror(b if a == n else a): value for (a, b), value in wires.items() if n in (a, b) and a != b}
+        for net in set(to_p) | set(to_n):
+            largest = max(largest, abs(to_p.get(net, 0.0) - to_n.get(net, 0.0)))
+    return largest
+
+
+def side_figures(array, side):
+    """Top-node capacitances of one side and its bridges against the solved ones."""
     top, x1, x2 = f"top{side}", f"x1{side}", f"x2{side}"
-    units_x1 = [c for t, b, c in mims if t == x1 and b not in (top, x2)]
-    units_x2 = [c for t, b, c in mims if t == x2 and b != x1]
-    bridge1 = [c for t, b, c in mims if t == x1 and b == top]
-    bridge2 = [c for t, b, c in mims if t == x1 and b == x2]
-    if len(units_x1) != 7 or len(units_x2) != 8 or len(bridge1) != 1 or len(bridge2) != 1:
-        raise NetlistError(f"side {side}: {len(units_x1)} units on x1, {len(units_x2)} on x2, "
-                           f"{len(bridge1)} b1, {len(bridge2)} b2; expected 7, 8, 1, 1")
 
-    c_x1x2 = coupling(wires, x1, x2)
-    c_tx1 = coupling(wires, top, x1)
-    c_px2 = wiring_except(wires, x2, (x1,)) + SWITCH_X
-    c_x2 = sum(units_x2) + c_px2
-    b2 = c_x2 / 7 - c_x1x2
+    def wiring(node, others=()):
+        return sum(value for (a, b), value in array.wires.items()
+                   if node in (a, b) and a != b and not ({a, b} & set(others)))
 
-    branch = (bridge2[0] + c_x1x2) * c_x2 / (bridge2[0] + c_x1x2 + c_x2)
-    c_px1 = wiring_except(wires, x1, (top, x2)) + SWITCH_X
-    c_x1 = sum(units_x1) + c_px1 + branch
-    b1 = c_x1 / 7 - c_tx1
+    drawn = {array.bridge(c, side): c.value_ff(CAREA) for c in array.capacitors if array.bridge(c, side)}
+    b1, b2 = solve_bridges(array, side)
     return {
-        "c_x1_ff": c_x1, "c_px1_ff": c_px1, "c_tx1_ff": c_tx1,
-        "c_x2_ff": c_x2, "c_px2_ff": c_px2, "c_x1x2_ff": c_x1x2,
+        "c_px1_ff": wiring(x1, (top, x2)) + SWITCH_X,
+        "c_tx1_ff": array.wires.get(tuple(sorted((top, x1))), 0.0),
+        "c_px2_ff": wiring(x2, (x1,)) + SWITCH_X,
+        "c_x1x2_ff": array.wires.get(tuple(sorted((x1, x2))), 0.0),
+        "c_tx2_ff": array.wires.get(tuple(sorted((top, x2))), 0.0),
         "b1_ff": b1, "b2_ff": b2,
-        "b1_error_ff": abs(bridge1[0] - b1), "b2_error_ff": abs(bridge2[0] - b2),
+        "b1_error_ff": abs(drawn["b1"] - b1), "b2_error_ff": abs(drawn["b2"] - b2),
     }
 
 
-def figures(text_lines):
-    """Each figure as the larger of the two sides."""
-    wires, mims = split_dac_elements(text_lines)
-    sides = [side_figures(wires, mims, side) for side in ("p", "n")]
-    return {name: max(side[name] for side in sides) for name in sides[0]}
+def figures(array):
+    """Each side figure as the larger of the two sides, the carry error at the worst capacitor
+    corner, and the differences between the sides."""
+    sides = [side_figures(array, side) for side in SIDES]
+    values = {name: max(side[name] for side in sides) for name in sides[0]}
+    values["carry_error_lsb"] = max(carry_error(weights_lsb(array, area)) for area in AREA_FF.values())
+    p, n = (side_weights(top_gains(array, side, CAREA)) for side in SIDES)
+    values["pn_weight_lsb"] = float(np.abs(p - n).max())
+    values["pn_coupling_ff"] = pn_coupling(array.wires)
+    return values
 
 
 def main():
-    path = os.environ.get("SIGNOFF_NETLIST") or (sys.argv[1] if len(sys.argv) > 1 else "")
+    arguments = [word for word in sys.argv[1:] if word != "--sizes"]
+    path = os.environ.get("SIGNOFF_NETLIST") or (arguments[0] if arguments else "")
     if not path or not Path(path).is_file():
         print(f"array_caps: no netlist ({path or 'SIGNOFF_NETLIST unset'})", file=sys.stderr)
         return 1
     try:
-        values = figures(read_lines(path))
-    except NetlistError as error:
+        array = Array.from_netlist(read_lines(path))
+        values = figures(array)
+    except (NetlistError, np.linalg.LinAlgError) as error:
         print(f"array_caps: {error}", file=sys.stderr)
         return 1
+    if "--sizes" in sys.argv[1:]:
+        for name, width, index in (("b1", B1_W, 0), ("b2", B2_W, 1)):
+            target = np.mean([solve_bridges(array, side)[index] for side in SIDES])
+            w, l = grid_size(target, width)
+            print(f"{name}: {target:.3f} fF, draw {w:g} x {l:g} um ({mim(w, l):.3f} fF)")
     for name, value in values.items():
+        if not math.isfinite(value):
+            print(f"array_caps: {name} is {value}", file=sys.stderr)
+            return 1
         print(f"{name} = {value:.4g}")
     return 0
 

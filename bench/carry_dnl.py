@@ -50,10 +50,12 @@ def analyse(values):
     weights = [values[f"w{k}"] * scale for k in range(9)]
     errors, width = dnl(transition_levels(weights))
     carries = [code for code in errors if code % 8 == 0]
+    carry_mid = values["carry_mid"] * scale / width - 1
     return {
         "max_carry_dnl_lsb": max(abs(errors[code]) for code in carries),
         "max_dnl_lsb": max(abs(value) for value in errors.values()),
-        "carry_mid_check_lsb": values["carry_mid"] * scale / width - 1,
+        "carry_mid_check_lsb": carry_mid,
+        "carry_mid_error_lsb": abs(carry_mid),
         "mean_code_width_lsb": width,
     }
 

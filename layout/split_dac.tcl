@@ -3,27 +3,16 @@
 set out [lindex $argv end]
 set pitch 14.0
 set unit 10.0
-set bridge1 {10.78 10.675}
-set bridge2 {10.645 10.545}
 
-# bits: node row, legs vref vss vm in (um), input leg only on the t row
-set legs {
-    8 {0 3.45 1.0 8.8 2.4}
-    7 {0 1.75 0.6 4.4 1.2}
-    6 {0 0.85 0.6 2.2 0.6}
-    5 {1 2.4 0.7 6.05 0}
-    4 {1 1.2 0.6 3.05 0}
-    3 {1 0.6 0.6 1.5 0}
-    2 {2 1.6 0.6 4.05 0}
-    1 {2 0.8 0.6 2.0 0}
-    0 {2 0.6 0.6 1.0 0}
-}
+# bridge, leg and switch sizes, written by xschem/split_dac.py from the schematic's
+source split_dac_sizes.tcl
 
-# unit columns of each row, common centroid about the row centre
+# unit columns of each row, common centroid about the row centre; b1 at the inner end of the
+# x1 row and b2 above it, at the inner end of the x2 row
 set rows {
-    0 {2 b8 3 b7 4 b8 5 b6 6 bs 7 b8 8 b7 9 b8}
-    1 {3 b5 4 b4 5 b5 6 b3 7 b5 8 b4 9 b5}
-    2 {3 b2 4 b1 5 b2 6 b0 7 b2 8 b1 9 b2 10 avss}
+    0 {1 b8 2 b7 3 b8 4 b6 5 bs 6 b8 7 b7 8 b8}
+    1 {2 b5 3 b4 4 b5 5 b3 6 b5 7 b4 8 b5}
+    2 {2 b2 3 b1 4 b2 5 b0 6 b2 7 b1 8 b2 9 avss}
 }
 set row_buses {
     0 {b8 b7 b6 bs}
@@ -32,7 +21,7 @@ set row_buses {
 }
 
 # shorted dummies inside the ring
-set inner_dummies {{0 10} {1 10} {2 1}}
+set inner_dummies {{0 9} {0 10} {1 9} {1 10} {2 10}}
 
 # channels below the array
 set gate_tracks {s_top tie s_in_b vm_gate8 vm_gate7 vm_gate6 vm_gate5 vm_gate4 vm_gate3 vm_gate2 vm_gate1
@@ -155,15 +144,16 @@ proc label_at {cell text} {
     return [list [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}] [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]]
 }
 
-proc place {cell x y} {
-    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
+proc place {cell x y {orientation ""}} {
+    getcell $cell {*}$orientation child 0 0 parent [snap $x]um [snap $y]um
 }
 
 proc mim {x y w l} {
     place [make_cell cap $w $l] $x $y
 }
 
-# mos with jumpers on metal2 to its tracks: nmos gates go up, pmos gates down
+# mos with jumpers on metal2 to its tracks: nmos gates go up, pmos gates down; the n side
+# is the mirror image of the p side, so its cells are flipped about their gate
 proc mos {side kind u w l drain gate source} {
     global nmos_gate_y pmos_gate_y terminals
     set cell [make_cell $kind $w $l]
@@ -172,11 +162,12 @@ proc mos {side kind u w l drain gate source} {
     }
     lassign $terminals($cell) d g s
     set x [xs $side $u]
+    set flip [expr {$side eq "n" ? -1 : 1}]
     set gate_y [expr {$kind eq "nmos" ? $nmos_gate_y : $pmos_gate_y}]
     set y [expr {$gate_y - [lindex $g 1]}]
-    place $cell [expr {$x - [lindex $g 0]}] $y
+    place $cell [expr {$x - $flip * [lindex $g 0]}] $y [expr {$side eq "n" ? "h" : ""}]
     foreach terminal [list $d $g $s] name [list $drain $gate $source] {
-        set tx [expr {$x - [lindex $g 0] + [lindex $terminal 0]}]
+        set tx [expr {$x + $flip * ([lindex $terminal 0] - [lindex $g 0])}]
         set ty [expr {$y + [lindex $terminal 1]}]
         jumper $side $name $tx $ty
     }
@@ -208,6 +199,10 @@ load $top_cell
 drc off
 
 # array, both sides mirrored about x = 0
+set half_channel [expr {$pitch / 2.0}]
+set strip_low 2.8
+set strip_high 4.8
+set strip_y 3.8
 foreach side {p n} {
     foreach {row entries} $rows {
         set y [row_y $row]
@@ -215,24 +210,44 @@ foreach side {p n} {
             mim [xs $side [column_u $column]] $y $unit $unit
         }
     }
+    set u_bridge [column_u 1]
+    mim [xs $side $u_bridge] [row_y 1] {*}$bridge1
+    mim [xs $side $u_bridge] [row_y 2] {*}$bridge2
 
-    # bridges and the pads that join their lower plates to t and x2
-    set u1 [column_u 1]
-    set u2 [column_u 2]
-    mim [xs $side $u1] [row_y 1] {*}$bridge1
-    mim [xs $side $u2] [row_y 1] {*}$bridge2
-    rect m5 [xs $side [expr {$u1 - 1.5}]] -1.5 [xs $side [expr {$u1 + 1.5}]] [row_y 1]
-    rect m5 [xs $side [expr {$u2 - 1.5}]] [row_y 1] [xs $side [expr {$u2 + 1.5}]] [expr {[row_y 2] + 1.5}]
-    square m6 [xs $side $u1] -1.5 2.4
-    rect m6 [xs $side [expr {$u1 - 1.2}]] -4.2 [xs $side [expr {$u1 + 1.2}]] 1.0
-    square via5 [xs $side $u1] 0 1.0
-    square m6 [xs $side $u2] [row_y 2] 2.4
-    square via5 [xs $side $u2] [row_y 2] 1.0
+    # top plates joined by a TopMetal1 strip in the upper half of each row, half a channel
+    # past the end units, so that every unit carries the same strip and the lower plates'
+    # buses stay under the far half; x1 also joins b1 to b2
+    set first [column_u 1]
+    set last [column_u 8]
+    rect m6 [xs $side [expr {$first - $half_channel}]] $strip_low [xs $side [expr {$last + $half_channel}]] $strip_high
+    set y [row_y 1]
+    rect m6 [xs $side $u_bridge] [expr {$y + $strip_low}] [xs $side [expr {$last + $half_channel}]] [expr {$y + $strip_high}]
+    rect m6 [xs $side [expr {$u_bridge - 1.0}]] $y [xs $side [expr {$u_bridge + 1.0}]] [row_y 2]
+    set y [row_y 2]
+    rect m6 [xs $side [expr {[column_u 2] - $half_channel}]] [expr {$y + $strip_low}] [xs $side [expr {[column_u 9] + $half_channel}]] [expr {$y + $strip_high}]
 
-    # top plates joined along each row
-    rect m6 [xs $side $u1] -1.0 [xs $side [column_u 9]] 1.0
-    rect m6 [xs $side $u1] [expr {[row_y 1] - 1.0}] [xs $side [column_u 9]] [expr {[row_y 1] + 1.0}]
-    rect m6 [xs $side $u2] [expr {[row_y 2] - 1.0}] [xs $side [column_u 10]] [expr {[row_y 2] + 1.0}]
+    # b1's lower plate meets the t strip in the channel beside the ring, and b2's the x2 strip
+    # in the channel beside b2; each via keeps the TopMetal1 space to the next top plate
+    set t_via_u [expr {$first - $half_channel + 0.1}]
+    rect m6 [xs $side [expr {$t_via_u - 0.65}]] $strip_low [xs $side $first] $strip_high
+    square via5 [xs $side $t_via_u] $strip_y 0.62
+    rect m5 [xs $side [expr {$t_via_u - 0.31}]] [expr {$strip_y - 0.31}] [xs $side [expr {$t_via_u + 0.31}]] [expr {[row_y 1] - 4.4}]
+    rect m5 [xs $side [expr {$t_via_u - 0.31}]] [expr {[row_y 1] - 6.2}] [xs $side [expr {$u_bridge - 5.4}]] [expr {[row_y 1] - 4.4}]
+    set y [expr {[row_y 2] + $strip_y}]
+    set via_u [expr {[column_u 2] - $half_channel + 0.45}]
+    rect m6 [xs $side [expr {$via_u - 0.65}]] [expr {$y - 1.0}] [xs $side [column_u 2]] [expr {$y + 1.0}]
+    square via5 [xs $side $via_u] $y 0.62
+    rect m5 [xs $side [expr {$u_bridge + 5.4}]] [expr {$y - 0.5}] [xs $side [expr {$via_u + 0.31}]] [expr {$y + 0.5}]
+
+    # avss screen on metal5 between the rows and round b1, so that t on b1's lower plate
+    # faces no lower plate of a unit and no part of x2
+    set screen_low [expr {$half_channel - 0.4}]
+    set screen_high [expr {$half_channel + 0.4}]
+    rect m5 [xs $side [expr {$t_via_u + 0.6}]] $screen_low [xs $side [expr {[column_u 9] - 5.4}]] $screen_high
+    set y [row_y 1]
+    rect m5 [xs $side [expr {[column_u 0] + 5.4}]] [expr {$y + $screen_low}] [xs $side [expr {[column_u 9] - 5.4}]] [expr {$y + $screen_high}]
+    set u [expr {$u_bridge + $half_channel}]
+    rect m5 [xs $side [expr {$u - 0.4}]] $screen_low [xs $side [expr {$u + 0.4}]] [expr {$y + $screen_high}]
 
     # ring of shorted dummies
     set ring {}
@@ -266,24 +281,23 @@ foreach side {p n} {
         }
     }
 
-    # lower plates: a metal4 bus per bit under each row, dropped at the outer edge
+    # lower plates: a metal4 bus per bit under the far half of each row, reaching each plate
+    # through a via under its own metal5, dropped at the outer edge
     set drop_u [expr {[column_u 11] - 5.0}]
     foreach {row buses} $row_buses {
         set y [row_y $row]
         set offset 0
         foreach bus $buses {
-            set bus_y [expr {$y - 3.6 + 1.2 * $offset}]
+            set bus_y [expr {$y - 4.6 + 0.8 * $offset}]
             set first 1000.0
+            set columns {}
             foreach {column plate} [dict get $rows $row] {
-                if {$plate ne $bus} continue
-                set u [expr {[column_u $column] - 6.0}]
-                set first [expr {min($first, $u)}]
-                rect m5 [xs $side [expr {$u - 0.35}]] [expr {$bus_y - 0.35}] [xs $side [expr {$u + 0.4}]] [expr {$bus_y + 0.35}]
-                square via4 [xs $side $u] $bus_y 0.3
+                if {$plate eq $bus} {lappend columns $column}
             }
-            if {$bus eq "avss"} {
-                set u [expr {[column_u 11] - 6.0}]
-                rect m5 [xs $side [expr {$u - 0.35}]] [expr {$bus_y - 0.35}] [xs $side [expr {$u + 0.4}]] [expr {$bus_y + 0.35}]
+            if {$bus eq "avss"} {lappend columns 11}
+            foreach column $columns {
+                set u [expr {[column_u $column] - 5.0}]
+                set first [expr {min($first, $u)}]
                 square via4 [xs $side $u] $bus_y 0.3
             }
             rect m4 [xs $side [expr {$first - 0.15}]] [expr {$bus_y - 0.15}] [xs $side [expr {$drop_u + 0.15}]] [expr {$bus_y + 0.15}]
@@ -295,51 +309,53 @@ foreach side {p n} {
         }
     }
 
-    # top-node routes on TopMetal2: t inward, x1 and x2 outward
-    set x [xs $side $u1]
-    square via6 $x -3.0 2.0
-    stack $side top $u1 -3.0
-    set u [column_u 9]
-    square via6 [xs $side $u] [row_y 1] 2.0
-    rect m7 [xs $side $u] [expr {[row_y 1] - 1.2}] [xs $side 183.2] [expr {[row_y 1] + 1.2}]
-    stack $side x1 182.0 [expr {[row_y 1] + 1.2}]
-    set u [column_u 10]
-    square via6 [xs $side $u] [row_y 2] 2.0
-    rect m7 [xs $side $u] [expr {[row_y 2] - 1.2}] [xs $side 188.2] [expr {[row_y 2] + 1.2}]
-    stack $side x2 187.0 [expr {[row_y 2] + 1.2}]
-    port_label [net $side top] m7 [xs $side $u1] -10.0
-
-    # switches, inner to outer
-    set u 3.0
-    if {$side eq "p"} {
-        mos $side nmos $u 4.0 0.13 vm tie avss
+    # top-node routes on TopMetal2: t over the ring's inner column down to its switches, x1 and
+    # x2 outward
+    set t_u [expr {[column_u 0] - 0.4}]
+    set u [expr {$first - $half_channel + 2.0}]
+    square via6 [xs $side $u] $strip_y 2.0
+    rect m7 [xs $side [expr {$t_u - 1.2}]] [expr {$strip_y - 1.2}] [xs $side [expr {$u + 1.2}]] [expr {$strip_y + 1.2}]
+    stack $side top $t_u [expr {$strip_y + 1.2}]
+    foreach {node column route_u} {x1 8 182.0 x2 9 187.0} {
+        set y [expr {[row_y [expr {$node eq "x1" ? 1 : 2}]] + $strip_y}]
+        set u [column_u $column]
+        square via6 [xs $side $u] $y 2.0
+        rect m7 [xs $side $u] [expr {$y - 1.2}] [xs $side [expr {$route_u + 1.2}]] [expr {$y + 1.2}]
+        stack $side $node $route_u [expr {$y + 1.2}]
     }
+    port_label [net $side top] m7 [xs $side $t_u] -10.0
+
+    # switches, inner to outer; t's two devices first, so that its short track meets only
+    # vm and avss, and the input legs begin 7 um away
+    set u 3.0
+    mos $side nmos $u {*}[dict get $switches tie] top tie avss
     set u [expr {$u + $slot_pitch}]
-    mos $side nmos $u 6.0 0.5 top s_top vm
+    mos $side nmos $u {*}[dict get $switches top] top s_top vm
     set u [expr {$u + $slot_pitch}]
-    mos $side nmos $u 0.6 0.13 top tie avss
+    mos $side nmos $u {*}[dict get $switches vm_tie] vm tie avss
     set u [expr {$u + $slot_pitch}]
-    mos $side nmos $u 0.6 0.13 bs vg vin
+    mos $side nmos $u {*}[dict get $switches cs_vm] bs s_in_b vm
     set u [expr {$u + $slot_pitch}]
-    mos $side nmos $u 2.2 0.5 bs s_in_b vm
+    mos $side nmos $u {*}[dict get $switches cs_input] bs vg vin
     foreach {k leg} $legs {
-        lassign $leg row w_ref w_vss w_vm w_in
+        lassign $leg w_ref w_vss w_vm w_in
         set u [expr {$u + $slot_pitch}]
         mos $side pmos $u $w_ref 0.13 b$k ref$k vref
         set u [expr {$u + $slot_pitch}]
         mos $side nmos $u $w_vss 0.13 b$k vss$k avss
         set u [expr {$u + $slot_pitch}]
-        mos $side nmos $u $w_vm 0.5 b$k vm_gate$k vm
+        mos $side nmos $u $w_vm $vm_leg_length b$k vm_gate$k vm
         if {$w_in > 0} {
             set u [expr {$u + $slot_pitch}]
             mos $side nmos $u $w_in 0.13 b$k vg vin
         }
     }
     set u 170.0
-    mos $side nmos $u 2.0 0.5 x1 s_top vm
-    mos $side nmos [expr {$u + $slot_pitch}] 0.6 0.13 x1 tie avss
-    mos $side nmos [expr {$u + 2 * $slot_pitch}] 2.0 0.5 x2 s_top vm
-    mos $side nmos [expr {$u + 3 * $slot_pitch}] 0.6 0.13 x2 tie avss
+    foreach node {x1 x2} {
+        mos $side nmos $u {*}[dict get $switches x] $node s_top vm
+        mos $side nmos [expr {$u + $slot_pitch}] {*}[dict get $switches tie] $node tie avss
+        set u [expr {$u + 2 * $slot_pitch}]
+    }
 }
 
 # substrate ties under the nmos row, tied to avss at both ends and the centre

@@ -66,6 +66,7 @@ def test_msb_error_lands_at_mid_scale(tmp_path, sign):
     assert code == 0
     expected = corrected(sign * 1.0, sign * 1.0)
     assert figures["carry_mid_check_lsb"] == pytest.approx(expected, abs=1e-4)
+    assert figures["carry_mid_error_lsb"] == pytest.approx(abs(expected), abs=1e-4)
     assert figures["max_carry_dnl_lsb"] == pytest.approx(abs(expected), abs=1e-4)
     weights = [2.0 ** k for k in range(9)]
     weights[8] += sign

@@ -40,7 +40,13 @@ def test_ideal_weights_give_ten_bits():
 
 
 def test_ideal_array_gives_binary_weights():
-    assert sar.weights_lsb(ideal_array(), 1.5) == pytest.approx(IDEAL, abs=1e-9)
+    assert sar.weights_lsb(ideal_array(), 1.5, x_load_ff=0.0) == pytest.approx(IDEAL, abs=1e-9)
+
+
+def test_switch_load_on_x1_narrows_its_weights():
+    loaded = sar.weights_lsb(ideal_array(), 1.5, x_load_ff=10.0)
+    assert all(loaded[k] < IDEAL[k] for k in range(6))
+    assert loaded[8] == pytest.approx(256, abs=0.02)
 
 
 def test_ideal_converter_matches_ideal_transfer():
@@ -73,7 +79,7 @@ def test_bridge_error_gives_carry_dnl(error, sign):
     unit = array.capacitors[0].value_ff(1.5)
     bridge = next(c for c in array.capacitors if c.plus == "x1p" and c.minus == "topp").value_ff(1.5)
     factor = 1 + error * unit * 8 / 7 / bridge
-    weights = sar.weights_lsb(bridge_scaled(array, factor), 1.5)
+    weights = sar.weights_lsb(bridge_scaled(array, factor), 1.5, x_load_ff=0.0)
     dnl, _ = sar.linearity(weights)
     # code 128 is as wide as W6 less W5 to W0, the first carry from X1 to T
     carry = dnl[128 - 1]

@@ -24,42 +24,22 @@ CAREA = 1.5
 CEDGE = 0.04
 UNIT_UM = 10.0
 
-# wiring of the drawn array (fF) from its extraction (array_caps bench): x1 and x2 to
-# everything but the other top nodes, t-x1 and x1-x2 coupling; worse side of the two
-WIRE_X1 = 27.46
-WIRE_X2 = 33.22
-COUPLING_T_X1 = 3.80
-COUPLING_X1_X2 = 8.26
-
 # off top switch on X1 or X2 (1.8 fF in a tt ac run) and its tie
 SWITCH_X = 2.1
 
 
-def mim(w_um, l_um):
-    return CAREA * w_um * l_um + 2 * CEDGE * (w_um + l_um)
-
-
-def square_for(target_ff):
-    """Side of a square cap_cmim on the 5 nm grid, and the length that trims it to target."""
-    side = round(((target_ff / CAREA) ** 0.5) / 0.005) * 0.005
-    length = (target_ff - 2 * CEDGE * side) / (CAREA * side + 2 * CEDGE)
-    return side, round(length / 0.005) * 0.005
+def mim(w_um, l_um, area_ff=CAREA):
+    return area_ff * w_um * l_um + 2 * CEDGE * (w_um + l_um)
 
 
 CU = mim(UNIT_UM, UNIT_UM)
 
-# bridge B2 with the coupling X1-X2 counted as bridge, X2 holds 8 Cu with its dummy
-CX2_TOTAL = 8 * CU + WIRE_X2 + SWITCH_X
-B2_TARGET = CX2_TOTAL / 7 - COUPLING_X1_X2
-B2_W, B2_L = square_for(B2_TARGET)
-B2 = mim(B2_W, B2_L)
-
-# bridge B1: X1 holds 7 Cu and sees X2 through B2, the T-X1 coupling already acts as bridge
-bridge2 = B2 + COUPLING_X1_X2
-CX1 = 7 * CU + CX2_TOTAL * bridge2 / (CX2_TOTAL + bridge2)
-B1_TARGET = (CX1 + WIRE_X1 + SWITCH_X) / 7 - COUPLING_T_X1
-B1_W, B1_L = square_for(B1_TARGET)
+# bridges solved on the extracted array (array_caps bench) so that the weights are binary,
+# drawn on the generator's 10 nm grid
+B1_W, B1_L = 10.73, 10.68
+B2_W, B2_L = 10.6, 10.59
 B1 = mim(B1_W, B1_L)
+B2 = mim(B2_W, B2_L)
 
 # bit k: top node of its group, units, and settling time constant of its legs (ns);
 # MSB steps need 6.9 tau in 5.5 ns, MID 4.9 tau and LSB 2.8 tau
@@ -100,6 +80,22 @@ def drawn(width_um):
 def legs(units, tau_ns):
     resistance = tau_ns * 1e-9 / (units * C_PLATE_UNIT * 1e-15)
     return grid(RW_REF / resistance), grid(RW_VSS / resistance), grid(RW_VM / resistance)
+
+
+def drawn_legs(k):
+    """Drawn widths of the vref, vss, vm and input legs of bit k (no input leg below the msb group)."""
+    node, units, tau = BITS[k]
+    w_ref, w_vss, w_vm = legs(units, tau)
+    return drawn(w_ref), drawn(w_vss), w_vm, grid(0.6 * units) if node == "top" else 0.0
+
+
+# switches as (w, l) in um
+CS_INPUT = (grid(0.6), 0.13)
+CS_VM = (legs(1, 0.55)[2], L_VM)
+TOP_SWITCH = (6.0, L_VM)
+X_SWITCH = (2.0, L_VM)
+TIE = (DRAWN_MIN, 0.13)
+VM_TIE = (2.0, 0.13)
 
 
 def top_name(node, side):
@@ -173,7 +169,7 @@ def switches(sheet, x0, y0):
     """Bottom-plate legs of both sides, p side on top of n side."""
     for column, (k, (node, units, tau)) in enumerate(BITS.items()):
         x = x0 + 900 * column
-        w_ref, w_vss, w_vm = legs(units, tau)
+        w_ref, w_vss, w_vm, w_in = drawn_legs(k)
         vm_gate, up_ref, up_vss, dn_ref, dn_vss = gate_names(k)
         sheet.text(f"bit {k}: {units} cu on {node}, legs sized for tau {tau:g} ns at slow_cold",
                    x, y0 - 120, 0.3)
@@ -182,44 +178,44 @@ def switches(sheet, x0, y0):
             plate = f"b{k}{side}"
             ref_gate = up_ref if side == "p" else dn_ref
             vss_gate = dn_vss if side == "p" else up_vss
-            sheet.mos("pmos", x, yy, plate, ref_gate, "vref", "avdd", drawn(w_ref), 0.13,
+            sheet.mos("pmos", x, yy, plate, ref_gate, "vref", "avdd", w_ref, 0.13,
                       "vref leg" if row == 0 else None)
-            sheet.mos("nmos", x + 200, yy, plate, vss_gate, "avss", "avss", drawn(w_vss), 0.13,
+            sheet.mos("nmos", x + 200, yy, plate, vss_gate, "avss", "avss", w_vss, 0.13,
                       "vss leg" if row == 0 else None)
             sheet.mos("nmos", x + 400, yy, plate, vm_gate, "vm", "avss", w_vm, L_VM,
                       "vm leg, long channel for vth" if row == 0 else None)
-            if node == "top":
+            if w_in:
                 sheet.mos("nmos", x + 600, yy, plate, f"vg{side}", f"vin{side}", "avss",
-                          grid(0.6 * units), 0.13, "input leg, 1 ns track tau" if row == 0 else None)
+                          w_in, 0.13, "input leg, 1 ns track tau" if row == 0 else None)
 
 
 def top_switches(sheet, x0, y0):
-    _, _, w_vm = legs(1, 0.55)
     for row, side in enumerate(SIDES):
         yy = y0 + 200 * row
-        sheet.mos("nmos", x0, yy, f"bs{side}", f"vg{side}", f"vin{side}", "avss", grid(0.6), 0.13,
+        sheet.mos("nmos", x0, yy, f"bs{side}", f"vg{side}", f"vin{side}", "avss", *CS_INPUT,
                   "cs input leg" if row == 0 else None)
-        sheet.mos("nmos", x0 + 200, yy, f"bs{side}", "s_in_b", "vm", "avss", w_vm, L_VM,
+        sheet.mos("nmos", x0 + 200, yy, f"bs{side}", "s_in_b", "vm", "avss", *CS_VM,
                   "cs vm leg" if row == 0 else None)
 
     # top nodes to vm while s_top is high
     x = x0 + 500
     for row, side in enumerate(SIDES):
         yy = y0 + 200 * row
-        sheet.mos("nmos", x, yy, top_name("top", side), "s_top", "vm", "avss", 6.0, L_VM,
+        sheet.mos("nmos", x, yy, top_name("top", side), "s_top", "vm", "avss", *TOP_SWITCH,
                   "t tracks vm in 3 clocks at slow_cold, no wider for low leakage" if row == 0 else None)
-        sheet.mos("nmos", x + 200, yy, top_name("x1", side), "s_top", "vm", "avss", 2.0, L_VM,
+        sheet.mos("nmos", x + 200, yy, top_name("x1", side), "s_top", "vm", "avss", *X_SWITCH,
                   "x error counts 1/8" if row == 0 else None)
-        sheet.mos("nmos", x + 400, yy, top_name("x2", side), "s_top", "vm", "avss", 2.0, L_VM)
+        sheet.mos("nmos", x + 400, yy, top_name("x2", side), "s_top", "vm", "avss", *X_SWITCH)
 
-    # power-down ties
+    # power-down ties, the vm tie in two halves so that the sides stay mirrored
     x += 700
-    sheet.mos("nmos", x, y0, "vm", "tie", "avss", "avss", 4.0, 0.13,
-              "ties every plate through its vm leg")
     for row, side in enumerate(SIDES):
+        yy = y0 + 200 * row
+        sheet.mos("nmos", x, yy, "vm", "tie", "avss", "avss", *VM_TIE,
+                  "ties every plate through its vm leg" if row == 0 else None)
         for i, node in enumerate(("top", "x1", "x2")):
-            sheet.mos("nmos", x + 200 + 200 * i, y0 + 200 * row, top_name(node, side), "tie",
-                      "avss", "avss", DRAWN_MIN, 0.13, "top ties" if row == 0 and i == 0 else None)
+            sheet.mos("nmos", x + 200 + 200 * i, yy, top_name(node, side), "tie",
+                      "avss", "avss", *TIE, "top ties" if row == 0 and i == 0 else None)
 
 
 def drivers(sheet, x0, y0):
@@ -294,7 +290,27 @@ def shared_drivers(sheet, x0, y0):
     sheet.mos("nmos", x + 400, y0 + 200, "tie", "pd_b", "avss", "avss", 0.3, 0.13)
 
 
+def sizes():
+    """Drawn sizes as Tcl for layout/split_dac.tcl, so that schematic and layout share them."""
+    pair = "{{{:g} {:g}}}".format
+    lines = ["# generated by xschem/split_dac.py, the sizes of the schematic", "",
+             f"set bridge1 {pair(B1_W, B1_L)}", f"set bridge2 {pair(B2_W, B2_L)}", "",
+             f"set vm_leg_length {L_VM:g}", "",
+             "# bit: vref vss vm input leg widths (um)", "set legs {"]
+    for k in BITS:
+        lines.append(f"    {k} {{{' '.join(f'{w:g}' for w in drawn_legs(k))}}}")
+    lines += ["}", "", "# switches: w l (um)", "set switches {"]
+    for name, (w, l) in (("cs_input", CS_INPUT), ("cs_vm", CS_VM), ("top", TOP_SWITCH),
+                         ("x", X_SWITCH), ("tie", TIE), ("vm_tie", VM_TIE)):
+        lines.append(f"    {name} {pair(w, l)}")
+    lines.append("}")
+    print("\n".join(lines))
+
+
 def main(cell):
+    if cell == "sizes":
+        sizes()
+        return
     sheet = Sheet()
     sheet.lines += ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     for i, (kind, net) in enumerate(PORTS[cell]):
@@ -303,9 +319,9 @@ def main(cell):
 
     if cell == "split_dac":
         sheet.text(f"cu = cap_cmim 10 x 10 um, {CU:.1f} ff at typical", 0, -350, 0.3)
-        sheet.text(f"b1 = (cx1 + cpx1)/7 - ctx1 = {B1_TARGET:.2f} ff, drawn {B1_W:g} x {B1_L:g} um", 0, -320, 0.3)
-        sheet.text(f"b2 = (cx2 + cpx2)/7 - cx1x2 = {B2_TARGET:.2f} ff, drawn {B2_W:g} x {B2_L:g} um", 0, -290, 0.3)
-        sheet.text("wiring capacitance from the extracted layout", 0, -260, 0.3)
+        sheet.text(f"b1 drawn {B1_W:g} x {B1_L:g} um, {B1:.2f} ff", 0, -320, 0.3)
+        sheet.text(f"b2 drawn {B2_W:g} x {B2_L:g} um, {B2:.2f} ff", 0, -290, 0.3)
+        sheet.text("bridges solved on the extracted array for binary weights", 0, -260, 0.3)
         array(sheet, "p", 0, 0)
         array(sheet, "n", 0, 500)
         switches(sheet, 0, 1200)

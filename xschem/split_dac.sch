@@ -64,9 +64,9 @@ C {ipin.sym} -400 2240 0 0 {name=p57 lab=dn_vss1}
 C {ipin.sym} -400 2280 0 0 {name=p58 lab=dn_vss0}
 T {typed by split_dac.py, edit the script} 0 -400 0 0 0.4 0.4 {}
 T {cu = cap_cmim 10 x 10 um, 151.6 ff at typical} 0 -350 0 0 0.3 0.3 {}
-T {b1 = (cx1 + cpx1)/7 - ctx1 = 174.31 ff, drawn 10.78 x 10.675 um} 0 -320 0 0 0.3 0.3 {}
-T {b2 = (cx2 + cpx2)/7 - cx1x2 = 170.04 ff, drawn 10.645 x 10.545 um} 0 -290 0 0 0.3 0.3 {}
-T {wiring capacitance from the extracted layout} 0 -260 0 0 0.3 0.3 {}
+T {b1 drawn 10.73 x 10.68 um, 173.61 ff} 0 -320 0 0 0.3 0.3 {}
+T {b2 drawn 10.6 x 10.59 um, 170.08 ff} 0 -290 0 0 0.3 0.3 {}
+T {bridges solved on the extracted array for binary weights} 0 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 160 0 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 160 -30 0 1 {name=l1 lab=topp}
 C {lab_pin.sym} 160 30 0 1 {name=l2 lab=b8p}
@@ -147,14 +147,14 @@ C {sg13g2_pr/cap_cmim.sym} 3680 0 0 0 {name=C23 model=cap_cmim w=10e-6 l=10e-6 m
 C {lab_pin.sym} 3680 -30 0 1 {name=l45 lab=x2p}
 C {lab_pin.sym} 3680 30 0 1 {name=l46 lab=avss}
 T {dummy, fills x2 to 8 cu} 3700 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3840 0 0 0 {name=C24 model=cap_cmim w=10.78e-6 l=10.675e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3840 0 0 0 {name=C24 model=cap_cmim w=10.73e-6 l=10.68e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3840 -30 0 1 {name=l47 lab=x1p}
 C {lab_pin.sym} 3840 30 0 1 {name=l48 lab=topp}
-T {b1 174.33 ff, top plate on x1} 3860 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4000 0 0 0 {name=C25 model=cap_cmim w=10.645e-6 l=10.545e-6 m=1 spiceprefix=X}
+T {b1 173.61 ff, top plate on x1} 3860 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 0 0 0 {name=C25 model=cap_cmim w=10.6e-6 l=10.59e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 -30 0 1 {name=l49 lab=x1p}
 C {lab_pin.sym} 4000 30 0 1 {name=l50 lab=x2p}
-T {b2 170.07 ff, top plate on x1} 4020 40 0 0 0.2 0.2 {}
+T {b2 170.08 ff, top plate on x1} 4020 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 160 500 0 0 {name=C26 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 160 470 0 1 {name=l51 lab=topn}
 C {lab_pin.sym} 160 530 0 1 {name=l52 lab=b8n}
@@ -235,14 +235,14 @@ C {sg13g2_pr/cap_cmim.sym} 3680 500 0 0 {name=C48 model=cap_cmim w=10e-6 l=10e-6
 C {lab_pin.sym} 3680 470 0 1 {name=l95 lab=x2n}
 C {lab_pin.sym} 3680 530 0 1 {name=l96 lab=avss}
 T {dummy, fills x2 to 8 cu} 3700 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3840 500 0 0 {name=C49 model=cap_cmim w=10.78e-6 l=10.675e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3840 500 0 0 {name=C49 model=cap_cmim w=10.73e-6 l=10.68e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3840 470 0 1 {name=l97 lab=x1n}
 C {lab_pin.sym} 3840 530 0 1 {name=l98 lab=topn}
-T {b1 174.33 ff, top plate on x1} 3860 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4000 500 0 0 {name=C50 model=cap_cmim w=10.645e-6 l=10.545e-6 m=1 spiceprefix=X}
+T {b1 173.61 ff, top plate on x1} 3860 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 500 0 0 {name=C50 model=cap_cmim w=10.6e-6 l=10.59e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4000 470 0 1 {name=l99 lab=x1n}
 C {lab_pin.sym} 4000 530 0 1 {name=l100 lab=x2n}
-T {b2 170.07 ff, top plate on x1} 4020 540 0 0 0.2 0.2 {}
+T {b2 170.08 ff, top plate on x1} 4020 540 0 0 0.2 0.2 {}
 T {bit 8: 4 cu on top, legs sized for tau 0.55 ns at slow_cold} 0 1080 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M1 l=0.13u w=3.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l101 lab=vref}
@@ -636,7 +636,7 @@ C {lab_pin.sym} 920 1970 0 1 {name=l377 lab=x2n}
 C {lab_pin.sym} 880 2000 0 0 {name=l378 lab=s_top}
 C {lab_pin.sym} 920 2030 0 1 {name=l379 lab=vm}
 C {lab_pin.sym} 920 2000 0 1 {name=l380 lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=M71 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=M71 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 1 {name=l381 lab=vm}
 C {lab_pin.sym} 1180 1800 0 0 {name=l382 lab=tie}
 C {lab_pin.sym} 1220 1830 0 1 {name=l383 lab=avss}
@@ -658,18 +658,23 @@ C {lab_pin.sym} 1820 1770 0 1 {name=l393 lab=x2p}
 C {lab_pin.sym} 1780 1800 0 0 {name=l394 lab=tie}
 C {lab_pin.sym} 1820 1830 0 1 {name=l395 lab=avss}
 C {lab_pin.sym} 1820 1800 0 1 {name=l396 lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=M75 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1970 0 1 {name=l397 lab=topn}
-C {lab_pin.sym} 1380 2000 0 0 {name=l398 lab=tie}
-C {lab_pin.sym} 1420 2030 0 1 {name=l399 lab=avss}
-C {lab_pin.sym} 1420 2000 0 1 {name=l400 lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=M76 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1970 0 1 {name=l401 lab=x1n}
-C {lab_pin.sym} 1580 2000 0 0 {name=l402 lab=tie}
-C {lab_pin.sym} 1620 2030 0 1 {name=l403 lab=avss}
-C {lab_pin.sym} 1620 2000 0 1 {name=l404 lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=M77 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 1970 0 1 {name=l405 lab=x2n}
-C {lab_pin.sym} 1780 2000 0 0 {name=l406 lab=tie}
-C {lab_pin.sym} 1820 2030 0 1 {name=l407 lab=avss}
-C {lab_pin.sym} 1820 2000 0 1 {name=l408 lab=avss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=M75 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1970 0 1 {name=l397 lab=vm}
+C {lab_pin.sym} 1180 2000 0 0 {name=l398 lab=tie}
+C {lab_pin.sym} 1220 2030 0 1 {name=l399 lab=avss}
+C {lab_pin.sym} 1220 2000 0 1 {name=l400 lab=avss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=M76 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1970 0 1 {name=l401 lab=topn}
+C {lab_pin.sym} 1380 2000 0 0 {name=l402 lab=tie}
+C {lab_pin.sym} 1420 2030 0 1 {name=l403 lab=avss}
+C {lab_pin.sym} 1420 2000 0 1 {name=l404 lab=avss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=M77 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1970 0 1 {name=l405 lab=x1n}
+C {lab_pin.sym} 1580 2000 0 0 {name=l406 lab=tie}
+C {lab_pin.sym} 1620 2030 0 1 {name=l407 lab=avss}
+C {lab_pin.sym} 1620 2000 0 1 {name=l408 lab=avss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=M78 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1970 0 1 {name=l409 lab=x2n}
+C {lab_pin.sym} 1780 2000 0 0 {name=l410 lab=tie}
+C {lab_pin.sym} 1820 2030 0 1 {name=l411 lab=avss}
+C {lab_pin.sym} 1820 2000 0 1 {name=l412 lab=avss}
