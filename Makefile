@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory'
 STATIC_RUN := build/signoff/sabsar.sim.static/spec/static/typical
 
-.PHONY: all netlists cosim logic logic-bench layout convert rules unit-check layout-png datasheet model-plots crossings long-record flow test unit signoff clean
+.PHONY: all netlists cosim logic logic-bench layout convert rules unit-check layout-png datasheet model-plots crossings long-record rc-settle flow test unit signoff clean
 
 all: netlists cosim layout
 
@@ -104,6 +104,10 @@ LONG_RUN := build/long_record
 
 long-record: all
 	signoff sim signoff/sabsar.toml long_record --corner slow_cold --out $(LONG_RUN)
+
+# split array extracted with its wiring resistance, settling at every corner; outside CI
+rc-settle: all
+	signoff run -v bench/rc_settle.toml
 
 # corners outside the locked three, never part of CI; judged into build/signoff/crossings
 crossings: all

@@ -31,6 +31,10 @@ GROUPS = {8: "b8", 7: "b7", 6: "b6", 5: "b5", 4: "b4", 3: "b3", 2: "b2", 1: "b1"
 INPUT_GROUPS = ("b8", "b7", "b6", "bs")
 SIDES = ("p", "n")
 
+# largest step of a net that the top nodes meet during a conversion: the controls at dvdd of
+# fast_hot; a full-scale input step is 1 V
+STEP_V = 1.32
+
 # groups of each sub-array, msb first
 SUB_ARRAYS = ((8, 7, 6), (5, 4, 3), (2, 1, 0))
 
@@ -140,9 +144,9 @@ class Array:
                    {(a, b): value for a, b, value in data["wires"]})
 
 
-def top_gains(array, side, area_ff, scales=None, load_ff=0.0, x_load_ff=SWITCH_X, bridges=None):
-    """Top-node step per volt on each bottom-plate group of one side, from charge conservation
-    on the three floating nodes T, X1 and X2; bridges = {'b1': fF, 'b2': fF} replaces the drawn ones."""
+def network(array, side, area_ff, scales=None, load_ff=0.0, x_load_ff=SWITCH_X, bridges=None):
+    """Capacitance matrix of T, X1 and X2 of one side, and the charge that one volt on each
+    other net puts on them."""
     nodes = [f"top{side}", f"x1{side}", f"x2{side}"]
     elements = []
     for i, capacitor in enumerate(array.capacitors):
@@ -167,6 +171,13 @@ def top_gains(array, side, area_ff, scales=None, load_ff=0.0, x_load_ff=SWITCH_X
                 matrix[i, nodes.index(other)] -= value
             else:
                 drive.setdefault(other, np.zeros(3))[i] += value
+    return matrix, drive
+
+
+def top_gains(array, side, area_ff, scales=None, load_ff=0.0, x_load_ff=SWITCH_X, bridges=None):
+    """Top-node step per volt on each bottom-plate group of one side, from charge conservation
+    on the three floating nodes T, X1 and X2; bridges = {'b1': fF, 'b2': fF} replaces the drawn ones."""
+    matrix, drive = network(array, side, area_ff, scales, load_ff, x_load_ff, bridges)
     gains = {}
     for group in list(GROUPS.values()) + ["bs"]:
         rhs = drive.get(group + side)
@@ -260,6 +271,21 @@ def pn_coupling(wires):
     return largest
 
 
+def pn_coupling_lsb(array, step_v=STEP_V):
+    """Largest difference between the sides' top-node steps for one wiring net stepping by
+    step_v, against the input LSB; the bottom-plate groups are the weights and are left out."""
+    groups = {group + side for group in list(GROUPS.values()) + ["bs"] for side in SIDES}
+    steps = []
+    for side in SIDES:
+        matrix, drive = network(array, side, CAREA)
+        sampled = sum(np.linalg.solve(matrix, drive[group + side])[0] for group in INPUT_GROUPS)
+        steps.append({mirror(net) if side == "n" else net: np.linalg.solve(matrix, rhs)[0] / sampled
+                      for net, rhs in drive.items() if net not in groups})
+    p, n = steps
+    return max((abs(p.get(net, 0.0) - n.get(net, 0.0)) * step_v / LSB for net in set(p) | set(n)),
+               default=0.0)
+
+
 def side_figures(array, side):
     """Top-node capacitances of one side and its bridges against the solved ones."""
     top, x1, x2 = f"top{side}", f"x1{side}", f"x2{side}"
@@ -290,6 +316,7 @@ def figures(array):
     p, n = (side_weights(top_gains(array, side, CAREA)) for side in SIDES)
     values["pn_weight_lsb"] = float(np.abs(p - n).max())
     values["pn_coupling_ff"] = pn_coupling(array.wires)
+    values["pn_coupling_lsb"] = pn_coupling_lsb(array)
     return values
 
 

@@ -167,17 +167,26 @@ proc mos {side kind u w l drain gate source} {
     set y [expr {$gate_y - [lindex $g 1]}]
     place $cell [expr {$x - $flip * [lindex $g 0]}] $y [expr {$side eq "n" ? "h" : ""}]
     foreach terminal [list $d $g $s] name [list $drain $gate $source] {
-        set tx [expr {$x + $flip * ([lindex $terminal 0] - [lindex $g 0])}]
+        set offset [expr {[lindex $terminal 0] - [lindex $g 0]}]
+        set tx [expr {$x + $flip * $offset}]
         set ty [expr {$y + [lindex $terminal 1]}]
-        jumper $side $name $tx $ty
+        set outward [expr {$offset == 0 ? 0 : ($flip * $offset > 0 ? 1 : -1)}]
+        jumper $side $name $tx $ty $outward
     }
 }
 
-proc jumper {side name x y} {
+# source and drain jumpers meet their tracks through two vias on a pad that points away
+# from the gate
+proc jumper {side name x y {outward 0}} {
     set target [track_y $name]
     set over [expr {$target < $y ? -0.2 : 0.2}]
     rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$target + $over}]
     tap $side $name $x
+    if {$outward != 0} {
+        set far [expr {$x + $outward * 0.5}]
+        rect m2 [expr {$x - $outward * 0.1}] [expr {$target - 0.15}] [expr {$far + $outward * 0.15}] [expr {$target + 0.15}]
+        tap $side $name $far
+    }
 }
 
 # via stack from a top-metal route down to a metal3 track
@@ -299,12 +308,15 @@ foreach side {p n} {
                 set u [expr {[column_u $column] - 5.0}]
                 set first [expr {min($first, $u)}]
                 square via4 [xs $side $u] $bus_y 0.3
+                square via4 [xs $side [expr {$u + 0.5}]] $bus_y 0.3
             }
             rect m4 [xs $side [expr {$first - 0.15}]] [expr {$bus_y - 0.15}] [xs $side [expr {$drop_u + 0.15}]] [expr {$bus_y + 0.15}]
             set track [track_y $bus]
             rect m4 [xs $side [expr {$drop_u - 0.15}]] [expr {$bus_y + 0.15}] [xs $side [expr {$drop_u + 0.15}]] [expr {$track - 0.15}]
+            rect m4 [xs $side [expr {$drop_u - 0.15}]] [expr {$track - 0.15}] [xs $side [expr {$drop_u + 0.65}]] [expr {$track + 0.15}]
             tap $side $bus [xs $side $drop_u] via3
-            set drop_u [expr {$drop_u + 0.8}]
+            tap $side $bus [xs $side [expr {$drop_u + 0.5}]] via3
+            set drop_u [expr {$drop_u + 1.2}]
             incr offset
         }
     }

@@ -127,6 +127,27 @@ def test_pn_coupling_is_the_largest_difference(p, n):
     assert array_caps.pn_coupling(array_caps.Array.from_netlist(lines).wires) == pytest.approx(0.2)
 
 
+@pytest.mark.parametrize("p, n", [(0.3, 0.1), (0.1, 0.3)])
+def test_pn_coupling_lsb_of_an_input_step(p, n):
+    lines = case_lines(extra=[f"C98 topp vinp {p}f", f"C99 topn vinn {n}f"], drop=("C",))
+    # 0.2 fF onto T stepping by 1 V is 0.2 x 512 / 8 Cu of input LSB
+    result = array_caps.pn_coupling_lsb(array_caps.Array.from_netlist(lines), step_v=1.0)
+    assert result == pytest.approx(0.2 * 64 / CU, rel=0.02)
+
+
+def test_pn_coupling_lsb_counts_x1_through_its_bridge():
+    lines = case_lines(extra=["C98 x1p vinp 0.8f"], drop=("C",))
+    on_t = array_caps.pn_coupling_lsb(array_caps.Array.from_netlist(case_lines(extra=["C98 topp vinp 0.1f"],
+                                                                                drop=("C",))), step_v=1.0)
+    # eight times the charge on X1 moves T as much as the charge on T
+    assert array_caps.pn_coupling_lsb(array_caps.Array.from_netlist(lines), step_v=1.0) == pytest.approx(on_t, rel=0.05)
+
+
+def test_pn_coupling_lsb_leaves_out_the_weights():
+    lines = case_lines(extra=["C99 topp b5p 1f"], drop=("C",))
+    assert array_caps.pn_coupling_lsb(array_caps.Array.from_netlist(lines)) == pytest.approx(0.0, abs=1e-12)
+
+
 def test_mirrored_names_match():
     assert array_caps.mirror("up_ref_b8") == "dn_ref_b8"
     assert array_caps.mirror("dn_vss3") == "up_vss3"

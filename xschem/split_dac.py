@@ -36,7 +36,7 @@ CU = mim(UNIT_UM, UNIT_UM)
 
 # bridges solved on the extracted array (array_caps bench) so that the weights are binary,
 # drawn on the generator's 10 nm grid
-B1_W, B1_L = 10.73, 10.68
+B1_W, B1_L = 10.7, 10.71
 B2_W, B2_L = 10.6, 10.59
 B1 = mim(B1_W, B1_L)
 B2 = mim(B2_W, B2_L)

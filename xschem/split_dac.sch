@@ -64,7 +64,7 @@ C {ipin.sym} -400 2240 0 0 {name=p57 lab=dn_vss1}
 C {ipin.sym} -400 2280 0 0 {name=p58 lab=dn_vss0}
 T {typed by split_dac.py, edit the script} 0 -400 0 0 0.4 0.4 {}
 T {cu = cap_cmim 10 x 10 um, 151.6 ff at typical} 0 -350 0 0 0.3 0.3 {}
-T {b1 drawn 10.73 x 10.68 um, 173.61 ff} 0 -320 0 0 0.3 0.3 {}
+T {b1 drawn 10.7 x 10.71 um, 173.61 ff} 0 -320 0 0 0.3 0.3 {}
 T {b2 drawn 10.6 x 10.59 um, 170.08 ff} 0 -290 0 0 0.3 0.3 {}
 T {bridges solved on the extracted array for binary weights} 0 -260 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 160 0 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
@@ -147,7 +147,7 @@ C {sg13g2_pr/cap_cmim.sym} 3680 0 0 0 {name=C23 model=cap_cmim w=10e-6 l=10e-6 m
 C {lab_pin.sym} 3680 -30 0 1 {name=l45 lab=x2p}
 C {lab_pin.sym} 3680 30 0 1 {name=l46 lab=avss}
 T {dummy, fills x2 to 8 cu} 3700 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3840 0 0 0 {name=C24 model=cap_cmim w=10.73e-6 l=10.68e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3840 0 0 0 {name=C24 model=cap_cmim w=10.7e-6 l=10.71e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3840 -30 0 1 {name=l47 lab=x1p}
 C {lab_pin.sym} 3840 30 0 1 {name=l48 lab=topp}
 T {b1 173.61 ff, top plate on x1} 3860 40 0 0 0.2 0.2 {}
@@ -235,7 +235,7 @@ C {sg13g2_pr/cap_cmim.sym} 3680 500 0 0 {name=C48 model=cap_cmim w=10e-6 l=10e-6
 C {lab_pin.sym} 3680 470 0 1 {name=l95 lab=x2n}
 C {lab_pin.sym} 3680 530 0 1 {name=l96 lab=avss}
 T {dummy, fills x2 to 8 cu} 3700 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3840 500 0 0 {name=C49 model=cap_cmim w=10.73e-6 l=10.68e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3840 500 0 0 {name=C49 model=cap_cmim w=10.7e-6 l=10.71e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3840 470 0 1 {name=l97 lab=x1n}
 C {lab_pin.sym} 3840 530 0 1 {name=l98 lab=topn}
 T {b1 173.61 ff, top plate on x1} 3860 540 0 0 0.2 0.2 {}
