@@ -6,9 +6,9 @@
 * runs took 25 to 35% less time (doc/cpu_time.rst)
 .options reltol=3e-4
 
-* the decks that include this harness cap the step at 0.2 ns on their .tran line: with the comparator's drain
-* reset, a step grown to about 0.3 ns in the drains' quiet ramp left Newton unable to follow the latch's
-* regeneration, and the run stopped with 'timestep too small' (doc/failures.rst)
+* the decks that include this harness cap the step at 0.2 ns on their .tran line, the static decks at 0.1 ns:
+* with the comparator's drain reset, a step grown to about 0.3 ns in the drains' quiet ramp left Newton unable
+* to follow the latch's regeneration, and the run stopped with 'timestep too small' (doc/failures.rst)
 
 .param tclk={1/70meg}
 .param lsb={2/1024}

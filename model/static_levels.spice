@@ -26,7 +26,7 @@ rvinn vinn_source vinn 50
 vpd pd_source 0 pwl(0 {dvdd} 20n {dvdd} 20.1n 0)
 rpd pd_source pd 50
 
-.tran 0.2n {tconv+8*tframe+tclk} 0 0.2n
+.tran 0.1n {tconv+8*tframe+tclk} 0 0.1n
 
 .control
 set num_threads=1
