@@ -1,7 +1,8 @@
-Each figure is the time of one run in the whole ``.ci/run`` of commit 6b80898 on a fresh clone on this machine
+Each figure is the time of one run in the whole ``.ci/run`` of commit dd13ad2 on a fresh clone on this machine
 (8 cores, one thread an ngspice run), taken from the run folder's file times. The split array is simulated from
 its capacitance-only extraction. With eight runs or fewer at once the wall time of a run is close to its CPU
-time, but the whole-circuit runs shared the cores with the 30 offset and 30 DNL samples and with each other.
+time, but the whole-circuit runs shared the cores with the 30 offset and 30 DNL samples and with each other, and
+for its first 6 minutes with a long record outside CI on one core.
 
 .. list-table::
    :header-rows: 1
@@ -12,59 +13,64 @@ time, but the whole-circuit runs shared the cores with the 30 offset and 30 DNL 
      - minutes together
    * - dynamic (whole circuit, 32 conversions after wake)
      - typical
-     - 26.4
-     - 26.4
+     - 22.1
+     - 22.1
    * - model (its own static conversion of eight levels after wake, and six block runs)
      - 3 corners
-     - 9.7 to 10.4
-     - 29.8
+     - 8.6 to 9.3
+     - 26.6
    * - static (whole circuit, 10 conversions after wake)
      - 3 corners
-     - 9.2 to 9.5
-     - 28.2
+     - 9.3 to 9.7
+     - 28.5
    * - wake (whole circuit, wake and two conversions)
      - 3 corners
-     - 4.3 to 4.9
-     - 13.8
+     - 6.3 to 6.6
+     - 19.2
    * - comparator_offset (comparator, two ramps)
      - 30 mismatch samples at typical
-     - 0.5 to 0.8
-     - 17.8
+     - 0.4 to 0.5
+     - 12.6
    * - dac_dnl (split_dac, dac_drive and bootstraps)
      - 30 mismatch samples at typical
-     - 0.3 to 0.4
-     - 9.2
+     - 0.25 to 0.36
+     - 9.0
    * - dac_settle (split_dac, dac_drive and bootstraps)
      - 3 corners, in each configuration
-     - 0.9 to 1.0
-     - 2.7 and 2.9
+     - 0.7 to 0.9
+     - 2.4 and 2.3
    * - powerdown (whole circuit, mostly idle)
      - 3 corners
-     - 0.4 to 0.5
-     - 1.5
+     - 3.1 to 4.0
+     - 10.5
    * - comparator_kickback (comparator, four conversions on released top nodes)
      - 3 corners
-     - 0.4
-     - 1.2
+     - 0.35 to 0.37
+     - 1.1
    * - flow (the controller through OpenROAD, timed at two corners)
      - once
      - 1.0 (two threads)
-     - 2.1
-   * - comparator, vm_loop, bias_startup, powerdown_cells, logic
-     - 3 corners each, logic once
-     - under 0.1
-     - 0.3
+     - 2.0
+   * - comparator, vm_loop, bias_startup, powerdown_cells, logic, array_caps, split_dac's dac_dnl
+     - 3 corners each, logic and the split_dac runs once
+     - under 0.25
+     - 0.5
    * - faults (the planted bridge reruns the 30 DNL samples, the drain fault the kickback bench)
-     - 5 faults
-     - 4.8 wall for the bridge, 1.0 for the drain reset
-     - about 11
+     - 6 faults
+     - up to 3.0
+     - 10.7
 
-The whole ``.ci/run`` took 32.5 minutes of wall time and 140.8 core-minutes (user and system time of the
-processes that it waited for, from the shell's ``time``), within the 160 core-minutes that it is meant to stay
-within, so that a 2-core machine finishes well inside CI's 120 minutes, and its longest run, the dynamic record,
-took 26.4 minutes against the 35 that a single run may take. The remainder beyond the runs above is the build,
-the extraction of the array, the measurement tests and the rule check. On a 2-core machine the whole run would
-take about 75 minutes.
+The whole ``.ci/run`` took 26 minutes of wall time, and its runs add up to about 147 core-minutes, within the 160
+core-minutes that it is meant to stay within, so that a 2-core machine finishes inside CI's 120 minutes. Its
+longest run, the dynamic record, took 22.1 minutes against the 35 that a single run may take. The remainder is the
+build, the extraction of the array, the measurement tests and the rule check, about 2 core-minutes. The run of
+commit 6b80898 took 32.5 minutes and 140.8 core-minutes by the shell's ``time``.
+
+The static decks now cap their step at 0.1 ns. With the mirrored array of commit 375210f both the static bench
+and the model's static deck stopped at fast_hot with 'timestep too small' at 21 ns, and both ran through at
+0.1 ns in about the time that they took at 0.2 ns. The wake and power-down runs took 6.3 to 6.6 and 3.1 to 4.0
+minutes against 4.3 to 4.9 and 0.4 to 0.5 in the run of commit 6b80898, in both whole runs made with the
+mirrored array (commits 375210f and dd13ad2). Their decks did not change, and the cause has not been traced.
 
 The whole-circuit decks cap their step at 0.2 ns since the comparator resets the drains of its input pair, which
 without the cap stopped the static deck at slow_cold with 'timestep too small' (design failures). Against the run
@@ -74,8 +80,10 @@ to 3.6 minutes to 4.3 to 4.9, so the cap and the reset cost the whole run nothin
 weight deck's three clocks of tracking and the kickback bench added about 1.5 core-minutes. The whole run took
 146.6 core-minutes then.
 
-Outside CI, ``make long-record`` (64 conversions at slow_cold) took 51.5 minutes on one core of a machine that
-ran other simulations beside it, and the dynamic deck 25.1 minutes at slow_cold and 28.7 at fast_hot.
+Outside CI, ``make long-record`` (64 conversions at slow_cold) took 44.4 minutes on commit 375210f, on one core of
+a machine that ran whole CI runs beside it, and on commit 6b80898 the dynamic deck took 25.1 minutes at slow_cold
+and 28.7 at fast_hot. ``make rc-settle`` (the array extracted with its wiring resistance, three corners) took
+5.6 minutes of wall time on commit 375210f, its three settling runs side by side.
 
 The run before, of commit a164970, took 49 minutes and about 190 core-minutes, with the dynamic record at 40.9
 minutes. Since then the whole-circuit decks (``bench/converter.spice``, which the static, dynamic, wake and

@@ -11,7 +11,7 @@ between frames and wakes to a valid first conversion in 0.82 us.
 
 Every figure below names its source: the transistor-level simulation with the drawn array from its
 capacitance-only extraction ("extracted array"), a block schematic ("schematic"), or the Python model of the
-converter ("model"). Figures without a named run come from the whole ``.ci/run`` of commit 6b80898 on a fresh clone.
+converter ("model"). Figures without a named run come from the whole ``.ci/run`` of commit dd13ad2 on a fresh clone.
 
 Pins
 ----
@@ -186,11 +186,11 @@ While converting DC levels back to back at 5 MS/s (the static bench, extracted a
    * - typical
      - 129.9
      - 1.0
-     - 10.2
+     - 10.3
    * - slow_cold
      - 85.3
      - 0.9
-     - 10.0
+     - 10.1
    * - fast_hot
      - 197.0
      - 1.3
@@ -226,7 +226,7 @@ Static and dynamic performance
      - schematic
    * - DNL at every bridge carry, 30 mismatch samples (LSB)
      - 1
-     - 0.535
+     - 0.239
      - not run
      - not run
      - extracted array
@@ -238,21 +238,22 @@ Static and dynamic performance
      - extracted array
    * - ENOB, 32 conversions of a 2.34 MHz tone at -0.5 dBFS (bit)
      - 9.2
-     - 10.17
+     - 9.71
      - not run
      - not run
      - extracted array, no device noise
    * - model ENOB, 2.4 MHz (bit)
      - 9.2 at slow_cold
-     - 9.60
-     - 9.61
-     - 9.58
+     - 9.76
+     - 9.78
+     - 9.72
      - model
 
 The eight static levels return codes within 1 LSB of the ideal transfer at every corner, and the inputs of
 +-1.05 V give 1023 and 0. The transistor-level ENOB rests on 32 samples, whose quantisation alone moves the
 figure with the sampling phase: over 41 phases in 200 ns an ideal quantiser gives 9.78 to 10.22 bit
-(``make model-plots``). The same record shows 3.3 LSB of VREF swing, which falls between the decision edges. At
+(``make model-plots``). The record's 9.71 bit has every conversion within 0.56 LSB of the fitted sine, and the
+nominal model's ENOB on the same samples moves from 9.84 to 10.58 bit within 0.1 ns of sampling phase. The same record shows 3.3 LSB of VREF swing, which falls between the decision edges. At
 the edges VREF is within 0.037 LSB of the 256 LSB weight.
 
 The comparator resolves 0.5 mV directly after a decision of 0.42 V of the other sign, the largest decision that a
@@ -261,10 +262,10 @@ on the top nodes. After a 5 mV decision it takes 4.79 ns at slow_cold, against 5
 that history, ``signoff sim`` outside CI, schematic).
 
 Outside CI, ``make long-record`` converts 64 back-to-back samples of a -0.5 dBFS tone at 2.42 MHz at slow_cold
-(extracted array). With the circuit and deck of commit 6b80898 it gives 9.74 bit, with every conversion within 0.82 LSB of the fitted sine.
-The nominal model with the drawn array's weights gives 9.73 bit on the same samples, so the drawn array's nominal
-carry error sets that figure. CI's 32-sample dynamic deck, run outside CI on the same commit, gives 10.13 bit at
-slow_cold and 9.21 bit at fast_hot.
+(extracted array). With the circuit and deck of commit 375210f it gives 9.86 bit, with every conversion within
+0.60 LSB of the fitted sine, and the nominal model agrees with all 64 codes within 1 LSB. CI's 32-sample dynamic
+deck, run outside CI on commit 6b80898 with the array drawn before, gives 10.13 bit at slow_cold and 9.21 bit at
+fast_hot.
 
 The figure of every row at every corner, with its margin and source, is in `Rows at each corner
 <datasheet_tables.rst>`_.
@@ -287,24 +288,24 @@ at 2.4 MHz over 4096 samples at 5 MS/s, the worst of 30 fixed-seed mismatch draw
      - fast_hot
      - limit
    * - ENOB, worst of 30 draws (bit)
-     - 9.60
-     - 9.61
-     - 9.58
+     - 9.76
+     - 9.78
+     - 9.72
      - 9.2 at slow_cold
    * - ENOB, median of 30 draws (bit)
-     - 9.75
-     - 9.77
-     - 9.74
+     - 9.89
+     - 9.89
+     - 9.84
      -
    * - largest DNL, worst draw (LSB)
-     - 0.70
-     - 0.70
-     - 0.70
+     - 0.28
+     - 0.29
+     - 0.27
      -
    * - largest INL, worst draw (LSB)
-     - 0.75
-     - 0.76
-     - 0.74
+     - 0.32
+     - 0.32
+     - 0.35
      -
    * - codes against the transistors at the eight static levels (LSB)
      - 0
@@ -340,13 +341,13 @@ stretch goal by 0.84 mV in two samples. The nominal circuit's offset, with the s
      - slow_cold
      - fast_hot
    * - comparator, input pair over one evaluation
-     - 0.170
+     - 0.171
      - 0.130
-     - 0.210
+     - 0.212
    * - sampling, kT/C of the top nodes
      - 0.090
      - 0.079
-     - 0.104
+     - 0.105
 
 Both are estimates, because ngspice has no periodic noise analysis. Together they stay near 0.1 LSB rms. Between
 the release of the top nodes and each decision of a conversion the comparator leaves at most 0.004 LSB of charge
@@ -359,9 +360,16 @@ Layout
    :alt: split_dac layout, both sides mirrored about the centre, units above and legs below
 
 The drawn split array with its bridges, bottom-plate legs, top-node switches and substrate ties covers 45,835
-um2 (split_dac, Magic). It passes the kit's DRC and LVS. Extraction gives 1247 fF on each X1 node, of which
-29.6 fF is wiring and switches, and 3.8 fF of coupling from the top node to X1, so B1 is drawn at 174.3 fF and B2
-at 170.1 fF, within 0.09 fF and 0.19 fF of the sizes that the extraction asks for. One extracted unit with a
+um2 (split_dac, Magic). Its two sides are mirror images about the centre line, device cells included, and every
+unit carries the same top-plate strip and bus. It passes the kit's DRC and LVS. Extraction gives each X1 node
+32.8 fF of wiring and switches besides its units and 4.38 fF of coupling to the top node. B1 and B2 are solved on
+the extraction so that the weights are binary and drawn at 173.6 fF and 170.1 fF, within 0.015 fF and 0.027 fF
+of the solution. Without mismatch the extracted weights put at most 0.036 LSB into any carry at the worst
+capacitor corner, and the mid-scale carry stepped on the extracted array at typical is 0.028 LSB off. The weights
+and top-node couplings of the two sides are equal. Every source, drain and bus joint meets its track through two
+vias. With the wiring resistance extracted as well, the weights settle to 0.083 LSB in 5.5 ns at slow_cold,
+against 0.089 LSB from the capacitance-only extraction (``make rc-settle``, outside CI, commit 375210f).
+One extracted unit with a
 wire under it carries 1.45 fF from its top plate to everything but its bottom plate (1% of the unit), and
 0.08 fF to the wire against 0.99 fF from its bottom plate, so the bottom plate shields the top plate
 (``make unit-check``). The other blocks are schematics with estimated wire loads and are not drawn.
@@ -377,6 +385,7 @@ Limitations
 - The comparator offset is untrimmed.
 - At the slow_cold crossing with 0.45 V input common mode the comparator takes 6.07 ns to resolve 0.5 mV after a
   large decision, against 6 ns (`Crossings <crossings.rst>`_).
-- The 32-conversion dynamic record gives 9.21 bit at fast_hot outside CI, against 10.17 bit at typical, and the
-  cause has not been traced (`Design failures <failures.rst>`_).
+- The 32-conversion dynamic record gave 9.21 bit at fast_hot outside CI with the array drawn before (commit
+  6b80898), against 10.17 bit at typical then and 9.71 bit at typical now, and the cause has not been traced
+  (`Design failures <failures.rst>`_).
 - The controller's own DVDD current is not simulated.

@@ -67,8 +67,9 @@ does yet.
      - Coupling between the T and X1 wires acts as part of B1, so counting it as X1 wiring makes the bridge too
        large by 8 C_TX1/7.
      - medium
-     - B1 = (C_X1 + C_pX1)/7 - C_TX1, with C_pX1 to ground only.
-     - dac_dnl (estimated wire loads until the array is drawn)
+     - B1 = (C_X1 + C_pX1)/7 - C_TX1, with C_pX1 to ground only. The drawn bridges are now solved on the
+       extraction so that the weights are binary, which counts these terms and every other coupling.
+     - split_dac configuration, rows bridge1_sizing, bridge2_sizing and nominal_carry_error (bench array_caps)
    * - DR-9
      - Minimum-length devices at fast_hot leak 10 to 25 nA per um of off width, so the 1.2 uA budget holds only
        50 to 120 um.
@@ -153,31 +154,41 @@ does yet.
      - B1 stands beside B2, so T couples to X2 by 0.318 fF a side, which the B2 formula does not count, and the
        X2 group is 1.6% heavy.
      - medium
-     - Bridges sized from the weights solved on the extraction, or T screened from X2.
-     - none yet
+     - B2 sits above B1 at the inner end of the X2 row, with an avss screen on Metal5 between them and round
+       B1, so T no longer couples to X2 (0 fF extracted). Both bridges are solved on the extraction so that the
+       weights are binary.
+     - split_dac configuration, rows nominal_carry_error, bridge1_sizing and bridge2_sizing (bench array_caps)
    * - R4-3
      - T's wiring to each group is not in proportion to its units (1.054 to 1.249 fF a unit), which gives
        nominal carry errors of -0.32 LSB at b8 and -0.15 LSB at b6 without mismatch.
      - medium
-     - Buses under the far half of each plate, bridges from the solved weights, and a row on the nominal carry
-       error.
-     - none yet
+     - Every unit carries the same TopMetal1 strip in the upper half of its row, running half a channel past
+       the end units. The buses run under the far half and reach their plates through vias under the plates'
+       own Metal5. The bridges are solved on the extraction.
+     - split_dac configuration, rows nominal_carry_error (solved at the three capacitor corners) and
+       mid_carry_transistors (the mid-scale carry stepped on the extracted array at typical)
    * - R4-4
      - The switch row is shifted and not mirrored, so T couples to the input by 0.425 fF on p and 0.049 fF on n.
      - medium
-     - The n side mirrored and the tie split, with a row on the p/n difference.
-     - none yet
+     - The n side is drawn as the mirror image of the p side, device cells included, and the VM tie is split
+       into a 2 um device a side. T's two devices come first in the switch row, so its short track meets only
+       VM and avss.
+     - split_dac configuration, rows side_weights and side_coupling, planted fault unmirrored_switches
    * - R4-5
      - Two sites inside the dummy ring are empty.
      - low
-     - Fill them.
-     - none yet
+     - B1 and B2 share the inner column of the X1 and X2 rows, and every other free site holds a shorted
+       dummy.
+     - split_dac configuration, DRC and LVS of the drawn array
    * - R4-6
      - Leg wiring adds 96 to 137 ohm to the MSB legs' 864 ohm, which leaves 0.080 LSB of settling against
        0.087 LSB at slow_cold, within its row.
      - low
-     - Two vias at each joint, and one resistance-and-capacitance extraction run recorded.
-     - none yet
+     - Every source, drain and bus joint of the legs and switches meets its track through two vias, and every
+       lower plate meets its bus through two.
+     - make rc-settle (bench/rc_settle.toml, outside CI), whose run on commit 375210f gives 0.083 LSB at
+       slow_cold with the wiring resistance, against 0.089 LSB from the capacitance-only extraction in
+       split_dac's own run of the same commit
    * - R4-7
      - Each decision is sampled by three flip-flops whose clocks arrive up to 0.64 ns apart at the slow corner,
        so a late decision can set up and dn of one weight together.

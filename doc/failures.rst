@@ -163,9 +163,11 @@ Comparator memory in a long record at slow_cold
    ones. They now follow a 0.42 V decision of the other sign, and without the drain reset both measured decisions
    go the wrong way at every corner, with the drains 105 mV apart at slow_cold (comparator, planted fault in a
    copy). With the reset, ``make long-record`` (64
-   conversions of a 2.42 MHz tone at slow_cold, circuit and deck of commit 6b80898) gives 9.74 bit with every conversion within
-   0.82 LSB of the fitted sine. The nominal model with the drawn array's weights gives 9.73 bit on the same
-   samples, so the rest of the error comes from the array's nominal carry error.
+   conversions of a 2.42 MHz tone at slow_cold, circuit and deck of commit 6b80898) gave 9.74 bit with every
+   conversion within 0.82 LSB of the fitted sine, and the nominal model with that array's weights 9.73 bit on the
+   same samples, so the rest of the error came from the array's nominal carry error. With the array mirrored and
+   its bridges solved the record gives 9.86 bit, every conversion within 0.60 LSB (circuit and deck of commit
+   375210f).
 
 Whole-circuit runs stopped after the drain reset
    With the drain reset, the static deck at slow_cold stopped at 1.589 us with 'timestep too small' and a
@@ -175,7 +177,10 @@ Whole-circuit runs stopped after the drain reset
    retry fails too, down to the minimum step. Every whole-circuit deck now caps its step at 0.2 ns on its .tran
    line. In the whole ``.ci/run`` of commit 6b80898 the
    static runs took 9.2 to 9.5 minutes against 9.7 to 10.2 before the reset with a 1 ns cap, and the wake runs 4.3
-   to 4.9 minutes against 3.4 to 3.6 (CPU time of the benches).
+   to 4.9 minutes against 3.4 to 3.6 (CPU time of the benches). With the mirrored array of commit 375210f the
+   static bench and the model's static deck stopped again at fast_hot, at 21 ns with a minimum step of 2.5e-22 s.
+   Both static decks now cap their step at 0.1 ns, which ran them through at every corner in the whole ``.ci/run``
+   of commit dd13ad2, at about the time that 0.2 ns took.
 
 Comparator decision slower after a large decision
    The tail node floats while the comparator resets. With the drains held at avss, the input pair discharges the
@@ -204,4 +209,22 @@ Dynamic record below the model at fast_hot (open)
    at slow_cold and 10.17 bit at typical. On commit f50b643, before the drain reset, it gave 9.56 bit there. 13 of
    the 32 codes differ by 1 LSB from the nominal model's codes of the same samples, in a pattern that changes
    slowly over the record, while the static levels at fast_hot agree with the model within 1 LSB. The locked
-   dynamic row is taken at typical only. The cause has not been traced.
+   dynamic row is taken at typical only. With the mirrored array the record gives 9.71 bit at typical (the whole
+   ``.ci/run`` of commit dd13ad2), every conversion within 0.56 LSB of the fitted sine. The nominal model agrees
+   with 23 of its 32 codes at the sampling instant that fits best, and its ENOB on the same samples moves from
+   9.84 to 10.58 bit within 0.1 ns of that instant. The cause has not been traced.
+
+Carries of the drawn array off without mismatch
+   The drawn array of commit e281d2b gives nominal carry errors of up to 0.33 LSB in the weights solved on its
+   extraction, and -0.32 LSB in the mid-scale carry stepped on it at typical (array_caps and dac_dnl, runs
+   outside CI). Its bridges came from the plan's formula, which counts neither T's 0.32 fF to X2 (B1 stood
+   beside B2) nor wiring out of proportion to the units. The TopMetal1 strips stopped at the centre of the end
+   units and the buses ran close under them, so T carried 1.05 fF a unit to bit 8 and 1.25 fF to Cs. The n
+   side's switches were a shifted copy of the p side's, so T met the input by 0.43 fF on p and 0.05 fF on n.
+   The array is now mirrored, every unit has the same strip and bus, B2 sits above B1 behind an avss screen, and
+   the bridges are solved on the extraction, which leaves 0.036 LSB at the worst capacitor corner and 0.028 LSB
+   stepped at typical (split_dac configuration in the whole ``.ci/run`` of commit dd13ad2). The worst bridge
+   carry DNL over the 30 mismatch samples fell from 0.535 LSB to 0.239 LSB, and the long record at slow_cold went
+   from 9.74 bit to 9.86 bit. A first redraw put B2 at the outer end of the X1 row, where that row's buses ran under
+   its lower plate and gave X2 about 1 fF to bits 3 to 5, and its screen stood 0.51 um from B1, inside the
+   kit's 0.6 um space beside wide Metal5 (M5.f). B2 moved above B1 and the screen narrowed.

@@ -43,7 +43,13 @@ gives a step :math:`H_k` on T. The weights are
 where the input sum runs over the MSB groups and the sampling unit Cs. A load on T scales every :math:`H` alike and
 cancels, so the comparator's input capacitance does not enter the weights. The area capacitance follows the corner's
 capacitor model (1.5 fF/um2 at typical, 1.1 times that at wcs and 0.9 times at bcs) and the edge term of 40 aF/um
-stays. The bridges and their wiring parasitics enter as drawn and extracted.
+stays. The bridges and their wiring parasitics enter as drawn and extracted. The extraction keeps the top-node
+switches and ties as devices, so their junctions and overlaps load X1 and X2 by a further 2.1 fF each
+(``SWITCH_X``, from an ac run at tt), which the solution adds to both nodes.
+
+The same solution sizes the bridges. ``bench/array_caps.py`` finds, for each side, the B1 and B2 that make eight
+times the summed weights of each lower sub-array equal to those of the sub-array above, and B1 and B2 are drawn at
+the nearest size on the generator's 10 nm grid (``--sizes`` prints it).
 
 Mismatch is drawn per capacitor from the PDK's area mismatch (a relative sigma of 1 % divided by the square root of
 the area in um2, 0.1 % for a 10 um unit). The model's ENOB, DNL and INL are the worst of 30 draws with fixed seeds.
@@ -99,10 +105,9 @@ charge is trapped at the sampling instant. The X1 and X2 switches reach T throug
 Results
 -------
 
-The figures come from the model bench at each corner in the whole ``.ci/run`` of commit 6b80898. The plots
-come from ``make model-plots``, which reads the parameters that ``signoff sim signoff/sabsar.toml model --corner
-CORNER`` leaves in ``build/signoff/model_CORNER/spec/model/CORNER/model.json``. They were drawn from the runs of
-commit 39c45f5, whose ENOB differs from this run's by 0.01 bit or less. Noise figures are estimates referred to the
+The figures come from the model bench at each corner in the whole ``.ci/run`` of commit dd13ad2. The plots
+come from ``make model-plots``, which reads the parameters that a model run leaves in
+``build/signoff/.../spec/model/CORNER/model.json``, and were drawn from the same run. Noise figures are estimates referred to the
 differential input, and the offset is that of the nominal circuit, untrimmed.
 
 .. list-table::
@@ -113,45 +118,45 @@ differential input, and the offset is that of the nominal circuit, untrimmed.
      - slow_cold
      - fast_hot
    * - ENOB, 2.401 MHz at -0.5 dBFS, worst of 30 draws (bit)
-     - 9.60
-     - 9.61
-     - 9.58
+     - 9.76
+     - 9.78
+     - 9.72
    * - ENOB, median of 30 draws (bit)
-     - 9.75
-     - 9.77
-     - 9.74
+     - 9.89
+     - 9.89
+     - 9.84
    * - largest DNL, worst draw (LSB)
-     - 0.70
-     - 0.70
-     - 0.70
+     - 0.28
+     - 0.29
+     - 0.27
    * - largest INL, worst draw (LSB)
-     - 0.75
-     - 0.76
-     - 0.74
+     - 0.32
+     - 0.32
+     - 0.35
    * - comparator noise estimate (mV rms)
-     - 0.170
+     - 0.171
      - 0.130
-     - 0.210
+     - 0.212
    * - sampling noise estimate (mV rms)
      - 0.090
      - 0.079
-     - 0.104
+     - 0.105
    * - static offset (LSB)
      - -0.01
      - -0.01
      - -0.01
    * - top gain :math:`g`
-     - -0.833
-     - -0.839
-     - -0.826
+     - -0.829
+     - -0.836
+     - -0.821
    * - codes against the transistors (LSB)
      - 0
      - 1
      - 1
 
-The comparator noise is lowest at slow_cold because its integration time is longest there (4.6 ns against 2.7 ns
-at typical and 1.9 ns at fast_hot). The largest DNL of every draw lies at the mid-scale carry, where the nominal
-array already gives -0.43 LSB.
+The comparator noise is lowest at slow_cold because its integration time is longest there (4.6 ns against 2.6 ns
+at typical and 1.9 ns at fast_hot). With the bridges solved on the extraction the nominal array puts at most
+0.036 LSB into a carry, so the largest DNL of a draw comes from its unit mismatch.
 
 .. image:: model_linearity.png
 
@@ -167,7 +172,7 @@ extracted array (``model/static_levels.spice``, the static bench's stimulus with
 scale). The nominal model, without noise or mismatch, converts the same levels, and ``model.agreement_lsb`` is the
 largest difference between the two codes.
 
-The codes below come from the model bench at each corner in the whole ``.ci/run`` of commit 6b80898, with the
+The codes below come from the model bench at each corner in the whole ``.ci/run`` of commit dd13ad2, with the
 extracted array and every other block as a schematic.
 
 .. list-table::
@@ -186,7 +191,7 @@ extracted array and every other block as a schematic.
    * - -0.66964
      - 169
      - 169 / 169
-     - 168 / 169
+     - 169 / 169
      - 168 / 169
    * - -0.40179
      - 306
@@ -197,12 +202,12 @@ extracted array and every other block as a schematic.
      - 443
      - 443 / 443
      - 443 / 443
-     - 442 / 443
+     - 443 / 443
    * - 0.13393
      - 580
      - 580 / 580
      - 580 / 580
-     - 581 / 580
+     - 580 / 580
    * - 0.40179
      - 717
      - 717 / 717
@@ -221,7 +226,8 @@ extracted array and every other block as a schematic.
 
 The codes agree exactly at typical and within 1 LSB at slow_cold and fast_hot, so the 1 LSB limit is met at every
 corner. At slow_cold the two that differ are -0.9375 V and +0.9375 V, which lie exactly on code transitions,
-where a difference of 1 LSB carries no information, and the code at -0.66964 V.
+where a difference of 1 LSB carries no information. At fast_hot the same two differ, and the codes at -0.66964 V
+and +0.66964 V.
 
 Before the comparator reset the drains of its input pair, the codes were up to 2 LSB apart at slow_cold and
 fast_hot (the whole ``.ci/run`` of commit 39c45f5), with 0.1 to 0.3% more gain in the transistor transfer. Three
@@ -235,15 +241,15 @@ The comparator_kickback bench measures that charge as a conversion leaves it. Tw
 capacitance are released from VM by copies of the top-node switch after a previous conversion's last decisions
 of either sign, and the bench then steps them through their bottom plates for eight decisions of falling size
 and alternating sign. Before each decision the plates return to their released level for 0.5 ns, so the
-top-node difference there holds only charge, and its change since the release is the kick. In the same run
-the largest kick is 0.0024 LSB at typical, 0.0013 LSB at slow_cold and 0.0038 LSB at fast_hot, against the row's
+top-node difference there holds only charge, and its change since the release is the kick. In the whole
+``.ci/run`` of commit dd13ad2 the largest kick is 0.0024 LSB at typical, 0.0013 LSB at slow_cold and 0.0038 LSB at fast_hot, against the row's
 0.2 LSB, so the model carries no kickback term. With the drain reset left out (the planted fault
 no_drain_reset, run in a copy outside CI) it is 0.64 to 1.01 LSB over the corners.
 
 The weight deck tracks for three clocks, as the converter does. At 13 ns the top nodes were 2.8 mV short of
-settled at slow_cold and the stepped MSB read 257.5 LSB against 255.9 LSB. In the same run the weights stepped on
-the extracted array after sampling +0.6 V agree with those from the capacitances within 0.054 LSB at typical,
-0.066 LSB at slow_cold and 0.075 LSB at fast_hot (``model.weight_check_lsb``).
+settled at slow_cold and the stepped MSB read 257.5 LSB against 255.9 LSB. In the whole ``.ci/run`` of commit
+dd13ad2 the weights stepped on the extracted array after sampling +0.6 V agree with those from the capacitances
+within 0.039 LSB at typical, 0.054 LSB at slow_cold and 0.038 LSB at fast_hot (``model.weight_check_lsb``).
 
 The stepped weights still depend on where the top nodes sit. In the run of commit 39c45f5 the MSB's top step
 after sampling -0.6 V was 1.7% smaller than after +0.6 V (0.4111 V against 0.4184 V at typical, logs dac_plus and
@@ -283,7 +289,6 @@ Figures
 Planted fault
 -------------
 
-The fault ``tests/faults/short_bridge1.patch`` draws B1 of both sides 1 um short, about 16 fF below its size. On
-that array the model at typical gives an ENOB of 6.76 bit and a largest DNL of 5.16 LSB, against 9.60 bit and
-0.70 LSB on the committed array, and still agrees with the transistor codes within 1 LSB. The bridge carry DNL row
-catches the fault with 4.98 to 5.16 LSB over its 30 samples.
+The fault ``tests/faults/short_bridge1.patch`` draws B1 of both sides 1 um short, about 16 fF below its size. The
+bridge carry DNL row catches it with 5.08 to 5.39 LSB over its 30 samples, against 0.04 to 0.24 LSB on the
+committed array (the whole ``.ci/run`` of commit dd13ad2). The fault run does not run the model bench.

@@ -26,47 +26,54 @@ down between frames and wakes to a valid first conversion 0.82 us after PD falls
 
 ![split_dac layout, both sides mirrored about the centre, units above and legs below](doc/split_dac_layout.png)
 
-The drawn array is 45,835 um2. In the run that made the results below, its extracted layout gives 1247 fF on X1 with 29.6 fF of it to
-ground and 3.8 fF of T-to-X1 coupling, so B1 is drawn at 174.3 fF and B2 at 170.1 fF (bench array_caps of signoff/split_dac.toml).
+The drawn array is 45,835 um2, its two sides mirror images about the centre line, and every unit carries the
+same top-plate strip and bus. In the split_dac configuration of the run that made the results below, its
+extraction gives X1 32.8 fF of wiring and switches besides its units and 4.38 fF of coupling to T. Both bridges
+are solved on that extraction so that the weights are binary, and are drawn at 173.6 fF (B1) and 170.1 fF (B2),
+within 0.015 and 0.027 fF of the solution. Without mismatch the extracted weights then put at most 0.036 LSB
+into any carry at the worst capacitor corner, and the two sides' weights and couplings are equal (bench
+array_caps).
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` of commit 6b80898 on a fresh clone with an empty HOME, which
+Every figure below comes from one whole `.ci/run` of commit dd13ad2 on a fresh clone with an empty HOME, which
 runs `signoff run` on signoff/sabsar.toml and signoff/split_dac.toml at typical (tt, 1.2 V, 27 C), slow_cold
 (ss, 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The split array is simulated from
 its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. The
 transistor simulations carry no device noise, and the whole-circuit decks run at an ngspice reltol of 3e-4 with
-the step capped at 0.2 ns (the block benches at 1e-4; [CPU time](doc/cpu_time.rst) compares the two). The margin
+the step capped at 0.2 ns, 0.1 ns in the static decks (the block benches at 1e-4; [CPU time](doc/cpu_time.rst) compares the two). The margin
 column gives each row's smallest margin over its corners. The [datasheet](doc/datasheet.rst) holds these figures
 for a designer who integrates the macro, and [every row at every corner](doc/datasheet_tables.rst) with its
 source. sabsar ends SIGNOFF PASS with 32 of 32 items and its four planted faults caught. split_dac ends SIGNOFF
-OPEN on its own rule check alone (see below).
+OPEN on its own rule check alone (see below), with its two planted faults caught.
 
 | row | figure | limit | typical | slow_cold | fast_hot | margin |
 |---|---|---|---|---|---|---|
 | static codes, eight levels (extracted array) | static.max_error_lsb | <= 3 LSB | 1 | 1 | 1 | 2 LSB |
-| ENOB, 2.34 MHz at -0.5 dBFS, 32 samples | dynamic.enob_bits | >= 9.2 bit | 10.17 | not run | not run | 0.97 bit |
+| ENOB, 2.34 MHz at -0.5 dBFS, 32 samples | dynamic.enob_bits | >= 9.2 bit | 9.71 | not run | not run | 0.51 bit |
 | analog power at 5 MS/s | dynamic.analog_power_mw | <= 0.6 mW | 0.156 | not run | not run | 0.444 mW |
 | comparator, 0.5 mV after 0.42 V of the other sign | comparator.resolve_ns | <= 6 ns | 2.99 | 5.31 | 2.19 | 0.69 ns |
-| bridge carry DNL, 30 mismatch samples (extracted array) | dac_dnl.max_carry_dnl_lsb | <= 1 LSB | 0.535 | not run | not run | 0.465 LSB |
+| bridge carry DNL, 30 mismatch samples (extracted array) | dac_dnl.max_carry_dnl_lsb | <= 1 LSB | 0.239 | not run | not run | 0.761 LSB |
 | first conversion after power-down | wake.first_conversion_us | <= 2 us | 0.82 | 0.82 | 0.82 | 1.18 us |
 | VM at the first sampling instant | wake.vm_error_lsb | <= 0.5 LSB | 0.0005 | 0.0001 | 0.0012 | 0.499 LSB |
 | first code after wake | wake.first_code_error_lsb | <= 3 LSB | 1 | 0 | 1 | 2 LSB |
 | AVDD current in power-down | powerdown.iavdd_ua | <= 2 uA | 0.027 | 0.0025 | 0.535 | 1.47 uA |
 | VM buffer phase margin | vm_loop.phase_margin_deg | >= 60 deg | 73.6 | 74.8 | 71.6 | 11.6 deg |
 | bias start-up | bias_startup.start_us | <= 0.5 us | 0.044 | 0.050 | 0.039 | 0.45 us |
-| model ENOB, 2.40 MHz at -0.5 dBFS, worst of 30 draws (model) | model.enob_bits | >= 9.2 bit at slow_cold | 9.60 | 9.61 | 9.58 | 0.41 bit |
+| model ENOB, 2.40 MHz at -0.5 dBFS, worst of 30 draws (model) | model.enob_bits | >= 9.2 bit at slow_cold | 9.76 | 9.78 | 9.72 | 0.58 bit |
 | model codes against transistor codes, eight levels | model.agreement_lsb | <= 1 LSB | 0 | 1 | 1 | 0 LSB |
 | controller bench failures, conversions, unknown outputs | logic.* | 0, >= 256, 0 | 0, 744, 0 | | | |
 | routed controller, setup and hold slack, violations | flow.* | >= 0, >= 0, 0 | 0.661 ns, 0.121 ns, 0 | | | |
 
 The dynamic record runs at typical only, as its locked row sets, and signoff draws the 30 mismatch samples of the
-carry DNL at typical. The ENOB of the 32-sample record is 10.17 bit, up from 9.41 bit before the comparator reset
-the drains of its input pair. Its quantisation alone moves a 32-sample ENOB with the sampling phase: an ideal
+carry DNL at typical. The 32-sample record gives 9.71 bit with every conversion within 0.56 LSB of the fitted sine,
+against 10.17 bit in the run of commit 6b80898 with the array drawn before. The nominal model agrees with 23 of
+the 32 codes, and with all of them within 1 LSB, at the sampling instant that fits best, and its ENOB on the same samples
+moves from 9.84 to 10.58 bit within 0.1 ns of that instant, so 32 samples cannot resolve the change. An ideal
 quantiser gives 9.78 to 10.22 bit over 41 phases in 200 ns (`make model-plots`). The model's 4096 samples give
-9.60 bit at typical with noise and mismatch.
+9.76 bit at typical with noise and mismatch, against 9.60 bit with the array drawn before.
 
-The comparator resets sn and sp and, since this run, dn and dp, the drains of its input pair. Left floating, the
+The comparator resets sn and sp and also dn and dp, the drains of its input pair. Left floating, the
 drains carried earlier decisions into the next ones and onto the floating top nodes, which gave the comparator a
 memory and the transistor transfer up to 2 LSB of difference from the model. Its bench now measures each 0.5 mV
 decision directly after a 0.42 V decision of the other sign, the slowest history that a conversion presents,
@@ -76,16 +83,18 @@ measures the charge that the comparator leaves on them up to each of eight decis
 0.2 LSB, and 0.64 to 1.01 LSB with the drain reset left out (the planted fault no_drain_reset).
 
 The same run holds the project's own rows, all met: comparator tail Vsd at least 0.127 V and VM buffer tail Vsd
-at least 0.158 V, DAC weight settling within 0.087 LSB in 5.5 ns (slow_cold) and tracking within 0.010 LSB, X1 and
-X2 between 0.061 and 0.925 V, input switch Vgs at least 0.963 of the supply, bootstrap stress 1.416 V at
+at least 0.158 V, DAC weight settling within 0.089 LSB in 5.5 ns (slow_cold) and tracking within 0.010 LSB, X1 and
+X2 between 0.063 and 0.924 V, input switch Vgs at least 0.963 of the supply, bootstrap stress 1.416 V at
 fast_hot, codes 1023 and 0 at +-1.05 V, VREF at every decision edge within 0.037 LSB of the 256 LSB weight,
 comparator kickback within 0.004 LSB, 0.041 uA of VREF current and 0.535 uA summed over the cells in power-down.
 The array's own configuration passes DRC and LVS, holds the weight settling on the extracted array, finds the
-drawn bridges within 0.09 fF (B1) and 0.19 fF (B2) of the sizes that the extraction asks for, and catches the
-planted layout fault. The five planted faults (an open unit in the drawing, B1 drawn 1 um short, the VM buffer's
-Miller capacitor a tenth of its size, the controller's first decision a cycle early, and the comparator without
-its drain reset) are each caught by their row. The own rule check of the drawn array (`make rules`) runs in CI
-in place of its signoff row, which signoff voids, and finds no violation.
+drawn bridges within 0.015 fF (B1) and 0.027 fF (B2) of the sizes that the extraction asks for, puts at most
+0.036 LSB into a carry without mismatch and 0.028 LSB into the mid-scale carry stepped on transistors at
+typical, finds the two sides' weights and couplings equal, and catches its two planted layout faults. The six
+planted faults (an open unit in the drawing, n-side switches copied and not mirrored, B1 drawn 1 um short, the
+VM buffer's Miller capacitor a tenth of its size, the controller's first decision a cycle early, and the
+comparator without its drain reset) are each caught by their row. The own rule check of the drawn array
+(`make rules`) runs in CI in place of its signoff row, which signoff voids, and finds no violation.
 
 The model is fitted at each corner from block runs of that corner and converts the eight static levels on
 transistors itself. Its codes agree with the transistors' exactly at typical and within 1 LSB at slow_cold and
@@ -93,13 +102,14 @@ fast_hot, with the model's equations unchanged ([converter model](doc/model.rst)
 met at slow_cold.
 
 Outside CI, `make long-record` converts 64 back-to-back samples of a -0.5 dBFS tone at 2.42 MHz at slow_cold with
-the extracted array. Its run with the circuit and deck of commit 6b80898 gives 9.74 bit with every conversion within 0.82 LSB of the fitted
-sine, against 9.8 bit aimed at. The nominal model with the drawn array's weights gives 9.73 bit on the same
-samples and agrees with 57 of the 64 codes, so the shortfall is the drawn array's nominal carry error and not the
-comparator. Before the drain reset such a record gave 8.76 bit with two conversions 3 LSB off (a run of the
-design review, in a copy). The same dynamic
-deck as CI's, run outside CI on commit 6b80898, gives 10.13 bit at slow_cold and 9.21 bit at fast_hot, where 13 of
-the 32 codes differ from the nominal model's by 1 LSB (see [design failures](doc/failures.rst)).
+the extracted array. Its run on the circuit and deck of commit 375210f gives 9.86 bit with every conversion within
+0.60 LSB of the fitted sine, against 9.8 bit aimed at and 9.74 bit with the array drawn before. Its post step
+was run again with that commit's scripts, because the working tree's deck had changed during the run. The
+nominal model of this run's slow_cold parameters agrees with 50 of the 64 codes, and with all of them within
+1 LSB, at the sampling instant that fits best, where it gives 9.92 bit. Before the drain reset such a record gave 8.76 bit
+with two conversions 3 LSB off (a run of the design review, in a copy). The same dynamic deck as CI's, run
+outside CI on commit 6b80898, gives 10.13 bit at slow_cold and 9.21 bit at fast_hot, where 13 of the 32 codes
+differ from the nominal model's by 1 LSB (see [design failures](doc/failures.rst)).
 
 The co-simulated controller drives its outputs 1 ns after the clock edge at every corner, the worst
 clock-to-output delay of the routed controller at the slow Liberty corner (0.98 ns, [controller flow](doc/flow.rst)).
@@ -111,8 +121,8 @@ The 1 LSB stretch row is missed by 0.84 mV in two samples.
 
 The run also prints figures that no row holds: a peak of 0.45 to 0.90 mA from the 50 ohm input source when the
 array leaves tracking (powerdown bench, from the bootstrap's turn-off, which is open), and 3.3 LSB of VREF swing
-over the dynamic record at typical, which falls between decisions. The whole run took 32.5 minutes of wall time and
-141 core-minutes, its longest run (the dynamic record) 26.4 minutes ([CPU time](doc/cpu_time.rst)). The crossings
+over the dynamic record at typical, which falls between decisions. The whole run took 26 minutes of wall time and
+about 147 core-minutes, its longest run (the dynamic record) 22.1 minutes ([CPU time](doc/cpu_time.rst)). The crossings
 outside the three corners are recorded in [doc/crossings.rst](doc/crossings.rst).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then the open items stand in
@@ -131,6 +141,7 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then 
 | `make layout-png` | draws doc/split_dac_layout.png from the GDS |
 | `make datasheet` | writes doc/datasheet_tables.rst and doc/wake.png from the last whole `make test` run in build/signoff |
 | `make model-plots` | draws the model's linearity, spectrum and ENOB against frequency into doc/ from the parameters that the last model runs left in build/signoff, and prints the datasheet's noise, offset, linearity and ENOB figures |
+| `make rc-settle` | extracts the drawn array with its wiring resistance and runs its settling bench at every corner, outside CI (bench/rc_settle.toml) |
 | `make long-record` | runs 64 back-to-back conversions of a tone near Nyquist at slow_cold on transistors with the extracted array, outside CI, and prints the ENOB and each conversion's residual from the fitted sine into build/long_record |
 | `make crossings` | runs the block benches at the crossing corners of bench/crossings.toml, outside CI ([record](doc/crossings.rst)) |
 | `make flow` | places and routes the controller with the kit's stock OpenROAD flow into build/flow and times it at the slow and fast corners ([record](doc/flow.rst)); it is also the bench flow |
