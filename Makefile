@@ -2,7 +2,6 @@ SHELL := /bin/bash
 CELLS := bootstrap split_dac dac_drive comparator clockgen vm_divider vm_buffer bias decap
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory'
-STATIC_RUN := build/signoff/sabsar.sim.static/spec/static/typical
 
 .PHONY: all netlists cosim logic logic-bench layout convert rules unit-check layout-png datasheet model-plots crossings long-record rc-settle flow test unit signoff clean
 
@@ -62,9 +61,12 @@ logic-bench: logic
 	vvp -n build/logic/sar_ctrl_tb.vvp
 	vvp -n build/logic/sar_ctrl_reset_tb.vvp
 
+# make convert LEVELS="0.5 -0.25" CORNER=slow_cold; the eight static levels at typical by default
+CORNER := typical
+LEVELS :=
+
 convert: all
-	signoff sim signoff/sabsar.toml static --corner typical
-	python3 bench/static_error.py --table $(STATIC_RUN)
+	python3 bench/convert.py --corner $(CORNER) $(LEVELS)
 
 SPLIT_DAC_GDS := build/layout/split_dac.gds
 

@@ -29,6 +29,7 @@ run
 let code = v(dout0)+2*v(dout1)+4*v(dout2)+8*v(dout3)+16*v(dout4)+32*v(dout5)+64*v(dout6)+128*v(dout7)+256*v(dout8)+512*v(dout9)
 let clock = 1/70e6
 let first = 59*clock
+echo codes_expected = 32
 let when = first + 1*14*clock + 0.5*clock
 meas tran code0 find code at=$&when
 let when = first + 2*14*clock + 0.5*clock

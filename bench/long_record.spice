@@ -28,6 +28,7 @@ let clock = 1/70e6
 let first = 59*clock
 
 * code of each conversion half a clock into the next frame
+echo codes_expected = 64
 let frame = 0
 while frame < 64
   let when = first + (frame + 1)*14*clock + 0.5*clock

@@ -11,7 +11,7 @@ CODES = 1 << BITS
 FULL_SCALE = 2.0
 LSB = FULL_SCALE / CODES
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
+FIGURE = re.compile(r"[ \t]*([A-Za-z_]\w*)[ \t]*=(.*)")
 
 
 class MeasureError(Exception):
@@ -33,46 +33,67 @@ def read_log(folder=None):
     return path.read_text(errors="replace")
 
 
+def lines(text):
+    """(name, first word after the '=' or None) of each 'name = value' line, one figure a line."""
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            words = match[2].split()
+            yield match[1], words[0] if words else None
+
+
+def number(name, word):
+    if word is None:
+        raise MeasureError(f"{name} has no value on its line")
+    try:
+        value = float(word)
+    except ValueError:
+        raise MeasureError(f"{name} = {word} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} = {word} is not finite")
+    return value
+
+
 def figures(text, prefix):
-    """{index: value} of every 'PREFIXn = number' line; a garbled number fails."""
+    """{index: value} of every 'PREFIXn = number' line; an empty or garbled number fails."""
     found = {}
-    for name, word in FIGURE.findall(text):
+    for name, word in lines(text):
         match = re.fullmatch(rf"{prefix}(\d+)", name)
-        if not match:
-            continue
-        try:
-            value = float(word)
-        except ValueError:
-            raise MeasureError(f"{name} = {word} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} = {word} is not finite")
-        found[int(match[1])] = value
+        if match:
+            found[int(match[1])] = number(name, word)
     return found
 
 
 def named(text, names):
-    """{name: value} of each 'name = number' line asked for; a missing name or a garbled number fails."""
-    found = dict(FIGURE.findall(text))
-    values = {}
-    for name in names:
-        if name not in found:
-            raise MeasureError(f"{name} is missing from the log")
-        try:
-            values[name] = float(found[name])
-        except ValueError:
-            raise MeasureError(f"{name} = {found[name]} is not a number") from None
-    return values
+    """{name: value} of each 'name = number' line asked for; a missing, empty or garbled number fails."""
+    wanted = set(names)
+    found = {}
+    for name, word in lines(text):
+        if name in wanted:
+            found[name] = number(name, word)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{missing[0]} is missing from the log")
+    return {name: found[name] for name in names}
 
 
-def series(text, prefix, count=None):
-    """Values of PREFIX0, PREFIX1, ... with no index missing."""
+def record_length(text, name):
+    """Entries of the record as its deck states them in the figure NAME."""
+    value = named(text, [name])[name]
+    if value != round(value) or value < 1:
+        raise MeasureError(f"{name} = {value:g} is not a count")
+    return int(value)
+
+
+def series(text, prefix, count):
+    """PREFIX0 .. PREFIX(count - 1), each present, and no index beyond them."""
     found = figures(text, prefix)
-    if not found:
-        raise MeasureError(f"no {prefix}N figures in the log")
-    count = count or max(found) + 1
     missing = [index for index in range(count) if index not in found]
     if missing:
-        raise MeasureError(f"{prefix}{missing[0]} is missing from the log")
+        raise MeasureError(f"{prefix}{missing[0]} is missing from the log, {len(found)} of {count} found")
+    beyond = sorted(index for index in found if index >= count)
+    if beyond:
+        raise MeasureError(f"{prefix}{beyond[0]} is beyond the {count} entries the deck states")
     return [found[index] for index in range(count)]
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
-from measure import CODES, MeasureError, as_code, main, series  # noqa: E402
+from measure import CODES, MeasureError, as_code, main, record_length, series  # noqa: E402
 
 
 def sine_fit(samples, iterations=20):
@@ -59,13 +59,17 @@ def fit_figures(fit, full_scale_codes=CODES):
     }
 
 
+def record_codes(text):
+    return [as_code(value) for value in series(text, "code", record_length(text, "codes_expected"))]
+
+
 def record_enob(text):
-    return enob([as_code(value) for value in series(text, "code")])
+    return enob(record_codes(text))
 
 
 def record_residuals(text):
     """ENOB of the record with each conversion's residual from the fitted sine, in LSB."""
-    fit = sine_fit([as_code(value) for value in series(text, "code")])
+    fit = sine_fit(record_codes(text))
     result = fit_figures(fit)
     residual = fit[4]
     result["worst_residual_lsb"] = float(np.abs(residual).max())

@@ -43,6 +43,7 @@ let code = v(dout0)+2*v(dout1)+4*v(dout2)+8*v(dout3)+16*v(dout4)+32*v(dout5)+64*
 meas tran ready_time when v(ready)=0.5 rise=1
 let clock = 1/70e6
 let first = 73*clock
+echo levels_expected = 10
 let when = first + 0*14*clock + 3*clock
 meas tran level0 find v(diff) at=$&when
 let when = first + 1*14*clock + 0.5*clock

@@ -4,12 +4,18 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from measure import CODES, FULL_SCALE, MeasureError, as_code, ideal_code, main, read_log, series  # noqa: E402
+from measure import (CODES, FULL_SCALE, MeasureError, as_code, ideal_code, main, read_log,  # noqa: E402
+                     record_length, series)
+
+
+def record(text):
+    """Levels and codes of the record, as many of each as the deck states."""
+    count = record_length(text, "levels_expected")
+    return series(text, "level", count), [as_code(value) for value in series(text, "code", count)]
 
 
 def static_errors(text):
-    levels = series(text, "level")
-    codes = [as_code(value) for value in series(text, "code", len(levels))]
+    levels, codes = record(text)
     inside = [(level, code) for level, code in zip(levels, codes) if abs(level) < FULL_SCALE / 2]
     beyond = [(level, code) for level, code in zip(levels, codes) if abs(level) >= FULL_SCALE / 2]
     if not inside:
@@ -23,8 +29,7 @@ def static_errors(text):
 
 def table(folder):
     text = read_log(folder)
-    levels = series(text, "level")
-    codes = [as_code(value) for value in series(text, "code", len(levels))]
+    levels, codes = record(text)
     print(f"{'input (V)':>10} {'code':>6} {'ideal':>6} {'error':>6}")
     for level, code in zip(levels, codes):
         ideal = ideal_code(level)

@@ -43,6 +43,7 @@ let when = ready_rise + 4*14*clock + 3*clock
 meas tran vm_settled find v(xadc.xcore.vm) at=$&when
 let vm_error_lsb = abs(vm_first - vm_settled) / (2/1024)
 echo vm_error_lsb = $&vm_error_lsb
+echo levels_expected = 1
 let when = ready_rise + 14*clock + 0.5*clock
 meas tran code0 find code at=$&when
 let input_difference = v(vinp_source) - v(vinn_source)

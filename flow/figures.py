@@ -6,6 +6,9 @@ from pathlib import Path
 
 CORE_PORTS = {"sample": 1, "comp_en": 1, "up": 9, "dn": 9}
 
+# one decision latch a decision
+DECISIONS = 10
+
 # OpenSTA reports an unconstrained design as a slack of about 1e30
 UNCONSTRAINED_NS = 1e3
 
@@ -41,6 +44,57 @@ def slack(name, text):
     if abs(value) >= UNCONSTRAINED_NS:
         raise ReportError(f"{name} is {value}, no constrained path")
     return value
+
+
+def latch_margins(text):
+    """{D pin: ns} of each decision latch: the time that it may still borrow before its closing
+    edge, or its slack where the data arrives before it opens."""
+    margins = {}
+    for name, block in re.findall(r"^latch_check begin (\S+)\n(.*?)^latch_check end$", text, re.M | re.S):
+        limit = re.findall(rf"^(?:user )?max time borrow\s+{NUMBER}$", block, re.M)
+        actual = re.findall(rf"^actual time borrow\s+{NUMBER}$", block, re.M)
+        slacks = re.findall(rf"^\s+{NUMBER}\s+slack \((?:MET|VIOLATED)\)$", block, re.M)
+        if len(limit) == 1 and len(actual) == 1:
+            margins[name] = float(limit[0]) - float(actual[0])
+        elif not limit and not actual and len(slacks) == 1:
+            margins[name] = float(slacks[0])
+        else:
+            raise ReportError(f"latch {name}: no borrow and no slack in its report")
+    if len(margins) != DECISIONS:
+        raise ReportError(f"{len(margins)} decision latches reported, expected {DECISIONS}")
+    return margins
+
+
+def endpoint_slacks(text):
+    """{endpoint: slack} of every setup endpoint listed between 'endpoints begin' and 'end'."""
+    found = re.findall(r"^endpoints begin\n(.*?)^endpoints end$", text, re.M | re.S)
+    if len(found) != 1:
+        raise ReportError("no endpoints section")
+    slacks = {}
+    for line in found[0].splitlines():
+        match = re.fullmatch(rf"(\S+) \(\S+\)\s+{NUMBER}\s+{NUMBER}\s+{NUMBER} \((?:MET|VIOLATED)\)", line.strip())
+        if match:
+            slacks[match[1]] = min(float(match[4]), slacks.get(match[1], float(match[4])))
+        elif re.search(r"\((?:MET|VIOLATED)\)", line):
+            raise ReportError(f"unread endpoint line: {line.strip()}")
+    if not slacks:
+        raise ReportError("no endpoint in the endpoints section")
+    return slacks
+
+
+def setup_slack(text):
+    """Worst setup slack, with each decision latch's margin to its closing edge in place of the
+    zero slack of a borrowing path; the listing must hold the worst slack that STA gives."""
+    worst = slack("setup_slack_ns", text)
+    slacks = endpoint_slacks(text)
+    margins = latch_margins(text)
+    missing = [pin for pin in margins if pin not in slacks]
+    if missing:
+        raise ReportError(f"latch {missing[0]} is not among the endpoints")
+    if abs(min(slacks.values()) - worst) > 1e-3:
+        raise ReportError(f"endpoints give {min(slacks.values())}, STA's worst slack is {worst}")
+    others = [value for pin, value in slacks.items() if pin not in margins]
+    return min(others + list(margins.values())), min(margins.values())
 
 
 def antenna_violations(text):
@@ -119,10 +173,14 @@ def figures(route_log, drc_report, slow_log, fast_log):
     for text in (slow, fast):
         check_constraints(text)
         check_annotation(text)
+    setup_slow, latch_slow = setup_slack(slow)
+    setup_fast, latch_fast = setup_slack(fast)
     found = {
-        "setup_slack_ns": slack("setup_slack_ns", slow),
+        "setup_slack_ns": setup_slow,
         "hold_slack_ns": slack("hold_slack_ns", fast),
-        "setup_slack_fast_ns": slack("setup_slack_ns", fast),
+        "setup_slack_fast_ns": setup_fast,
+        "decision_latch_margin_ns": latch_slow,
+        "decision_latch_margin_fast_ns": latch_fast,
         "hold_slack_slow_ns": slack("hold_slack_ns", slow),
         "route_violations": route_violations(read(route_log), read(drc_report))
         + max(antenna_violations(slow), antenna_violations(fast)),

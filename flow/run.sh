@@ -39,3 +39,7 @@ reports="$work/reports/ihp-sg13g2/sar_ctrl/base"
 python3 "$root/flow/figures.py" --route-log "$work/logs/ihp-sg13g2/sar_ctrl/base/5_2_route.log" \
     --drc-report "$reports/5_route_drc.rpt" --slow timing_slow.log --fast timing_fast.log \
     --table clock_to_output.txt
+
+# decisions sampled once: the registers and latches that cmp reaches through logic
+python3 "$root/flow/samplers.py" --netlist "$FLOW_RESULTS/6_final.v" --liberty "$lib/sg13g2_stdcell_typ_1p20V_25C.lib" \
+    --module sar_ctrl --port cmp --decisions 10

@@ -1,5 +1,4 @@
 set clk_period 14.286
-set half_period [expr {$clk_period / 2}]
 
 create_clock -name clk -period $clk_period [get_ports clk]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
@@ -20,10 +19,15 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -max [expr {0.4 * $clk_period}] [get_ports start]
 set_input_delay -clock clk -min 0 [get_ports start]
 
-# the comparator evaluates on the rising edge, and its latched result must settle
-# 40% of the half period before the falling edge that registers it
-set_input_delay -clock clk -max [expr {0.6 * $half_period}] [get_ports cmp]
+# the comparator evaluates on the rising edge; cmp reaches the pin 5.55 ns after it at
+# slow_cold (decision_chain bench), and the decision latches close on the falling edge
+set cmp_arrival 5.6
+set_input_delay -clock clk -max $cmp_arrival [get_ports cmp]
 set_input_delay -clock clk -min 0 [get_ports cmp]
+
+# the decision latches are open for the clock's high half, 45% of the period at the shortest,
+# less their setup of 0.32 ns
+set_max_time_borrow [expr {0.45 * $clk_period - 0.32}] [get_cells -quiet -filter "ref_name =~ sg13g2_dlh*" *]
 
 # the core's controls must reach the DAC drivers within the half cycle after their
 # launching edge, less the 5.5 ns that the DAC needs to settle before the next edge

@@ -24,9 +24,19 @@ puts "check_setup begin"
 check_setup -verbose
 puts "check_setup end"
 
-# slack
+# slack; a latch that data reaches while it is open borrows time and reports no slack, so each
+# endpoint is listed and each decision latch is reported with its borrow
 puts "setup_slack_ns [format %.4f [worst_slack -max]]"
 puts "hold_slack_ns [format %.4f [worst_slack -min]]"
+puts "endpoints begin"
+report_checks -path_delay max -group_path_count 100000 -endpoint_path_count 1 -format end -digits 4
+puts "endpoints end"
+foreach cell [get_cells -filter "ref_name =~ sg13g2_dlh*"] {
+    set pin [get_pins -of_objects $cell -filter "lib_pin_name == D"]
+    puts "latch_check begin [get_full_name $pin]"
+    report_checks -path_delay max -to $pin -format full -digits 4
+    puts "latch_check end"
+}
 report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
 

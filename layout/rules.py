@@ -14,20 +14,83 @@ NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
 TOPMETAL2 = (134, 0)
 
-TIE_REACH = 20.0
 CIRCLE_POINTS = 256
 
-# rule, layer, wider than, run above, minimum space (um)
-WIDE_RULES = [
-    ("M1.e", "Metal1", (8, 0), 0.3, 1.0, 0.22),
-    ("M1.f", "Metal1", (8, 0), 10.0, 10.0, 0.6),
-]
-for number, layer in ((2, 10), (3, 30), (4, 50), (5, 67)):
-    WIDE_RULES += [
-        (f"M{number}.e", f"Metal{number}", (layer, 0), 0.39, 1.0, 0.24),
-        (f"M{number}.f", f"Metal{number}", (layer, 0), 10.0, 10.0, 0.6),
-    ]
-WIDE_RULES.append(("TM2.bR", "TopMetal2", TOPMETAL2, 5.0, 50.0, 5.0))
+DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "rules.deck")
+FIELDS = {"reach": 3, "wide": 7}
+
+
+class DeckError(Exception):
+    pass
+
+
+class Deck:
+    def __init__(self):
+        self.reach = None
+        self.wide = []
+
+
+def length(text):
+    value = float(text)
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(text)
+    return value
+
+
+def gds_layer(text):
+    layer, slash, datatype = text.partition("/")
+    if not slash or not layer.isdigit() or not datatype.isdigit():
+        raise ValueError(text)
+    return int(layer), int(datatype)
+
+
+def field(where, label, text, parse):
+    try:
+        return parse(text)
+    except ValueError:
+        expected = "layer/datatype" if parse is gds_layer else "a positive length in um"
+        raise DeckError(f"{where}: {label} is {text}, not {expected}")
+
+
+def read_deck(path=DECK):
+    try:
+        with open(path) as file:
+            lines = file.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DeckError(f"cannot read deck {path}: {error}")
+
+    deck = Deck()
+    names = set()
+    for number, line in enumerate(lines, 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        where = f"{path} line {number}"
+        kind = fields[0]
+        if kind not in FIELDS:
+            raise DeckError(f"{where}: unknown rule kind {kind}")
+        if len(fields) != FIELDS[kind]:
+            raise DeckError(f"{where}: a {kind} rule has {FIELDS[kind]} fields, this line {len(fields)}")
+        name = fields[1]
+        if name in names:
+            raise DeckError(f"{where}: rule {name} given twice")
+        names.add(name)
+
+        if kind == "reach":
+            if deck.reach:
+                raise DeckError(f"{where}: a second reach rule, {name} after {deck.reach[0]}")
+            deck.reach = (name, field(where, "reach", fields[2], length))
+        else:
+            layer = field(where, "gds layer", fields[3], gds_layer)
+            width, run, space = (field(where, label, text, length)
+                                 for label, text in zip(("width", "run", "space"), fields[4:]))
+            deck.wide.append((name, fields[2], layer, width, run, space))
+
+    if deck.reach is None:
+        raise DeckError(f"{path}: no reach rule")
+    if not deck.wide:
+        raise DeckError(f"{path}: no wide rule")
+    return deck
 
 
 class LayoutError(Exception):
@@ -82,8 +145,8 @@ class Flat:
         return f"({x * self.dbu:.3f}, {y * self.dbu:.3f})"
 
 
-def tie_reach(flat, ties):
-    radius = flat.to_dbu(TIE_REACH)
+def tie_reach(flat, ties, reach):
+    radius = flat.to_dbu(reach)
     circle = db.Polygon([
         db.Point(round(radius * math.cos(2 * math.pi * k / CIRCLE_POINTS)),
                  round(radius * math.sin(2 * math.pi * k / CIRCLE_POINTS)))
@@ -92,7 +155,8 @@ def tie_reach(flat, ties):
     return ties.minkowski_sum(circle).merged()
 
 
-def check_latchup(flat):
+def check_latchup(flat, deck=None):
+    rule, reach = (deck or read_deck()).reach
     activ = flat.region(ACTIV)
     psd = flat.region(PSD)
     pwell = db.Region(flat.top.bbox()) - flat.region(NWELL) - flat.region(PWELL_BLOCK)
@@ -104,15 +168,15 @@ def check_latchup(flat):
     # Every part of an N+ area must be in reach, which is stricter than the kit's deck (it passes
     # an area with any part in reach). The circle is inscribed, so the reach falls short of 20 um
     # by at most 2 nm and a marginal case fails rather than passes.
-    beyond = nplus - tie_reach(flat, ties)
+    beyond = nplus - tie_reach(flat, ties, reach)
 
     violations = []
     for area in nplus.interacting(beyond).each():
         box = (beyond & db.Region(area)).bbox()
         centre = box.center()
         violations.append(
-            f"LU.b    {flat.place(centre.x, centre.y)} um  N+ area has {box.width() * flat.dbu:.3f} x "
-            f"{box.height() * flat.dbu:.3f} um farther than {TIE_REACH:g} um from a substrate tie")
+            f"{rule:<7} {flat.place(centre.x, centre.y)} um  N+ area has {box.width() * flat.dbu:.3f} x "
+            f"{box.height() * flat.dbu:.3f} um farther than {reach:g} um from a substrate tie")
     return violations
 
 
@@ -168,9 +232,9 @@ def wide_runs(pair, lines, edges, longer_than):
     return [(centre.x, centre.y, longest.length())]
 
 
-def check_wide_spacing(flat):
+def check_wide_spacing(flat, deck=None):
     violations = []
-    for rule, name, layer, width, run, space in WIDE_RULES:
+    for rule, name, layer, width, run, space in (deck or read_deck()).wide:
         metal = flat.region(layer)
         if metal.is_empty():
             continue
@@ -200,24 +264,26 @@ def main():
         description="LU.b and wide-metal spacing of a GDS, printed as sign-off figures")
     parser.add_argument("gds")
     parser.add_argument("top", nargs="?", help="top cell (default: the only top cell)")
+    parser.add_argument("--deck", default=DECK, help="rule deck (default: layout/rules.deck)")
     args = parser.parse_args()
 
     try:
+        deck = read_deck(args.deck)
         layout, top = load(args.gds, args.top)
-    except LayoutError as error:
+    except (DeckError, LayoutError) as error:
         print(f"rules: {error}", file=sys.stderr)
         return 2
 
     flat = Flat(layout, top)
-    latchup = check_latchup(flat)
-    spacing = check_wide_spacing(flat)
+    latchup = check_latchup(flat, deck)
+    spacing = check_wide_spacing(flat, deck)
     for line in latchup + spacing:
         print(line)
 
     print(f"lu_b_violations = {len(latchup)}")
     print(f"wide_space_violations = {len(spacing)}")
     print(f"rule_violations = {len(latchup) + len(spacing)}")
-    return 0
+    return 1 if latchup or spacing else 0
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import decks  # noqa: E402
 import sar  # noqa: E402
 from array_caps import NetlistError, read_lines  # noqa: E402
-from measure import LSB, MeasureError, as_code, figures, named, series  # noqa: E402
+from measure import LSB, MeasureError, as_code, figures, named, record_length, series  # noqa: E402
 
 ROOT = decks.ROOT
 DRAWS = 30
@@ -100,10 +100,9 @@ def fit(logs, array, cap_corner, temp_c):
         tau_msb, settle_error = 0.0, [0.0] * 9
 
     # static run: levels, codes and vref at each decision
-    levels = series(logs["static"], "level")
-    if len(levels) != 8:
-        raise MeasureError(f"{len(levels)} static levels, expected 8")
-    codes = [as_code(value) for value in series(logs["static"], "code", 8)]
+    count = record_length(logs["static"], "levels_expected")
+    levels = series(logs["static"], "level", count)
+    codes = [as_code(value) for value in series(logs["static"], "code", count)]
     deltas = figures(logs["static"], "vref_delta")
     missing = [cycle for cycle in range(4, 14) if cycle not in deltas]
     if missing:

@@ -38,6 +38,7 @@ let first = 73*clock
 
 * level at each sampling instant, code one frame later; a measure named
 * like the vector it reads would overwrite that vector
+echo levels_expected = 8
 let frame = 0
 while frame < 8
   let when = first + frame*14*clock + 3*clock

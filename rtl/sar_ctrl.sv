@@ -76,42 +76,48 @@ module sar_ctrl #(
         else sample <= sample_next;
     end
 
-    // decision pointer, one-hot, a cycle ahead of its falling edge
-    logic [9:0] pointer;
+    // decision window, one-hot on the falling edge before its decision, so that the gate of its
+    // latch opens and closes with the clock and cannot glitch
+    logic [9:0] window;
+    logic [9:0] decision;
 
-    always_ff @(posedge clk or negedge run_n) begin
-        if (!run_n) pointer <= '0;
-        else if (converting_next && cycle_next == 4'(FIRST_COMPARE)) pointer <= 10'b10_0000_0000;
-        else pointer <= pointer >> 1;
+    always_ff @(negedge clk or negedge run_n) begin
+        if (!run_n) window <= '0;
+        else if (converting_next && cycle_next == 4'(FIRST_COMPARE)) window <= 10'b10_0000_0000;
+        else window <= window >> 1;
     end
 
-    // decisions on the falling edge, weights follow at once
-    logic [9:0] decision;
+    // one latch a decision, open while the comparator evaluates
+    for (genvar bit_index = 0; bit_index < 10; bit_index++) begin : sampler
+        logic open;
+        logic stored;
+
+        assign open = clk & window[bit_index];
+        assign decision[bit_index] = stored;
+
+        always_latch
+            if (open) stored = cmp;
+    end
+
+    // weights on the falling edge that closes each latch: taken rises after the latch has
+    // settled, so up and dn follow one stored decision and are never high together
+    logic [9:0] taken;
     logic clear_weights;
 
     assign clear_weights = frame_end;
 
     always_ff @(negedge clk or negedge run_n) begin
         if (!run_n) begin
-            decision <= '0;
-            up <= '0;
-            dn <= '0;
+            taken <= '0;
             comp_en <= 1'b0;
         end else begin
-            for (int bit_index = 0; bit_index < 10; bit_index++)
-                if (pointer[bit_index]) decision[bit_index] <= cmp;
-            for (int bit_index = 0; bit_index < 9; bit_index++) begin
-                if (clear_weights) begin
-                    up[bit_index] <= 1'b0;
-                    dn[bit_index] <= 1'b0;
-                end else if (pointer[bit_index+1]) begin
-                    up[bit_index] <= cmp;
-                    dn[bit_index] <= ~cmp;
-                end
-            end
+            taken <= clear_weights ? '0 : taken | window;
             comp_en <= converting && cycle >= 4'(TRACK_CYCLES) && cycle < 4'(LAST_CYCLE);
         end
     end
+
+    assign up = decision[9:1] & taken[9:1];
+    assign dn = ~decision[9:1] & taken[9:1];
 
     // result at the start of the next frame
     always_ff @(posedge clk or negedge run_n) begin

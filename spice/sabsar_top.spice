@@ -16,9 +16,9 @@ aport_in [cmp start pd rst_n clk] [d_cmp d_start d_pd d_rst_n d_clk] port_in
 .model port_in adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p
 actrl [d_cmp d_start d_pd d_rst_n d_clk]
 + [d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0 d_up8 d_up7 d_up6 d_up5 d_up4 d_up3 d_up2 d_up1 d_up0 d_ready d_eoc d_comp_en d_sample] null sar_ctrl
-* delay: the routed controller's worst clock-to-output at the slow Liberty corner (0.98 ns, flow bench),
+* delay: the routed controller's worst clock-to-output at the slow Liberty corner (1.29 ns, flow bench),
 * used at every corner so that the DAC never gets more of the clock than the slowest controller leaves
-.model sar_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sar_ctrl.vvp"] delay=1n
+.model sar_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sar_ctrl.vvp"] delay=1.3n
 
 * controller outputs into the core through kit buffers
 aport_out [d_sample d_comp_en d_up8 d_up7 d_up6 d_up5 d_up4 d_up3 d_up2 d_up1 d_up0 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0] [b_sample b_comp_en b_up8 b_up7 b_up6 b_up5 b_up4 b_up3 b_up2 b_up1 b_up0 b_dn8 b_dn7 b_dn6 b_dn5 b_dn4 b_dn3 b_dn2 b_dn1 b_dn0] port_out

@@ -112,6 +112,15 @@ module sar_ctrl_tb;
         end
     endtask
 
+    // a weight tied to VREF and VSS at once
+    always @(up or dn) begin
+        checks++;
+        if (|(up & dn) === 1'b1) begin
+            failures++;
+            $display("up and dn high together at %0.3f ns: %b", $realtime, up & dn);
+        end
+    end
+
     task automatic check(bit at_frame_check);
         logic eoc_wanted;
         eoc_wanted = late_eoc ? eoc_last_cycle : expected_eoc;

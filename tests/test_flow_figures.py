@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -161,3 +162,76 @@ def test_path_without_launching_edge_fails():
     text = case("timing_slow.log").replace("clock clk' (rise edge)", "clock clk'", 1)
     with pytest.raises(ReportError):
         figures.clock_to_output(text)
+
+
+# decision latches
+
+BORROW = """latch_check begin {pin}
+Endpoint: {pin}
+   {actual:.4f}    5.9442   time borrowed from endpoint
+             0.0000   slack (MET)
+
+Time Borrowing Information
+----------------------------------------------
+user max time borrow                    {limit:.4f}
+actual time borrow                      {actual:.4f}
+----------------------------------------------
+latch_check end
+"""
+
+
+def borrowing(text, actual, latch_rows_zero=True):
+    """The case log with every decision latch borrowing ACTUAL ns against 6.1087 ns."""
+    head, rest = text.split("latch_check begin", 1)
+    tail = rest.rsplit("latch_check end\n", 1)[1]
+    pins = [f"sampler[{i}].stored$_DLATCH_P_/D" for i in range(10)]
+    blocks = "".join(BORROW.format(pin=pin, actual=actual + 0.01 * i, limit=6.1087) for i, pin in enumerate(pins))
+    for pin in pins:
+        head = re.sub(rf"^{re.escape(pin)} (\(\S+\))\s+\S+\s+\S+\s+\S+ \(MET\)$",
+                      lambda match: f"{pin} {match[1]}    4.0000    4.0000    0.0000 (MET)", head, flags=re.M)
+    head = re.sub(r"^setup_slack_ns \S+$", "setup_slack_ns 0.0000", head, flags=re.M)
+    return head + blocks + tail
+
+
+def test_latch_margin_from_its_borrow(tmp_path):
+    slow = borrowing(case("timing_slow.log"), 5.4079)
+    found = run(tmp_path, slow=slow)
+    assert found["decision_latch_margin_ns"] == pytest.approx(6.1087 - 5.4079 - 0.09, abs=1e-4)
+    assert found["setup_slack_ns"] == pytest.approx(6.1087 - 5.4979, abs=1e-4)
+
+
+@pytest.mark.parametrize("actual, worst", [(5.0, 0.6610), (5.8, 6.1087 - 5.89)])
+def test_setup_slack_takes_the_worse_of_latch_and_path(tmp_path, actual, worst):
+    found = run(tmp_path, slow=borrowing(case("timing_slow.log"), actual))
+    assert found["setup_slack_ns"] == pytest.approx(worst, abs=1e-4)
+
+
+def test_latch_without_its_report_fails(tmp_path):
+    slow = case("timing_slow.log")
+    start = slow.index("latch_check begin sampler[3]")
+    end = slow.index("latch_check end\n", start) + len("latch_check end\n")
+    with pytest.raises(ReportError, match="9 decision latches"):
+        run(tmp_path, slow=slow[:start] + slow[end:])
+
+
+def test_latch_report_without_slack_or_borrow_fails(tmp_path):
+    slow = case("timing_slow.log").replace("             2.1300   slack (MET)", "")
+    with pytest.raises(ReportError, match="no borrow"):
+        run(tmp_path, slow=slow)
+
+
+def test_missing_endpoints_fails(tmp_path):
+    with pytest.raises(ReportError, match="endpoints"):
+        run(tmp_path, fast=case("timing_fast.log").replace("endpoints begin", "endpoint list"))
+
+
+def test_endpoints_that_miss_the_worst_slack_fail(tmp_path):
+    slow = case("timing_slow.log").replace("setup_slack_ns 0.6610", "setup_slack_ns 0.3000")
+    with pytest.raises(ReportError, match="worst slack"):
+        run(tmp_path, slow=slow)
+
+
+def test_unread_endpoint_line_fails(tmp_path):
+    slow = case("timing_slow.log").replace("0.6610 (MET)", "0.66 10 (MET)")
+    with pytest.raises(ReportError, match="unread endpoint"):
+        run(tmp_path, slow=slow)

@@ -7,6 +7,8 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "layout", "rules.py")
+CASES = os.path.join(ROOT, "tests", "cases", "rules")
+SPLIT_DAC = os.path.join(ROOT, "build", "layout", "split_dac.gds")
 sys.path.insert(0, os.path.dirname(SCRIPT))
 
 import rules  # noqa: E402
@@ -82,7 +84,7 @@ def full_case(lu_b_edge, m1_space, m3_space, tm2_space):
 
 def test_each_rule_counted(tmp_path):
     result, figures = run(write_gds(tmp_path / "bad.gds", full_case(25, 0.2, 0.4, 4)))
-    assert result.returncode == 0, result.stderr
+    assert result.returncode == 1, result.stderr
     assert figures == {"lu_b_violations": 1, "wide_space_violations": 3, "rule_violations": 4}
     rules = [line.split()[0] for line in result.stdout.splitlines() if " = " not in line]
     assert sorted(rules) == ["LU.b", "M1.e", "M3.f", "TM2.bR"]
@@ -245,10 +247,84 @@ def test_topmetal2_inside_inductor(tmp_path):
     assert counts(tmp_path, shapes) == (0, 0)
 
 
+# every rule of the deck
+
+def shifted(shapes, dy):
+    return [(layer, (x, y + dy, x2, y2 + dy)) for layer, (x, y, x2, y2) in shapes]
+
+
+def every_rule(broken):
+    shapes = tie_and_nplus(25 if broken else 15)
+    for band, layer in enumerate((METAL1, METAL2, METAL3, METAL4, METAL5), 1):
+        shapes += shifted(wide_pair(layer, 1, 0.2 if broken else 0.3, 2), 100 * band)
+        shapes += shifted(wide_pair(layer, 12, 0.5 if broken else 0.6, 30), 100 * band + 50)
+    shapes += shifted(topmetal2_pair(6, 4 if broken else 5, 60), 700)
+    return shapes
+
+
+def test_one_violation_of_every_rule(tmp_path):
+    names = ["LU.b"] + [f"M{n}.{kind}" for n in range(1, 6) for kind in "ef"] + ["TM2.bR"]
+    deck = rules.read_deck()
+    assert sorted(names) == sorted([deck.reach[0]] + [rule[0] for rule in deck.wide])
+
+    result, figures = run(write_gds(tmp_path / "bad.gds", every_rule(broken=True)))
+    assert result.returncode == 1, result.stderr
+    found = [line.split()[0] for line in result.stdout.splitlines() if " = " not in line]
+    assert sorted(found) == sorted(names)
+    assert figures == {"lu_b_violations": 1, "wide_space_violations": 11, "rule_violations": 12}
+
+
+def test_every_rule_mended(tmp_path):
+    result, figures = run(write_gds(tmp_path / "good.gds", every_rule(broken=False)))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures == {"lu_b_violations": 0, "wide_space_violations": 0, "rule_violations": 0}
+
+
+def test_drawn_array_is_clean():
+    if not os.path.isfile(SPLIT_DAC):
+        pytest.skip(f"{SPLIT_DAC} is not built, run make layout")
+    result, figures = run(SPLIT_DAC, "split_dac")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures == {"lu_b_violations": 0, "wide_space_violations": 0, "rule_violations": 0}
+
+
+# deck
+
+def test_deck_values_are_used(tmp_path):
+    path = write_gds(tmp_path / "case.gds", tie_and_nplus(25) + wide_pair(METAL1, 1, 0.2, 2))
+    result, figures = run(path)
+    assert result.returncode == 1
+    assert figures["rule_violations"] == 2
+
+    result, figures = run(path, "--deck", os.path.join(CASES, "loose.deck"))
+    assert result.returncode == 0, result.stderr
+    assert figures["rule_violations"] == 0
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("space_not_a_number", "line 5: space is 0,6"),
+    ("missing_field", "line 4: a wide rule has 7 fields"),
+    ("unknown_kind", "line 5: unknown rule kind width"),
+    ("duplicate_rule", "line 5: rule M1.e given twice"),
+    ("bad_gds_layer", "line 4: gds layer is 8.0"),
+    ("no_reach", "no reach rule"),
+])
+def test_bad_deck(tmp_path, case, reason):
+    path = write_gds(tmp_path / "case.gds", wide_pair(METAL1, 1, 0.2, 2))
+    result, figures = run(path, "--deck", os.path.join(CASES, f"{case}.deck"))
+    assert_fails(result, figures, reason)
+    assert len(result.stderr.splitlines()) == 1
+
+
+def test_missing_deck(tmp_path):
+    path = write_gds(tmp_path / "case.gds", wide_pair(METAL1, 1, 0.2, 2))
+    assert_fails(*run(path, "--deck", str(tmp_path / "none.deck")), "cannot read deck")
+
+
 # inputs that must fail
 
 def assert_fails(result, figures, reason):
-    assert result.returncode != 0
+    assert result.returncode == 2
     assert figures == {}
     assert reason in result.stderr
 
@@ -286,5 +362,5 @@ def test_several_top_cells(tmp_path):
 def test_named_cell_among_several(tmp_path):
     path = write_gds(tmp_path / "two.gds", wide_pair(METAL1, 1, 0.2, 2), extra_cells=["spare"])
     result, figures = run(path, "sabsar_test")
-    assert result.returncode == 0, result.stderr
+    assert result.returncode == 1, result.stderr
     assert figures["rule_violations"] == 1
