@@ -54,10 +54,14 @@ Ports
 Frame timing
 ------------
 
-SAMPLE and EOC change on the rising clock edge, COMP_EN, UP and DN on the falling edge. Each decision is taken
-from CMP on the falling edge of its cycle, one cycle after the comparator was enabled, and the weight that it
-sets follows on the same edge. The one-hot pointer that selects the decision is registered on the rising edge
-that starts its cycle, and UP and DN come straight from the flip-flops that take the decisions.
+SAMPLE and EOC change on the rising clock edge, COMP_EN, UP and DN on the falling edge. Each decision is held
+by a latch of its own, open in the high half of its cycle while the comparator evaluates and closed by the
+falling edge, one cycle after the comparator was enabled. A one-hot window registered on the falling edge before
+the cycle opens the latch through an AND gate with the clock, so the gate can change only while the clock is low
+and never glitches. A register set on the closing edge then enables the weight that the decision sets, whose UP is
+the latch's output and DN its complement. CMP is therefore sampled once for each decision, and UP and DN of a
+weight can never be high together. A flip-flop in place of the latch would change on the same edge as the
+enable, so that one of UP and DN could pulse before the other settled.
 
 .. list-table:: Conversion frame
    :header-rows: 1
@@ -133,7 +137,8 @@ The controller bench (tb/sar_ctrl_tb.sv) drives sar_ctrl and a cycle model of it
 nanosecond before each clock edge. CMP comes from a behavioural converter, which holds a new input level at
 each falling edge of SAMPLE and answers the sign of the residue left by the UP and DN outputs at each rising
 edge that COMP_EN enables. At other times CMP is random, so a decision taken in the wrong cycle changes the code.
-At each EOC the bench also compares DOUT with the ideal code of the held level. Levels are drawn uniformly over
+At each EOC the bench also compares DOUT with the ideal code of the held level, and at every change of UP or DN it
+counts a failure if UP and DN of any weight are high together. Levels are drawn uniformly over
 the range, around the carries of the sub-arrays, and up to 12 LSB past either end, where the code must stay at
 0 or 1023. Inputs change at least 1 ns away from any clock edge. The sequence, with a fixed seed, runs conversions
 back to back from the wake, drops and raises START at random cycles, asserts PD twice in every cycle of a
@@ -150,7 +155,7 @@ is unknown except just after a rising edge on which the comparator evaluates.
 ``make logic-bench`` builds both in Icarus and runs them. It is the command of the bench named logic in
 signoff/sabsar.toml, which runs once with no corner.
 
-.. list-table:: Results, ``signoff sim signoff/sabsar.toml logic --corner typical``
+.. list-table:: Results, bench logic in the whole ``.ci/run`` of commit 7dfefde
    :header-rows: 1
 
    * - row
@@ -170,9 +175,13 @@ signoff/sabsar.toml, which runs once with no corner.
      - at most 0
      - 0
 
-The same run makes 379,962 comparisons, with 47 conversions interrupted by PD and 17 resets or power-downs
-in the wake. Each bench has a self-test in tests/test_logic_bench.py. With ``+late_eoc`` the controller bench
+The same run makes 387,756 checks, with 47 conversions interrupted by PD and 17 resets or power-downs in the
+wake. Each bench has a self-test in tests/test_logic_bench.py. With ``+late_eoc`` the controller bench
 expects EOC one cycle late and must count failures, and with ``+watch_from_power_up`` the reset test starts
 counting before reset is asserted and must count all 32 output bits as unknown. The planted fault
-tests/faults/early_first_decision.patch loads the decision pointer for the hold cycle. The controller bench
-then counts 58,979 failures and the reset test 807 unknown output bits.
+tests/faults/early_first_decision.patch loads the decision window for the hold cycle. The controller bench
+then counts 58,979 failures (the fault's run in the same CI run) and the reset test 807 unknown output bits (a
+run of both benches on the patched controller of commit 7dfefde, in a copy). The planted fault
+tests/faults/second_sampler.patch registers UP and DN from CMP beside the latch, as the controller once did. The
+controller bench passes it, since a zero-delay bench cannot see the skew between samplers, and the flow's
+sampler count catches it (`Controller flow <flow.rst>`_).

@@ -1,8 +1,8 @@
-Each figure is the time of one run in the whole ``.ci/run`` of commit dd13ad2 on a fresh clone on this machine
-(8 cores, one thread an ngspice run), taken from the run folder's file times. The split array is simulated from
-its capacitance-only extraction. With eight runs or fewer at once the wall time of a run is close to its CPU
-time, but the whole-circuit runs shared the cores with the 30 offset and 30 DNL samples and with each other, and
-for its first 6 minutes with a long record outside CI on one core.
+Each figure is the time of one run in the whole ``.ci/run`` of commit 7dfefde on a fresh clone on this machine
+(8 cores, one thread an ngspice run), taken from the run folder's file times, and for the flow its own CPU time.
+The split array is simulated from its capacitance-only extraction. With eight runs or fewer at once the wall time
+of a run is close to its CPU time, but the whole-circuit runs shared the cores with the 30 offset and 30 DNL
+samples and with each other.
 
 .. list-table::
    :header-rows: 1
@@ -13,64 +13,67 @@ for its first 6 minutes with a long record outside CI on one core.
      - minutes together
    * - dynamic (whole circuit, 32 conversions after wake)
      - typical
-     - 22.1
-     - 22.1
+     - 20.9
+     - 20.9
    * - model (its own static conversion of eight levels after wake, and six block runs)
      - 3 corners
      - 8.6 to 9.3
-     - 26.6
+     - 26.9
    * - static (whole circuit, 10 conversions after wake)
      - 3 corners
-     - 9.3 to 9.7
-     - 28.5
+     - 8.5 to 9.1
+     - 26.5
    * - wake (whole circuit, wake and two conversions)
      - 3 corners
-     - 6.3 to 6.6
-     - 19.2
+     - 5.4 to 5.6
+     - 16.5
    * - comparator_offset (comparator, two ramps)
      - 30 mismatch samples at typical
-     - 0.4 to 0.5
+     - 0.37 to 0.49
      - 12.6
    * - dac_dnl (split_dac, dac_drive and bootstraps)
      - 30 mismatch samples at typical
-     - 0.25 to 0.36
-     - 9.0
+     - 0.19 to 0.25
+     - 6.6
    * - dac_settle (split_dac, dac_drive and bootstraps)
      - 3 corners, in each configuration
-     - 0.7 to 0.9
+     - 0.75 to 0.84
      - 2.4 and 2.3
    * - powerdown (whole circuit, mostly idle)
      - 3 corners
-     - 3.1 to 4.0
-     - 10.5
+     - 2.3 to 3.0
+     - 8.0
    * - comparator_kickback (comparator, four conversions on released top nodes)
      - 3 corners
-     - 0.35 to 0.37
-     - 1.1
+     - 0.33 to 0.34
+     - 1.0
    * - flow (the controller through OpenROAD, timed at two corners)
      - once
-     - 1.0 (two threads)
-     - 2.0
-   * - comparator, vm_loop, bias_startup, powerdown_cells, logic, array_caps, split_dac's dac_dnl
+     - 1.7 (2.2 core-minutes)
+     - 2.2
+   * - comparator, decision_chain, vm_loop, bias_startup, powerdown_cells, logic, array_caps, split_dac's dac_dnl
      - 3 corners each, logic and the split_dac runs once
      - under 0.25
-     - 0.5
-   * - faults (the planted bridge reruns the 30 DNL samples, the drain fault the kickback bench)
-     - 6 faults
-     - up to 3.0
-     - 10.7
+     - 0.6
+   * - faults (the planted bridge reruns the 30 DNL samples, the drain fault the kickback bench, the second sampler the flow)
+     - 7 faults
+     - up to 1.1 (the flow 1.3 core-minutes)
+     - 15.3
 
-The whole ``.ci/run`` took 26 minutes of wall time, and its runs add up to about 147 core-minutes, within the 160
+The whole ``.ci/run`` took 28 minutes of wall time, and its runs add up to about 144 core-minutes, within the 160
 core-minutes that it is meant to stay within, so that a 2-core machine finishes inside CI's 120 minutes. Its
-longest run, the dynamic record, took 22.1 minutes against the 35 that a single run may take. The remainder is the
+longest run, the dynamic record, took 20.9 minutes against the 35 that a single run may take. The remainder is the
 build, the extraction of the array, the measurement tests and the rule check, about 2 core-minutes. The run of
-commit 6b80898 took 32.5 minutes and 140.8 core-minutes by the shell's ``time``.
+commit dd13ad2 took 26 minutes and about 147 core-minutes counted the same way (its faults counted with their
+folders' own span, about 5 core-minutes more than their runs), and the run of commit 6b80898 32.5 minutes and
+140.8 core-minutes by the shell's ``time``.
 
 The static decks now cap their step at 0.1 ns. With the mirrored array of commit 375210f both the static bench
 and the model's static deck stopped at fast_hot with 'timestep too small' at 21 ns, and both ran through at
 0.1 ns in about the time that they took at 0.2 ns. The wake and power-down runs took 6.3 to 6.6 and 3.1 to 4.0
 minutes against 4.3 to 4.9 and 0.4 to 0.5 in the run of commit 6b80898, in both whole runs made with the
-mirrored array (commits 375210f and dd13ad2). Their decks did not change, and the cause has not been traced.
+mirrored array and the controller before (commits 375210f and dd13ad2), and 5.4 to 5.6 and 2.3 to 3.0 minutes
+in this run. Their decks did not change, and the cause has not been traced.
 
 The whole-circuit decks cap their step at 0.2 ns since the comparator resets the drains of its input pair, which
 without the cap stopped the static deck at slow_cold with 'timestep too small' (design failures). Against the run

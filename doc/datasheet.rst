@@ -11,7 +11,7 @@ between frames and wakes to a valid first conversion in 0.82 us.
 
 Every figure below names its source: the transistor-level simulation with the drawn array from its
 capacitance-only extraction ("extracted array"), a block schematic ("schematic"), or the Python model of the
-converter ("model"). Figures without a named run come from the whole ``.ci/run`` of commit dd13ad2 on a fresh clone.
+converter ("model"). Figures without a named run come from the whole ``.ci/run`` of commit 7dfefde on a fresh clone.
 
 Pins
 ----
@@ -122,9 +122,11 @@ high for that clock, so the latency from the sampling instant to EOC is 11 clock
 While START is low the array keeps tracking, and SAMPLE drops for the last cycle of each waiting frame so that
 the bootstrap capacitors recharge. The cycle-level behaviour and the controller's test are described in
 `Controller <controller.rst>`_. The controller meets timing at 70 MHz after place and route at the slow and fast
-corners with a 5% derate, and its worst clock-to-output delay is 0.98 ns at the slow corner
-(`Controller flow <flow.rst>`_). The transistor-level benches apply 1 ns from the clock edge to every controller
-output at every corner.
+corners with a 5% derate, and its worst clock-to-output delay is 1.29 ns at the slow corner
+(`Controller flow <flow.rst>`_). The transistor-level benches apply 1.3 ns from the clock edge to every controller
+output at every corner. Each decision must reach the controller before the falling edge that closes its latch:
+with the clock's high half at 45% of the period, the shortest allowed, 0.56 ns are left at slow_cold after a
+0.5 mV decision that follows a large one of the other sign (decision_chain bench, schematic).
 
 Power-down and wake
 -------------------
@@ -197,7 +199,7 @@ While converting DC levels back to back at 5 MS/s (the static bench, extracted a
      - 10.6
 
 The DVDD figure holds the interface buffers only, because the controller is co-simulated as logic. The routed
-controller has 318 cells (`Controller flow <flow.rst>`_). Analog power at typical is 0.156 mW (dynamic
+controller has 260 cells (`Controller flow <flow.rst>`_). Analog power at typical is 0.156 mW (dynamic
 bench, reference current excluded), against 0.6 mW.
 
 Static and dynamic performance
@@ -220,9 +222,9 @@ Static and dynamic performance
      - extracted array
    * - comparator, 0.5 mV resolved after 0.42 V of the other sign (ns)
      - 6
-     - 2.99
-     - 5.31
-     - 2.19
+     - 3.02
+     - 5.36
+     - 2.22
      - schematic
    * - DNL at every bridge carry, 30 mismatch samples (LSB)
      - 1
@@ -238,7 +240,7 @@ Static and dynamic performance
      - extracted array
    * - ENOB, 32 conversions of a 2.34 MHz tone at -0.5 dBFS (bit)
      - 9.2
-     - 9.71
+     - 9.59
      - not run
      - not run
      - extracted array, no device noise
@@ -252,14 +254,14 @@ Static and dynamic performance
 The eight static levels return codes within 1 LSB of the ideal transfer at every corner, and the inputs of
 +-1.05 V give 1023 and 0. The transistor-level ENOB rests on 32 samples, whose quantisation alone moves the
 figure with the sampling phase: over 41 phases in 200 ns an ideal quantiser gives 9.78 to 10.22 bit
-(``make model-plots``). The record's 9.71 bit has every conversion within 0.56 LSB of the fitted sine, and the
-nominal model's ENOB on the same samples moves from 9.84 to 10.58 bit within 0.1 ns of sampling phase. The same record shows 3.3 LSB of VREF swing, which falls between the decision edges. At
+(``make model-plots``). The record's 9.59 bit has every conversion within 0.74 LSB of the fitted sine, and the
+nominal model's ENOB on the same samples moves from 9.87 to 10.45 bit within 0.1 ns of sampling phase. The same record shows 3.3 LSB of VREF swing, which falls between the decision edges. At
 the edges VREF is within 0.037 LSB of the 256 LSB weight.
 
 The comparator resolves 0.5 mV directly after a decision of 0.42 V of the other sign, the largest decision that a
 near-zero one can follow in a conversion, because its tail falls in the reset half while a large input is still
-on the top nodes. After a 5 mV decision it takes 4.79 ns at slow_cold, against 5.31 ns (comparator bench with
-that history, ``signoff sim`` outside CI, schematic).
+on the top nodes. It takes 5.36 ns at slow_cold, with the top nodes moving 1.6 ns after the falling edge as the
+controller's 1.3 ns and the drivers' break-before-make move them in the converter.
 
 Outside CI, ``make long-record`` converts 64 back-to-back samples of a -0.5 dBFS tone at 2.42 MHz at slow_cold
 (extracted array). With the circuit and deck of commit 375210f it gives 9.86 bit, with every conversion within
@@ -386,6 +388,6 @@ Limitations
 - At the slow_cold crossing with 0.45 V input common mode the comparator takes 6.07 ns to resolve 0.5 mV after a
   large decision, against 6 ns (`Crossings <crossings.rst>`_).
 - The 32-conversion dynamic record gave 9.21 bit at fast_hot outside CI with the array drawn before (commit
-  6b80898), against 10.17 bit at typical then and 9.71 bit at typical now, and the cause has not been traced
+  6b80898), against 10.17 bit at typical then and 9.59 bit at typical now, and the cause has not been traced
   (`Design failures <failures.rst>`_).
 - The controller's own DVDD current is not simulated.

@@ -193,25 +193,37 @@ does yet.
      - Each decision is sampled by three flip-flops whose clocks arrive up to 0.64 ns apart at the slow corner,
        so a late decision can set up and dn of one weight together.
      - high
-     - One flip-flop a decision with up and dn derived from it.
-     - none yet
+     - One latch samples each decision, open in the high half of its own cycle through a gate whose enable
+       moves on the falling edge. A register set on the falling edge that closes the latch enables up and dn,
+       which are that latch's output and its complement, so up and dn follow one stored decision and are never
+       high together. A latch and not a flip-flop holds the decision because a flip-flop's output changes on
+       the same edge as the enable, and one of up and dn could glitch.
+     - flow (figure cmp_samplers_per_decision, row decision_samplers), planted fault second_sampler, and the
+       controller bench's check that up and dn of a weight are never high together
    * - R4-8
      - The constraints' comparator arrival is tied to no figure of the comparator, and at 6.5 ns the slow-corner
        slack is negative though the comparator row allows 6 ns.
      - medium
-     - A row on the whole decision chain at slow_cold, whose figure the constraints take.
-     - none yet
+     - A bench on the whole decision chain with the clock at 45% duty, from the macro's clock pin through the
+       clock generator, the comparator resolving 0.5 mV after a large decision of the other sign and its buffer,
+       to cmp at the controller's pin. The constraints take its slow_cold arrival of 5.55 ns as 5.6 ns and let
+       the decision latches borrow up to 45% of the period less their setup.
+     - decision_chain at every corner (figure chain_margin_ns, row decision_chain), flow (figures setup_slack_ns
+       and decision_latch_margin_ns at both corners)
    * - R4-9
      - ``make rules``, which stands in for the voided rule-check row, exits 0 on a layout with violations.
      - high
-     - Exit non-zero on any violation, with a test.
-     - none yet
+     - The script exits 1 on any violation, and 2 on a missing GDS or any line of its rule deck
+       (layout/rules.deck) that does not parse, before any check.
+     - tests/test_rules.py (one violation of each rule in a small GDS, garbled and missing decks)
    * - R4-10
      - The figure pattern of the measurement scripts lets an empty figure take the next line's name as its
        value, and truncated records pass.
      - medium
-     - One line a figure, with the counts checked.
-     - none yet
+     - Each figure is read from its own line, and each deck prints the count of the record that it measures
+       (levels_expected or codes_expected), against which the record must hold exactly that many entries.
+     - tests/test_measure.py (an empty figure, nine of ten levels, 31 of 32 codes, an extra code, a missing
+       index)
    * - R4-11
      - The model's weight deck tracked for 13 ns, so at slow_cold the top nodes were 2.8 mV short of settled and
        the stepped MSB read 257.5 LSB against 255.9 LSB.
@@ -223,7 +235,8 @@ does yet.
        current one.
      - low
      - Each figure names its run or goes.
-     - none yet
+     - README, datasheet, model, controller, flow, CPU time and failure pages, each figure with the run that
+       made it (the whole ``.ci/run`` of the commit that they name unless another run is named) and its source
    * - R4-13
      - The same unreset drains gave the comparator a memory. In a 64-conversion record of a tone near Nyquist at
        slow_cold (8.76 bit, two conversions 3 LSB off), the comparator repeated two earlier decisions with

@@ -186,8 +186,9 @@ Comparator decision slower after a large decision
    The tail node floats while the comparator resets. With the drains held at avss, the input pair discharges the
    tail while a large input is still on the top nodes, so the next evaluation must first charge it back through
    the 0.3 um tail device. At slow_cold a 0.5 mV decision takes 4.79 ns after a 5 mV decision and 5.31 ns after
-   a 0.42 V decision of the other sign (comparator bench, the first from a ``signoff sim`` run
-   outside CI), against 6 ns allowed and 5 ns aimed at. A tail
+   a 0.42 V decision of the other sign (comparator bench on commit 6b80898, the first from a ``signoff sim`` run
+   outside CI), against 6 ns allowed and 5 ns aimed at, and 5.36 ns since the bench moves the top nodes 1.6 ns
+   after the falling edge, as the controller's 1.3 ns and the drivers do (commit 7dfefde). A tail
    precharge would conduct through the pair into the reset drains in every reset half and in power-down, so
    none is fitted, and the bench keeps the slower case.
 
@@ -210,9 +211,11 @@ Dynamic record below the model at fast_hot (open)
    the 32 codes differ by 1 LSB from the nominal model's codes of the same samples, in a pattern that changes
    slowly over the record, while the static levels at fast_hot agree with the model within 1 LSB. The locked
    dynamic row is taken at typical only. With the mirrored array the record gives 9.71 bit at typical (the whole
-   ``.ci/run`` of commit dd13ad2), every conversion within 0.56 LSB of the fitted sine. The nominal model agrees
-   with 23 of its 32 codes at the sampling instant that fits best, and its ENOB on the same samples moves from
-   9.84 to 10.58 bit within 0.1 ns of that instant. The cause has not been traced.
+   ``.ci/run`` of commit dd13ad2), every conversion within 0.56 LSB of the fitted sine, and 9.59 bit, every
+   conversion within 0.74 LSB, once the controller's outputs come 1.3 ns after the clock edge in place of 1 ns
+   (commit 7dfefde). The nominal model agrees with 25 of the 32 codes at the sampling instant that fits best, and
+   its ENOB on the same samples moves from 9.87 to 10.45 bit within 0.1 ns of that instant. The cause has not
+   been traced.
 
 Carries of the drawn array off without mismatch
    The drawn array of commit e281d2b gives nominal carry errors of up to 0.33 LSB in the weights solved on its
@@ -228,3 +231,17 @@ Carries of the drawn array off without mismatch
    from 9.74 bit to 9.86 bit. A first redraw put B2 at the outer end of the X1 row, where that row's buses ran under
    its lower plate and gave X2 about 1 fF to bits 3 to 5, and its screen stood 0.51 um from B1, inside the
    kit's 0.6 um space beside wide Metal5 (M5.f). B2 moved above B1 and the screen narrowed.
+
+Decisions sampled three times
+   Each decision was taken from CMP on the falling edge by three flip-flops, the decision bit and the UP and DN
+   of the weight that it sets, whose clocks arrived up to 0.64 ns apart in the routed controller at the slow
+   corner. A decision that arrived late could set UP and DN of one weight together, tying its bottom plates to
+   VREF and VSS, or give a code that disagreed with the weights that the DAC had used. Each decision is now held
+   by one latch that closes on the falling edge, and UP and DN are that latch and its complement, enabled by a
+   register set on the same edge (flow figure cmp_samplers_per_decision, 1 against 2.8 before).
+
+Own checks that passed on bad input
+   ``make rules`` printed its violations and still exited 0, so CI could not fail on them. The measurement scripts
+   read a figure with a pattern that crossed line ends, so an empty figure took the next line's name as its
+   value, and a record short of a level or a code passed. The rule check now exits non-zero on any violation and
+   on a rule deck it cannot read, and every deck prints the length of its record, which the scripts check.

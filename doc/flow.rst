@@ -2,10 +2,12 @@ Controller flow
 ===============
 
 The controller (sar_ctrl) is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform
-ihp-sg13g2) and then timed at the slow and fast Liberty corners of the kit's standard cells. It holds 63
-registers. The 29 that act on the falling edge (decision, up, dn, comp_en) are the kit's rising-edge flip-flop
-behind a clock inverter of their own, which the flow clones at each register. The routed block has 318 cells
-besides the fill cells, 5,561 um2 of cell area on a die of 25,278 um2 (37% of the core).
+ihp-sg13g2) and then timed at the slow and fast Liberty corners of the kit's standard cells. It holds 44
+flip-flops and the ten decision latches (sg13g2_dlhq_1). The registers that act on the falling edge (the decision
+window, the weight enables taken and comp_en) are the kit's rising-edge flip-flop behind a clock inverter of
+their own. Each decision latch is opened by an AND gate of the clock and its window bit, which moves only while
+the clock is low, so STA times the gate as a clock gate. The routed block has 260 cells besides the fill cells,
+4,404 um2 of cell area on a die of 21,163 um2 (38% of the core).
 
 ``make flow`` runs ``flow/run.sh``, which starts the flow's own Makefile in build/flow with
 ``DESIGN_CONFIG=flow/config.mk`` and ``WORK_HOME=build/flow``, so that nothing is written into the flow's
@@ -73,9 +75,10 @@ clock edge at the clk pin and follow the analog core.
      - reason
    * - cmp
      - rising
-     - 4.286 ns, 0
-     - the comparator evaluates on the rising edge, and its result must be settled 40% of the half period
-       before the falling edge that registers it
+     - 5.6 ns, 0
+     - the comparator evaluates on the rising edge, and its decision reaches the pin 5.55 ns later at slow_cold
+       (decision_chain bench); the decision latches may borrow up to 45% of the period less their 0.32 ns
+       setup, the shortest high half allowed
    * - up, dn, comp_en
      - rising, launched on the falling edge
      - 5.5 ns, 0
@@ -106,18 +109,21 @@ Each corner is loaded alone in its own OpenROAD session, with the SDC read as af
 (``::clock_tree_built`` set, clock propagated) and the 5% derate set again by the check itself. ``check_setup``
 must report nothing, so every input and output has its delay and every endpoint is constrained. Setup slack is
 taken at the slow corner and hold slack at the fast corner, over every path group including recovery and
-removal. Every driver that has a load must be annotated from the SPEF. Only the tree's dummy loads (clkload) are
+removal. A path into a decision latch that arrives while the latch is open borrows time and reports no slack,
+so the check lists every endpoint and reports each latch's borrow. Its margin is the borrow still allowed, and
+the setup slack is the worst of these margins and of every other endpoint's slack. Every driver that has a load must be annotated from the SPEF. Only the tree's dummy loads (clkload) are
 exempt, because their outputs have no net. The route violations are the final count of the detailed router,
 which must agree with the number listed in 5_route_drc.rpt, plus the antenna violations that ``check_antennas``
 finds on the routed database. The Liberty limits of slew, capacitance and fanout are counted at each corner as
-well. flow/figures.py reads the reports and is tested in tests/test_flow_figures.py.
+well. flow/figures.py reads the reports and is tested in tests/test_flow_figures.py. flow/samplers.py then counts in
+the routed netlist the flip-flops and latches whose data input cmp reaches through logic alone, which must be one
+for each decision (tests/test_flow_samplers.py).
 
 Results
 -------
 
-All figures come from one run of ``signoff sim signoff/sabsar.toml flow --corner typical`` on the routed layout,
-with parasitics from the flow's extraction at nominal RC. The flow's run time varied from 1.1 to 1.45 minutes of
-wall time (1.4 to 1.8 core-minutes) over the runs made on the shared machine, with the same figures each time.
+All figures come from the flow bench in the whole ``.ci/run`` of commit 7dfefde, on the routed layout with
+parasitics from the flow's extraction at nominal RC. The flow took 1.7 minutes of wall time and 2.2 core-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -127,28 +133,34 @@ wall time (1.4 to 1.8 core-minutes) over the runs made on the shared machine, wi
      - value
    * - setup slack, slow corner (setup_slack_ns)
      - >= 0 ns
-     - 0.661 ns
+     - 0.358 ns
    * - hold slack, fast corner (hold_slack_ns)
      - >= 0 ns
-     - 0.121 ns
+     - 0.125 ns
    * - route and antenna violations (route_violations)
      - 0
      - 0
+   * - registers and latches that sample cmp, per decision (cmp_samplers_per_decision)
+     - <= 1
+     - 1
+   * - borrow left at the decision latches, slow and fast corner (decision_latch_margin_ns)
+     -
+     - 0.668 ns and 0.575 ns
    * - setup slack, fast corner
      -
-     - 1.226 ns
+     - 0.575 ns
    * - hold slack, slow corner
      -
-     - 0.286 ns
+     - 0.296 ns
    * - slew, capacitance and fanout violations at either corner
      -
      - 0
-   * - run time of the flow
-     -
-     - 1.1 minutes of wall time, 1.4 core-minutes
 
-The worst setup path ends at an up output. The worst hold path is the second stage of the reset synchroniser, a
-direct connection between two registers.
+The worst setup path ends at a dn output, whose AND gate of the decision latch and its weight enable adds about
+0.3 ns to the clock-to-output delay. The worst hold path is the second stage of the reset synchroniser, a
+direct connection between two registers, and the gates that open the decision latches hold their enable by
+0.169 ns at the fast corner. The ten samplers are the decision latches. With up and dn registered
+from cmp as well, the planted fault second_sampler, the count is 28 (2.8 a decision).
 
 The clock-to-output delay runs from the clock edge at the clk pin to the output pin with its 10 fF load, and
 includes the 5% late derate. It is the latest arrival over the pins of each group.
@@ -160,19 +172,19 @@ includes the 5% late derate. It is the latest arrival over the pins of each grou
      - slow corner (ns)
      - fast corner (ns)
    * - sample
-     - 0.921
-     - 0.390
+     - 1.094
+     - 0.462
    * - comp_en
-     - 0.940
-     - 0.400
+     - 1.033
+     - 0.442
    * - up[8:0]
-     - 0.953 to 0.982
-     - 0.406 to 0.417
+     - up to 1.235
+     - up to 0.525
    * - dn[8:0]
-     - 0.954 to 0.979
-     - 0.407 to 0.417
+     - up to 1.285
+     - up to 0.541
 
-The whole-circuit decks take the worst of these, rounded up to 1 ns, as the d_cosim delay of the controller at
+The whole-circuit decks take the worst of these, rounded up to 1.3 ns, as the d_cosim delay of the controller at
 every corner (spice/sabsar_top.spice), so the DAC never gets more of the clock than the slowest routed
 controller leaves it.
 

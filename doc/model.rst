@@ -105,7 +105,7 @@ charge is trapped at the sampling instant. The X1 and X2 switches reach T throug
 Results
 -------
 
-The figures come from the model bench at each corner in the whole ``.ci/run`` of commit dd13ad2. The plots
+The figures come from the model bench at each corner in the whole ``.ci/run`` of commit 7dfefde. The plots
 come from ``make model-plots``, which reads the parameters that a model run leaves in
 ``build/signoff/.../spec/model/CORNER/model.json``, and were drawn from the same run. Noise figures are estimates referred to the
 differential input, and the offset is that of the nominal circuit, untrimmed.
@@ -172,7 +172,7 @@ extracted array (``model/static_levels.spice``, the static bench's stimulus with
 scale). The nominal model, without noise or mismatch, converts the same levels, and ``model.agreement_lsb`` is the
 largest difference between the two codes.
 
-The codes below come from the model bench at each corner in the whole ``.ci/run`` of commit dd13ad2, with the
+The codes below come from the model bench at each corner in the whole ``.ci/run`` of commit 7dfefde, with the
 extracted array and every other block as a schematic.
 
 .. list-table::
@@ -242,13 +242,13 @@ capacitance are released from VM by copies of the top-node switch after a previo
 of either sign, and the bench then steps them through their bottom plates for eight decisions of falling size
 and alternating sign. Before each decision the plates return to their released level for 0.5 ns, so the
 top-node difference there holds only charge, and its change since the release is the kick. In the whole
-``.ci/run`` of commit dd13ad2 the largest kick is 0.0024 LSB at typical, 0.0013 LSB at slow_cold and 0.0038 LSB at fast_hot, against the row's
+``.ci/run`` of commit 7dfefde the largest kick is 0.0024 LSB at typical, 0.0013 LSB at slow_cold and 0.0038 LSB at fast_hot, against the row's
 0.2 LSB, so the model carries no kickback term. With the drain reset left out (the planted fault
 no_drain_reset, run in a copy outside CI) it is 0.64 to 1.01 LSB over the corners.
 
 The weight deck tracks for three clocks, as the converter does. At 13 ns the top nodes were 2.8 mV short of
 settled at slow_cold and the stepped MSB read 257.5 LSB against 255.9 LSB. In the whole ``.ci/run`` of commit
-dd13ad2 the weights stepped on the extracted array after sampling +0.6 V agree with those from the capacitances
+7dfefde the weights stepped on the extracted array after sampling +0.6 V agree with those from the capacitances
 within 0.039 LSB at typical, 0.054 LSB at slow_cold and 0.038 LSB at fast_hot (``model.weight_check_lsb``).
 
 The stepped weights still depend on where the top nodes sit. In the run of commit 39c45f5 the MSB's top step
@@ -291,4 +291,4 @@ Planted fault
 
 The fault ``tests/faults/short_bridge1.patch`` draws B1 of both sides 1 um short, about 16 fF below its size. The
 bridge carry DNL row catches it with 5.08 to 5.39 LSB over its 30 samples, against 0.04 to 0.24 LSB on the
-committed array (the whole ``.ci/run`` of commit dd13ad2). The fault run does not run the model bench.
+committed array (the whole ``.ci/run`` of commit 7dfefde). The fault run does not run the model bench.

@@ -36,7 +36,7 @@ array_caps).
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` of commit dd13ad2 on a fresh clone with an empty HOME, which
+Every figure below comes from one whole `.ci/run` of commit 7dfefde on a fresh clone with an empty HOME, which
 runs `signoff run` on signoff/sabsar.toml and signoff/split_dac.toml at typical (tt, 1.2 V, 27 C), slow_cold
 (ss, 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The split array is simulated from
 its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. The
@@ -44,15 +44,15 @@ transistor simulations carry no device noise, and the whole-circuit decks run at
 the step capped at 0.2 ns, 0.1 ns in the static decks (the block benches at 1e-4; [CPU time](doc/cpu_time.rst) compares the two). The margin
 column gives each row's smallest margin over its corners. The [datasheet](doc/datasheet.rst) holds these figures
 for a designer who integrates the macro, and [every row at every corner](doc/datasheet_tables.rst) with its
-source. sabsar ends SIGNOFF PASS with 32 of 32 items and its four planted faults caught. split_dac ends SIGNOFF
+source. sabsar ends SIGNOFF PASS with 34 of 34 items and its five planted faults caught. split_dac ends SIGNOFF
 OPEN on its own rule check alone (see below), with its two planted faults caught.
 
 | row | figure | limit | typical | slow_cold | fast_hot | margin |
 |---|---|---|---|---|---|---|
 | static codes, eight levels (extracted array) | static.max_error_lsb | <= 3 LSB | 1 | 1 | 1 | 2 LSB |
-| ENOB, 2.34 MHz at -0.5 dBFS, 32 samples | dynamic.enob_bits | >= 9.2 bit | 9.71 | not run | not run | 0.51 bit |
+| ENOB, 2.34 MHz at -0.5 dBFS, 32 samples | dynamic.enob_bits | >= 9.2 bit | 9.59 | not run | not run | 0.39 bit |
 | analog power at 5 MS/s | dynamic.analog_power_mw | <= 0.6 mW | 0.156 | not run | not run | 0.444 mW |
-| comparator, 0.5 mV after 0.42 V of the other sign | comparator.resolve_ns | <= 6 ns | 2.99 | 5.31 | 2.19 | 0.69 ns |
+| comparator, 0.5 mV after 0.42 V of the other sign | comparator.resolve_ns | <= 6 ns | 3.02 | 5.36 | 2.22 | 0.64 ns |
 | bridge carry DNL, 30 mismatch samples (extracted array) | dac_dnl.max_carry_dnl_lsb | <= 1 LSB | 0.239 | not run | not run | 0.761 LSB |
 | first conversion after power-down | wake.first_conversion_us | <= 2 us | 0.82 | 0.82 | 0.82 | 1.18 us |
 | VM at the first sampling instant | wake.vm_error_lsb | <= 0.5 LSB | 0.0005 | 0.0001 | 0.0012 | 0.499 LSB |
@@ -63,13 +63,15 @@ OPEN on its own rule check alone (see below), with its two planted faults caught
 | model ENOB, 2.40 MHz at -0.5 dBFS, worst of 30 draws (model) | model.enob_bits | >= 9.2 bit at slow_cold | 9.76 | 9.78 | 9.72 | 0.58 bit |
 | model codes against transistor codes, eight levels | model.agreement_lsb | <= 1 LSB | 0 | 1 | 1 | 0 LSB |
 | controller bench failures, conversions, unknown outputs | logic.* | 0, >= 256, 0 | 0, 744, 0 | | | |
-| routed controller, setup and hold slack, violations | flow.* | >= 0, >= 0, 0 | 0.661 ns, 0.121 ns, 0 | | | |
+| routed controller, setup and hold slack, violations | flow.* | >= 0, >= 0, 0 | 0.358 ns, 0.125 ns, 0 | | | |
+| samplers of cmp per decision, routed controller | flow.cmp_samplers_per_decision | <= 1 | 1 | | | |
+| decision chain at 45% duty, time left before the falling edge | decision_chain.chain_margin_ns | >= 0 ns | 2.97 | 0.56 | 3.82 | 0.56 ns |
 
 The dynamic record runs at typical only, as its locked row sets, and signoff draws the 30 mismatch samples of the
-carry DNL at typical. The 32-sample record gives 9.71 bit with every conversion within 0.56 LSB of the fitted sine,
-against 10.17 bit in the run of commit 6b80898 with the array drawn before. The nominal model agrees with 23 of
-the 32 codes, and with all of them within 1 LSB, at the sampling instant that fits best, and its ENOB on the same samples
-moves from 9.84 to 10.58 bit within 0.1 ns of that instant, so 32 samples cannot resolve the change. An ideal
+carry DNL at typical. The 32-sample record gives 9.59 bit with every conversion within 0.74 LSB of the fitted sine,
+against 10.17 bit in the run of commit 6b80898 with the array drawn before. The nominal model agrees with 25 of
+the 32 codes, and with all of them within 1 LSB, at the sampling instant that fits best, and its ENOB on the same
+samples moves from 9.87 to 10.45 bit within 0.1 ns of that instant, so 32 samples cannot resolve the change. An ideal
 quantiser gives 9.78 to 10.22 bit over 41 phases in 200 ns (`make model-plots`). The model's 4096 samples give
 9.76 bit at typical with noise and mismatch, against 9.60 bit with the array drawn before.
 
@@ -77,8 +79,8 @@ The comparator resets sn and sp and also dn and dp, the drains of its input pair
 drains carried earlier decisions into the next ones and onto the floating top nodes, which gave the comparator a
 memory and the transistor transfer up to 2 LSB of difference from the model. Its bench now measures each 0.5 mV
 decision directly after a 0.42 V decision of the other sign, the slowest history that a conversion presents,
-because the tail falls in the reset half while a large input is still there (5.31 ns at slow_cold, against
-4.79 ns after a 5 mV decision in a `signoff sim` run of the same bench outside CI, schematic). The kickback bench releases two top nodes from VM as the top-node switch does and
+because the tail falls in the reset half while a large input is still there (5.36 ns at slow_cold). The kickback
+bench releases two top nodes from VM as the top-node switch does and
 measures the charge that the comparator leaves on them up to each of eight decisions: at most 0.004 LSB, against
 0.2 LSB, and 0.64 to 1.01 LSB with the drain reset left out (the planted fault no_drain_reset).
 
@@ -90,11 +92,12 @@ comparator kickback within 0.004 LSB, 0.041 uA of VREF current and 0.535 uA summ
 The array's own configuration passes DRC and LVS, holds the weight settling on the extracted array, finds the
 drawn bridges within 0.015 fF (B1) and 0.027 fF (B2) of the sizes that the extraction asks for, puts at most
 0.036 LSB into a carry without mismatch and 0.028 LSB into the mid-scale carry stepped on transistors at
-typical, finds the two sides' weights and couplings equal, and catches its two planted layout faults. The six
+typical, finds the two sides' weights and couplings equal, and catches its two planted layout faults. The seven
 planted faults (an open unit in the drawing, n-side switches copied and not mirrored, B1 drawn 1 um short, the
-VM buffer's Miller capacitor a tenth of its size, the controller's first decision a cycle early, and the
-comparator without its drain reset) are each caught by their row. The own rule check of the drawn array
-(`make rules`) runs in CI in place of its signoff row, which signoff voids, and finds no violation.
+VM buffer's Miller capacitor a tenth of its size, the controller's first decision a cycle early, UP and DN
+registered from CMP beside the decision latch, and the comparator without its drain reset) are each caught by
+their row. The own rule check of the drawn array
+(`make rules`) runs in CI in place of its signoff row, which signoff voids, finds no violation, and fails on any.
 
 The model is fitted at each corner from block runs of that corner and converts the eight static levels on
 transistors itself. Its codes agree with the transistors' exactly at typical and within 1 LSB at slow_cold and
@@ -111,8 +114,16 @@ with two conversions 3 LSB off (a run of the design review, in a copy). The same
 outside CI on commit 6b80898, gives 10.13 bit at slow_cold and 9.21 bit at fast_hot, where 13 of the 32 codes
 differ from the nominal model's by 1 LSB (see [design failures](doc/failures.rst)).
 
-The co-simulated controller drives its outputs 1 ns after the clock edge at every corner, the worst
-clock-to-output delay of the routed controller at the slow Liberty corner (0.98 ns, [controller flow](doc/flow.rst)).
+The controller holds each decision in one latch, open while the comparator evaluates, and derives UP and DN of
+the weight that it sets from that latch alone, so CMP is sampled once a decision and UP and DN are never high
+together (flow figure cmp_samplers_per_decision, 1). The co-simulated controller drives its outputs 1.3 ns after
+the clock edge at every corner, the worst clock-to-output delay of the routed controller at the slow Liberty corner
+rounded up (1.29 ns, [controller flow](doc/flow.rst)). The decision chain, from the clock pin through the clock
+generator and the comparator resolving 0.5 mV after a large decision of the other sign to CMP at the controller's
+pin, leaves 0.56 ns before the falling edge less the latch's setup at slow_cold with the clock at 45% duty
+(decision_chain bench, schematic), and the constraints take its arrival. `make convert` printed its first code
+87 s after it started and its third after 92 s in a run of three levels on this commit's code, outside CI,
+against 8.5 to 9.1 minutes for the static deck's ten levels in this run.
 The flow's own `make lvs` fails as installed and was not run, so the routed controller has no LVS of its own.
 
 The comparator's untrimmed offset over the 30 mismatch samples at typical is 0.22 mV on average with a sigma of
@@ -121,8 +132,8 @@ The 1 LSB stretch row is missed by 0.84 mV in two samples.
 
 The run also prints figures that no row holds: a peak of 0.45 to 0.90 mA from the 50 ohm input source when the
 array leaves tracking (powerdown bench, from the bootstrap's turn-off, which is open), and 3.3 LSB of VREF swing
-over the dynamic record at typical, which falls between decisions. The whole run took 26 minutes of wall time and
-about 147 core-minutes, its longest run (the dynamic record) 22.1 minutes ([CPU time](doc/cpu_time.rst)). The crossings
+over the dynamic record at typical, which falls between decisions. The whole run took 28 minutes of wall time and
+about 144 core-minutes, its longest run (the dynamic record) 20.9 minutes ([CPU time](doc/cpu_time.rst)). The crossings
 outside the three corners are recorded in [doc/crossings.rst](doc/crossings.rst).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then the open items stand in
@@ -132,11 +143,11 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then 
 
 | command | what it does |
 |---|---|
-| `make convert` | builds the netlists, the drawn array and the controller, converts the eight static levels at the typical corner on transistors, and prints each code against the ideal transfer |
+| `make convert` | builds the netlists, the drawn array and the controller, converts each level on transistors in a run of its own on the free cores, and prints its code, the ideal code and the error as the run lands; `make convert LEVELS="0.5 -0.25" CORNER=slow_cold` takes other levels (volts of differential input, inside -1 to +1 V) and another corner, and the eight static levels at typical are the default |
 | `make test` | what CI runs: the measurement tests, the own rule check on the drawn array, then `signoff run` whole on signoff/sabsar.toml and signoff/split_dac.toml, then the open items |
 | `make logic-bench` | builds the controller bench and reset test in Icarus and runs them, printing their figures |
 | `make layout` | draws split_dac in batch Magic into build/layout/split_dac.gds |
-| `make rules` | measures LU.b and the wide-metal spacing rules on the drawn array (layout/rules.py) |
+| `make rules` | measures LU.b and the wide-metal spacing rules of layout/rules.deck on the drawn array (layout/rules.py), and fails on any violation or on a deck line that it cannot read |
 | `make unit-check` | extracts one array unit with a wire under it and checks that its top plate carries only its fringe (layout/unit_check.tcl, bench/unit_fringe.py) |
 | `make layout-png` | draws doc/split_dac_layout.png from the GDS |
 | `make datasheet` | writes doc/datasheet_tables.rst and doc/wake.png from the last whole `make test` run in build/signoff |
@@ -157,13 +168,13 @@ installs the Python packages and fails when a tool is missing.
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics and xschemrc; split_dac.sch and dac_drive.sch are typed by split_dac.py, and the bias, VM and decoupling cells by leaf_cells.py |
-| layout/ | split_dac.tcl, the Magic script of the drawn array; unit_check.tcl, one extracted unit; rules.py, the own rule check; plot.py, the layout picture |
+| layout/ | split_dac.tcl, the Magic script of the drawn array; unit_check.tcl, one extracted unit; rules.py and rules.deck, the own rule check; plot.py, the layout picture |
 | spice/ | sabsar_core.spice and sabsar_top.spice, the levels above the leaves |
 | rtl/ | sar_ctrl.sv, the controller, and its d_cosim wrapper |
 | tb/ | the controller bench, its reference model and the reset test |
 | bench/ | ngspice decks, the shared fixture, the measurement scripts, crossings.toml |
 | model/ | the converter model, its command bench with the static deck that it runs, and the plot script |
 | signoff/ | sabsar.toml, the locked sabsar.limits.toml, split_dac.toml for the drawn array, pending |
-| flow/ | the controller's flow configuration, its SDC, the run script, the timing session and figures.py |
+| flow/ | the controller's flow configuration, its SDC, the run script, the timing session, figures.py and samplers.py |
 | doc/ | datasheet with its table generator and plots, the converter model and its plots, controller, design review, design failures, crossings, CPU time of the benches, the controller's flow |
 | tests/ | pytest for the measurement scripts, the model, the rule check, the controller benches and the flow's figures, cases/, faults/ |
