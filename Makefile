@@ -3,7 +3,7 @@ CELLS := bootstrap split_dac dac_drive comparator clockgen vm_divider vm_buffer 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM_FLAGS := -n -s -q -x --tcl 'set undo_type memory'
 
-.PHONY: all netlists cosim logic logic-bench layout convert rules unit-check layout-png datasheet model-plots crossings long-record rc-settle flow test unit signoff clean
+.PHONY: all netlists cosim logic logic-bench layout convert rules unit-check layout-png datasheet model-plots crossings long-record dynamic-corners rc-settle flow test unit signoff clean
 
 all: netlists cosim layout
 
@@ -106,6 +106,10 @@ LONG_RUN := build/long_record
 
 long-record: all
 	signoff sim signoff/sabsar.toml long_record --corner slow_cold --out $(LONG_RUN)
+
+# the dynamic record and its decisions against the settled residue at the slow and fast corners; outside CI
+dynamic-corners: all
+	signoff sim signoff/sabsar.toml dynamic --corner slow_cold,fast_hot -j 2 --out build/dynamic_corners
 
 # split array extracted with its wiring resistance, settling at every corner; outside CI
 rc-settle: all

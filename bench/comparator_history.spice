@@ -66,7 +66,7 @@ rforce_n src_n force_n 100
 sforce_p force_p inp force 0 swforce
 sforce_n force_n inn force 0 swforce
 
-xcmp avdd avss clkc inp inn outp outn comparator
+xcmp avdd avss clkc inp inn outp outn comp_en comparator
 
 * controller input buffers on both outputs
 xbuf_p cmp_p outp dvdd avss sg13g2_buf_1

@@ -46,7 +46,7 @@ xplates_n topn plate_n cap_cmim w=25.8u l=25.8u
 xground_p topp avss cap_cmim w=17.5u l=17.5u
 xground_n topn avss cap_cmim w=17.5u l=17.5u
 
-xcmp avdd avss clkc topn topp cmpp cmpn comparator
+xcmp avdd avss clkc topn topp cmpp cmpn comp_en comparator
 xbuf_p cmp_p cmpp dvdd avss sg13g2_buf_1
 xbuf_n cmp_n cmpn dvdd avss sg13g2_buf_1
 

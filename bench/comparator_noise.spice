@@ -8,11 +8,11 @@ xsupply avdd dvdd vref avss board_supplies
 * integration time: full comparator, equal inputs, one evaluation
 xclk clkc digital_source vhigh={vdd} delay=2n width=5n period=20n
 vcm_tran cm_tran 0 {vcm}
-xcmp avdd avss clkc cm_tran cm_tran outp outn comparator
+xcmp avdd avss clkc cm_tran cm_tran outp outn avdd comparator
 
 * input pair and tail of the comparator, frozen in evaluation with both drains at vdd/2
 * keep these sizes equal to Mtail, Minp and Minn in the comparator schematic
-xtail tail avss avdd avdd sg13_lv_pmos w=0.3u l=0.2u ng=1
+xtail tail avss avdd avdd sg13_lv_pmos w=0.24u l=0.2u ng=1
 vcm_ac cm_ac 0 {vcm}
 vin inp cm_ac dc 0 ac 1
 xinp dn inp tail tail sg13_lv_pmos w=32u l=0.5u ng=16

@@ -35,7 +35,7 @@ rsrc_n src_n inn 2k
 xctop_p inp avss cap_cmim w=30.4u l=30.4u
 xctop_n inn avss cap_cmim w=30.4u l=30.4u
 
-xcmp avdd avss clkc inp inn outp outn comparator
+xcmp avdd avss clkc inp inn outp outn comp_en comparator
 
 xbuf_p cmp_p outp dvdd avss sg13g2_buf_1
 xbuf_n cmp_n outn dvdd avss sg13g2_buf_1

@@ -25,11 +25,24 @@ rvinn vinn_source vinn 50
 .control
 set num_threads=1
 save dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 avdd vref v.xsupplies.vavdd#branch
+save xadc.xcore.clkc xadc.xcore.topn xadc.xcore.topp
 run
 let code = v(dout0)+2*v(dout1)+4*v(dout2)+8*v(dout3)+16*v(dout4)+32*v(dout5)+64*v(dout6)+128*v(dout7)+256*v(dout8)+512*v(dout9)
 let clock = 1/70e6
 let first = 59*clock
 echo codes_expected = 32
+
+* evaluate edges and the top-node difference for dynamic_post.py; wrdata writes every time point,
+* so the difference goes out in place of both nodes, about 9 MB for the record
+let top_difference = v(xadc.xcore.topn) - v(xadc.xcore.topp)
+set wr_singlescale
+set wr_vecnames
+wrdata dynamic_waveform.txt v(xadc.xcore.clkc) top_difference
+let record_start_ns = first * 1e9
+echo record_start_ns = $&record_start_ns
+let frame_ns = 14 * clock * 1e9
+echo frame_ns = $&frame_ns
+
 let when = first + 1*14*clock + 0.5*clock
 meas tran code0 find code at=$&when
 let when = first + 2*14*clock + 0.5*clock

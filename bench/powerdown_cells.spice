@@ -62,7 +62,7 @@ xdac avdd_dac avss vref vm vinp vinn vgp vgn topp topn s_top s_in_b tie
 + up_vss8 up_vss7 up_vss6 up_vss5 up_vss4 up_vss3 up_vss2 up_vss1 up_vss0
 + dn_vss8 dn_vss7 dn_vss6 dn_vss5 dn_vss4 dn_vss3 dn_vss2 dn_vss1 dn_vss0
 + split_dac
-xcmp avdd_cmp avss clkc topn topp cmpp cmpn comparator
+xcmp avdd_cmp avss clkc topn topp cmpp cmpn comp_en comparator
 xclk avdd_clk avss clk comp_en sample clkc s_top s_in clockgen
 xbias avdd_bias avss pd ibias bias
 xdiv vref_div avss pd vmr vm_divider

@@ -28,13 +28,16 @@ def values(text, names):
     return found
 
 
-# the real comparator, held in reset, in place of the deck's load estimate
+# the real comparator, held in reset, in place of the deck's load estimate; its tail is off,
+# because with the tail on in reset the pair's input capacitance follows the residue, which no
+# decision sees
 COMPARATOR = """xen comp_en digital_source vhigh={vdd} delay=0 width=1 period=2
 vclk clk 0 0
 vsample sample 0 0
+vtail_off tail_off 0 0
 xclockgen avdd avss clk comp_en sample clkc s_top_idle s_in_idle clockgen
 xw_clkc clkc avss cparasitic c=15f
-xcmp avdd avss clkc topn topp cmpp cmpn comparator
+xcmp avdd avss clkc topn topp cmpp cmpn tail_off comparator
 xcmp_buf cmp cmpp dvdd avss sg13g2_buf_1
 xcmpn_load cmpn_load cmpn dvdd avss sg13g2_buf_1
 """

@@ -25,7 +25,7 @@ xdac avdd avss vref vm vinp vinn vgp vgn topp topn s_top s_in_b tie
 + split_dac
 
 * comparator: topn on the positive input, so cmpp high means vinp above vinn
-xcmp avdd avss clkc topn topp cmpp cmpn comparator
+xcmp avdd avss clkc topn topp cmpp cmpn comp_en comparator
 xclk avdd avss clk comp_en sample clkc s_top s_in clockgen
 
 * mid level

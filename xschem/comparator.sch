@@ -13,6 +13,7 @@ C {ipin.sym} -300 -110 0 0 {name=p4 lab=inp}
 C {ipin.sym} -300 -80 0 0 {name=p5 lab=inn}
 C {opin.sym} -300 -50 0 0 {name=p6 lab=outp}
 C {opin.sym} -300 -20 0 0 {name=p7 lab=outn}
+C {ipin.sym} -300 10 0 0 {name=p8 lab=en}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=Mclkp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l1 lab=avdd}
 C {lab_pin.sym} 20 230 0 1 {name=l2 lab=clkb}
@@ -23,13 +24,13 @@ C {lab_pin.sym} 20 370 0 1 {name=l5 lab=clkb}
 C {lab_pin.sym} -20 400 0 0 {name=l6 lab=clkc}
 C {lab_pin.sym} 20 430 0 1 {name=l7 lab=avss}
 C {lab_pin.sym} 20 400 0 1 {name=l8 lab=avss}
-T {drives tail and both resets} -60 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=Mtail l=0.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives both resets} -60 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=Mtail l=0.2u w=0.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l9 lab=avdd}
 C {lab_pin.sym} 320 30 0 1 {name=l10 lab=tail}
-C {lab_pin.sym} 280 0 0 0 {name=l11 lab=clkb}
+C {lab_pin.sym} 280 0 0 0 {name=l11 lab=tailb}
 C {lab_pin.sym} 320 0 0 1 {name=l12 lab=avdd}
-T {weak: tail vsd 0.105 v at slow_cold with 0.54 v input} 360 -10 0 0 0.2 0.2 {}
+T {narrow: held on, it keeps 0.1 v of vsd at slow_cold with 0.45 v common mode} 360 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=Minp l=0.5u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 220 230 0 1 {name=l14 lab=dn}
@@ -147,3 +148,14 @@ C {lab_pin.sym} 1780 600 0 0 {name=l130 lab=outp}
 C {lab_pin.sym} 1820 630 0 1 {name=l131 lab=avss}
 C {lab_pin.sym} 1820 600 0 1 {name=l132 lab=avss}
 T {each output drives one buf_1} 1380 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 200 0 0 {name=Menp l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 170 0 1 {name=l140 lab=avdd}
+C {lab_pin.sym} -180 230 0 1 {name=l141 lab=tailb}
+C {lab_pin.sym} -220 200 0 0 {name=l142 lab=en}
+C {lab_pin.sym} -180 200 0 1 {name=l143 lab=avdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 400 0 0 {name=Menn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 370 0 1 {name=l144 lab=tailb}
+C {lab_pin.sym} -220 400 0 0 {name=l145 lab=en}
+C {lab_pin.sym} -180 430 0 1 {name=l146 lab=avss}
+C {lab_pin.sym} -180 400 0 1 {name=l147 lab=avss}
+T {tail held on through a conversion, reset halves too, so its recharge never kicks the top nodes at the evaluate edge; off while tracking and in power-down} -420 460 0 0 0.2 0.2 {}
