@@ -56,7 +56,7 @@ while pass < 2
     alterparam decisions = 48
     reset
   end
-  tran 0.5n 0.8u
+  tran 0.5n 0.8u 0 0.2n
 
   * a positive decision before the ramp voids the pass
   meas tran first_outp find v(outp) at=$&after_first
