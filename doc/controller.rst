@@ -155,7 +155,7 @@ is unknown except just after a rising edge on which the comparator evaluates.
 ``make logic-bench`` builds both in Icarus and runs them. It is the command of the bench named logic in
 signoff/sabsar.toml, which runs once with no corner.
 
-.. list-table:: Results, bench logic in the whole ``.ci/run`` of commit 7dfefde
+.. list-table:: Results, bench logic in the whole ``.ci/run`` of commit e69cceb
    :header-rows: 1
 
    * - row

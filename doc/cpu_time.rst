@@ -1,8 +1,8 @@
-Each figure is the time of one run in the whole ``.ci/run`` of commit 7dfefde on a fresh clone on this machine
-(8 cores, one thread an ngspice run), taken from the run folder's file times, and for the flow its own CPU time.
-The split array is simulated from its capacitance-only extraction. With eight runs or fewer at once the wall time
-of a run is close to its CPU time, but the whole-circuit runs shared the cores with the 30 offset and 30 DNL
-samples and with each other.
+Each figure is the time of one run in a whole ``.ci/run`` of commit e69cceb on a fresh clone on this machine
+(8 cores, one thread an ngspice run), with nothing else running, taken from the run folder's file times, and for
+the flow its own CPU time. The split array is simulated from its capacitance-only extraction. With eight runs or
+fewer at once the wall time of a run is close to its CPU time, but the whole-circuit runs shared the cores with
+the 30 offset and 30 DNL samples and with each other.
 
 .. list-table::
    :header-rows: 1
@@ -13,60 +13,60 @@ samples and with each other.
      - minutes together
    * - dynamic (whole circuit, 32 conversions after wake)
      - typical
-     - 20.9
-     - 20.9
+     - 21.0
+     - 21.0
    * - model (its own static conversion of eight levels after wake, and six block runs)
      - 3 corners
-     - 8.6 to 9.3
-     - 26.9
+     - 8.6 to 9.5
+     - 27.5
    * - static (whole circuit, 10 conversions after wake)
      - 3 corners
-     - 8.5 to 9.1
-     - 26.5
+     - 9.5 to 11.0
+     - 30.4
    * - wake (whole circuit, wake and two conversions)
      - 3 corners
-     - 5.4 to 5.6
-     - 16.5
+     - 6.1 to 6.4
+     - 18.9
    * - comparator_offset (comparator, two ramps)
      - 30 mismatch samples at typical
-     - 0.37 to 0.49
-     - 12.6
+     - 0.37 to 0.45
+     - 12.7
    * - dac_dnl (split_dac, dac_drive and bootstraps)
      - 30 mismatch samples at typical
-     - 0.19 to 0.25
-     - 6.6
+     - 0.21 to 0.30
+     - 7.3
    * - dac_settle (split_dac, dac_drive and bootstraps)
      - 3 corners, in each configuration
-     - 0.75 to 0.84
-     - 2.4 and 2.3
+     - 0.73 to 0.83
+     - 2.3 and 2.3
    * - powerdown (whole circuit, mostly idle)
      - 3 corners
-     - 2.3 to 3.0
-     - 8.0
+     - 2.7 to 3.6
+     - 9.6
    * - comparator_kickback (comparator, four conversions on released top nodes)
      - 3 corners
-     - 0.33 to 0.34
+     - 0.33 to 0.35
      - 1.0
    * - flow (the controller through OpenROAD, timed at two corners)
      - once
-     - 1.7 (2.2 core-minutes)
-     - 2.2
+     - 1.8 (2.3 core-minutes)
+     - 2.3
    * - comparator, decision_chain, vm_loop, bias_startup, powerdown_cells, logic, array_caps, split_dac's dac_dnl
      - 3 corners each, logic and the split_dac runs once
      - under 0.25
-     - 0.6
+     - 0.5
    * - faults (the planted bridge reruns the 30 DNL samples, the drain fault the kickback bench, the second sampler the flow)
      - 7 faults
-     - up to 1.1 (the flow 1.3 core-minutes)
-     - 15.3
+     - up to 1.0 (the flow 1.3 core-minutes)
+     - 15.1
 
-The whole ``.ci/run`` took 28 minutes of wall time, and its runs add up to about 144 core-minutes, within the 160
-core-minutes that it is meant to stay within, so that a 2-core machine finishes inside CI's 120 minutes. Its
-longest run, the dynamic record, took 20.9 minutes against the 35 that a single run may take. The remainder is the
-build, the extraction of the array, the measurement tests and the rule check, about 2 core-minutes. The run of
-commit dd13ad2 took 26 minutes and about 147 core-minutes counted the same way (its faults counted with their
-folders' own span, about 5 core-minutes more than their runs), and the run of commit 6b80898 32.5 minutes and
-140.8 core-minutes by the shell's ``time``.
+The whole ``.ci/run`` took 28 minutes of wall time, and its runs add up to about 153 core-minutes with the build,
+the extraction of the array, the measurement tests and the rule check, within the 160 core-minutes that it is
+meant to stay within, so that a 2-core machine finishes inside CI's 120 minutes. Its longest run, the dynamic
+record, took 21.0 minutes against the 35 that a single run may take. The first whole run of the same commit,
+whose figures the other pages give, shared the machine with a long record for its first 11 minutes and took 37
+minutes, its static runs 14.0 to 15.2 minutes, so contention and not the held tail made it slower. The run of
+commit 7dfefde took about 144 core-minutes and that of commit 6b80898 140.8 by the shell's ``time``.
 
 The static decks now cap their step at 0.1 ns. With the mirrored array of commit 375210f both the static bench
 and the model's static deck stopped at fast_hot with 'timestep too small' at 21 ns, and both ran through at
@@ -83,8 +83,9 @@ to 3.6 minutes to 4.3 to 4.9, so the cap and the reset cost the whole run nothin
 weight deck's three clocks of tracking and the kickback bench added about 1.5 core-minutes. The whole run took
 146.6 core-minutes then.
 
-Outside CI, ``make long-record`` (64 conversions at slow_cold) took 44.4 minutes on commit 375210f, on one core of
-a machine that ran whole CI runs beside it, and on commit 6b80898 the dynamic deck took 25.1 minutes at slow_cold
+Outside CI, ``make long-record`` (64 conversions at slow_cold) took 44.4 minutes on commit 375210f and 56 minutes
+on commit c790f8a, each on one core of a machine that ran whole CI runs beside it, ``make dynamic-corners`` on
+commit c790f8a about 30 minutes for its two runs side by side, and on commit 6b80898 the dynamic deck took 25.1 minutes at slow_cold
 and 28.7 at fast_hot. ``make rc-settle`` (the array extracted with its wiring resistance, three corners) took
 5.6 minutes of wall time on commit 375210f, its three settling runs side by side.
 

@@ -79,7 +79,8 @@ bench's first evaluation at -5 mV. Run D is ``signoff sim -j 3 bench/crossings.t
 repairs of the open cases of run C (a wider VM-gate pull-up on the MSB group and a 6 um top-node switch).
 Run E is ``signoff sim -j 6 bench/crossings.toml comparator comparator_kickback`` on commit 6b80898, where the
 comparator resets the drains of its input pair and its bench measures each 0.5 mV decision directly after a
-0.42 V decision of the other sign.
+0.42 V decision of the other sign. Run F is the same command on commit c790f8a, where the comparator's tail is
+held on through a conversion from comp_en and is 0.24 um wide.
 
 Results
 -------
@@ -132,21 +133,21 @@ Results
      - 1.431
      - avdd_high_dvdd_low
      - 1.416 to 1.431
-   * - comparator.resolve_ns (E)
+   * - comparator.resolve_ns (F)
      - at most 6 ns
-     - 6.07
+     - 5.14
      - slow_cold_vcm045
-     - 2.18 to 6.07 (4.19 in run C)
-   * - comparator.tail_vsd (E)
+     - 1.60 to 5.14 (6.07 in run E)
+   * - comparator.tail_vsd (F)
      - at least 0.1 V
-     - 0.094
+     - 0.1005
      - slow_cold_vcm045
-     - 0.094 to 0.489 (0.105 in run C)
-   * - comparator_kickback.kick_lsb (E)
+     - 0.1005 to 0.507 (0.094 in run E)
+   * - comparator_kickback.kick_lsb (F)
      - at most 0.2 LSB
-     - 0.0038
-     - fast_hot_vcm045
-     - 0.0011 to 0.0038
+     - 0.0022
+     - fast_hot_passives_wcs
+     - 0.0009 to 0.0022
    * - powerdown_cells.total_ua (B)
      - at most 2 uA
      - 0.533
@@ -170,25 +171,23 @@ Weight settling at fast_hot with 0.55 V input common mode
    3 ns. With a 6 um switch the figure is 0.159 LSB (run D), and the tracking error stays within 0.012 LSB at
    every crossing.
 
+Comparator at slow_cold with 0.45 V input common mode
+   With the drain reset and the slower history of the bench, the comparator took 6.07 ns against 6 ns there,
+   with 0.094 V of tail Vsd against 0.1 V (run E). The top nodes then sit at 0.54 V, where the PMOS pair has the
+   least overdrive. Three sizings were tried in copies, at this crossing: a 0.4 um tail gave 5.23 ns but
+   0.086 V, a 44 um pair gave 0.101 V but 7.11 ns, and a 44/0.7 um pair gave 0.098 V and decided the wrong way
+   once. The tail floated in each reset half, and its recharge slowed the decision. With the tail held on
+   through a conversion the 0.3 um tail gave 4.61 ns and 0.096 V at this crossing, so the fourth attempt
+   narrowed it to 0.24 um, which gives 5.14 ns and 0.1005 V here (run F) and 4.39 ns at slow_cold.
+
 Comparator at slow_hot
    In run B the first evaluation of the bench tipped the output latch the wrong way from its metastable start,
    so the positive resolve time was not measured. The bench now sets the latch with a -5 mV evaluation first,
    and the comparator resolves in 3.74 ns there (run C).
-
-Cases open
-----------
-
-Comparator at slow_cold with 0.45 V input common mode
-   With the drain reset and the slower history of the bench, the comparator takes 6.07 ns against 6 ns there,
-   with 0.094 V of tail Vsd against 0.1 V (run E). The top nodes then sit at 0.54 V, where the PMOS pair has the
-   least overdrive. Three sizings were tried in copies, at this crossing: a 0.4 um tail gives 5.23 ns but
-   0.086 V, a 44 um pair gives 0.101 V but 7.11 ns, and a 44/0.7 um pair gives 0.098 V and decides the wrong way
-   once. None meets both rows, so the case is listed in signoff/pending. Every locked corner meets both (5.31 ns
-   and 0.127 V at slow_cold, CI).
 
 The static runs of run A were made before the array was split and drawn, and were not repeated on the extracted
 array at the crossings, because each takes about 13 core-minutes. At the three locked corners the static bench
 runs on the extracted array in CI.
 
 Every bench above therefore holds over an input common mode of 0.45 to 0.55 V at slow_cold and fast_hot, and
-over 45% to 55% clock duty at slow_cold, except the comparator at slow_cold with 0.45 V.
+over 45% to 55% clock duty at slow_cold.

@@ -11,7 +11,7 @@ between frames and wakes to a valid first conversion in 0.82 us.
 
 Every figure below names its source: the transistor-level simulation with the drawn array from its
 capacitance-only extraction ("extracted array"), a block schematic ("schematic"), or the Python model of the
-converter ("model"). Figures without a named run come from the whole ``.ci/run`` of commit 7dfefde on a fresh clone.
+converter ("model"). Figures without a named run come from the whole ``.ci/run`` of commit e69cceb on a fresh clone.
 
 Pins
 ----
@@ -125,7 +125,7 @@ the bootstrap capacitors recharge. The cycle-level behaviour and the controller'
 corners with a 5% derate, and its worst clock-to-output delay is 1.29 ns at the slow corner
 (`Controller flow <flow.rst>`_). The transistor-level benches apply 1.3 ns from the clock edge to every controller
 output at every corner. Each decision must reach the controller before the falling edge that closes its latch:
-with the clock's high half at 45% of the period, the shortest allowed, 0.56 ns are left at slow_cold after a
+with the clock's high half at 45% of the period, the shortest allowed, 1.52 ns are left at slow_cold after a
 0.5 mV decision that follows a large one of the other sign (decision_chain bench, schematic).
 
 Power-down and wake
@@ -186,20 +186,20 @@ While converting DC levels back to back at 5 MS/s (the static bench, extracted a
      - DVDD (uA)
      - VREF (uA)
    * - typical
-     - 129.9
+     - 136.8
      - 1.0
      - 10.3
    * - slow_cold
-     - 85.3
+     - 88.5
      - 0.9
      - 10.1
    * - fast_hot
-     - 197.0
+     - 208.8
      - 1.3
      - 10.6
 
 The DVDD figure holds the interface buffers only, because the controller is co-simulated as logic. The routed
-controller has 260 cells (`Controller flow <flow.rst>`_). Analog power at typical is 0.156 mW (dynamic
+controller has 260 cells (`Controller flow <flow.rst>`_). Analog power at typical is 0.164 mW (dynamic
 bench, reference current excluded), against 0.6 mW.
 
 Static and dynamic performance
@@ -222,9 +222,9 @@ Static and dynamic performance
      - extracted array
    * - comparator, 0.5 mV resolved after 0.42 V of the other sign (ns)
      - 6
-     - 3.02
-     - 5.36
-     - 2.22
+     - 2.26
+     - 4.39
+     - 1.63
      - schematic
    * - DNL at every bridge carry, 30 mismatch samples (LSB)
      - 1
@@ -240,32 +240,33 @@ Static and dynamic performance
      - extracted array
    * - ENOB, 32 conversions of a 2.34 MHz tone at -0.5 dBFS (bit)
      - 9.2
-     - 9.59
+     - 10.08
      - not run
      - not run
      - extracted array, no device noise
    * - model ENOB, 2.4 MHz (bit)
      - 9.2 at slow_cold
+     - 9.71
      - 9.76
-     - 9.78
-     - 9.72
+     - 9.65
      - model
 
 The eight static levels return codes within 1 LSB of the ideal transfer at every corner, and the inputs of
 +-1.05 V give 1023 and 0. The transistor-level ENOB rests on 32 samples, whose quantisation alone moves the
 figure with the sampling phase: over 41 phases in 200 ns an ideal quantiser gives 9.78 to 10.22 bit
-(``make model-plots``). The record's 9.59 bit has every conversion within 0.74 LSB of the fitted sine, and the
-nominal model's ENOB on the same samples moves from 9.87 to 10.45 bit within 0.1 ns of sampling phase. The same record shows 3.3 LSB of VREF swing, which falls between the decision edges. At
+(``make model-plots``). Of the record's 320 decisions two went against a settled top-node residue above
+0.05 LSB, the larger 0.147 LSB. Outside CI the same record gives 10.11 bit at slow_cold with none and 9.92 bit
+at fast_hot with one, at 0.071 LSB (``make dynamic-corners``, commit c790f8a). The same record shows 3.3 LSB of VREF swing, which falls between the decision edges. At
 the edges VREF is within 0.037 LSB of the 256 LSB weight.
 
 The comparator resolves 0.5 mV directly after a decision of 0.42 V of the other sign, the largest decision that a
-near-zero one can follow in a conversion, because its tail falls in the reset half while a large input is still
-on the top nodes. It takes 5.36 ns at slow_cold, with the top nodes moving 1.6 ns after the falling edge as the
-controller's 1.3 ns and the drivers' break-before-make move them in the converter.
+near-zero one can follow in a conversion, in 4.39 ns at slow_cold, with the top nodes moving 1.6 ns after the
+falling edge as the controller's 1.3 ns and the drivers' break-before-make move them in the converter. Its tail
+is held on through a conversion from comp_en and is off while tracking and in power-down.
 
 Outside CI, ``make long-record`` converts 64 back-to-back samples of a -0.5 dBFS tone at 2.42 MHz at slow_cold
-(extracted array). With the circuit and deck of commit 375210f it gives 9.86 bit, with every conversion within
-0.60 LSB of the fitted sine, and the nominal model agrees with all 64 codes within 1 LSB. CI's 32-sample dynamic
+(extracted array). On commit c790f8a it gives 10.05 bit, with every conversion within 0.57 LSB of the fitted
+sine (9.86 bit on commit 375210f, before the comparator's tail was held on). CI's 32-sample dynamic
 deck, run outside CI on commit 6b80898 with the array drawn before, gives 10.13 bit at slow_cold and 9.21 bit at
 fast_hot.
 
@@ -290,14 +291,14 @@ at 2.4 MHz over 4096 samples at 5 MS/s, the worst of 30 fixed-seed mismatch draw
      - fast_hot
      - limit
    * - ENOB, worst of 30 draws (bit)
+     - 9.71
      - 9.76
-     - 9.78
-     - 9.72
+     - 9.65
      - 9.2 at slow_cold
    * - ENOB, median of 30 draws (bit)
-     - 9.89
-     - 9.89
-     - 9.84
+     - 9.82
+     - 9.87
+     - 9.75
      -
    * - largest DNL, worst draw (LSB)
      - 0.28
@@ -331,8 +332,8 @@ Comparator offset and noise
 ---------------------------
 
 The comparator is not trimmed. Over 30 fixed-seed mismatch samples at typical its offset is 0.22 mV on average
-with a sigma of 1.19 mV, from -2.79 mV to +2.56 mV (bench comparator_offset, schematic), which misses the 1 LSB
-stretch goal by 0.84 mV in two samples. The nominal circuit's offset, with the sampling pedestal, is within
+with a sigma of 1.09 mV, from -2.44 mV to +2.51 mV (bench comparator_offset, schematic), which misses the 1 LSB
+stretch goal by 0.56 mV in two samples. The nominal circuit's offset, with the sampling pedestal, is within
 0.03 LSB at every corner (model bench).
 
 .. list-table:: Noise estimates, referred to the differential input (model bench, from .noise)
@@ -343,16 +344,16 @@ stretch goal by 0.84 mV in two samples. The nominal circuit's offset, with the s
      - slow_cold
      - fast_hot
    * - comparator, input pair over one evaluation
+     - 0.250
      - 0.171
-     - 0.130
-     - 0.212
+     - 0.313
    * - sampling, kT/C of the top nodes
      - 0.090
      - 0.079
      - 0.105
 
-Both are estimates, because ngspice has no periodic noise analysis. Together they stay near 0.1 LSB rms. Between
-the release of the top nodes and each decision of a conversion the comparator leaves at most 0.004 LSB of charge
+Both are estimates, because ngspice has no periodic noise analysis. Together they stay within 0.17 LSB rms. Between
+the release of the top nodes and each decision of a conversion the comparator leaves at most 0.002 LSB of charge
 on them (bench comparator_kickback, every corner).
 
 Layout
@@ -385,9 +386,7 @@ Limitations
 - Noise figures are estimates from .noise, because ngspice has no periodic noise analysis and its devices are
   silent in a transient. The transistor-level ENOB carries no device noise.
 - The comparator offset is untrimmed.
-- At the slow_cold crossing with 0.45 V input common mode the comparator takes 6.07 ns to resolve 0.5 mV after a
-  large decision, against 6 ns (`Crossings <crossings.rst>`_).
-- The 32-conversion dynamic record gave 9.21 bit at fast_hot outside CI with the array drawn before (commit
-  6b80898), against 10.17 bit at typical then and 9.59 bit at typical now, and the cause has not been traced
+- A few decisions of a conversion still go against a settled residue of up to 0.15 LSB at typical, and a bench
+  of the evaluate edge reads 0.27 LSB of code-dependent top-node difference whose cause has not been traced
   (`Design failures <failures.rst>`_).
 - The controller's own DVDD current is not simulated.

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading it against the sp
 and hand calculation. Each finding below names a failing case, and the plan was changed as the fix column says.
 A second review of the plan added R2-1 and R2-2, the review of the first circuit added R3-1 to R3-6, and the
 review of the drawn array, the model and the controller added R4-1 to R4-13, from substitutions and solved
-extractions in copies of the design. The last column names the bench whose run covers the case, or says that none
+extractions in copies of the design, and the review of the comparator's drain reset added R5-1 to R5-4, from a
+traced record and a trial fix in a copy. The last column names the bench whose run covers the case, or says that none
 does yet.
 
 .. list-table::
@@ -206,7 +207,7 @@ does yet.
      - medium
      - A bench on the whole decision chain with the clock at 45% duty, from the macro's clock pin through the
        clock generator, the comparator resolving 0.5 mV after a large decision of the other sign and its buffer,
-       to cmp at the controller's pin. The constraints take its slow_cold arrival of 5.55 ns as 5.6 ns and let
+       to cmp at the controller's pin. The constraints take its slow_cold arrival of 4.59 ns as 4.6 ns and let
        the decision latches borrow up to 45% of the period less their setup.
      - decision_chain at every corner (figure chain_margin_ns, row decision_chain), flow (figures setup_slack_ns
        and decision_latch_margin_ns at both corners)
@@ -245,3 +246,43 @@ does yet.
      - The drain reset of R4-1. The comparator bench measures each 0.5 mV decision directly after a large
        decision of the other sign, and a 64-conversion record at slow_cold runs outside CI.
      - comparator at every corner (figures resolve_ns, drain_neg_mv and drain_pos_mv), and ``make long-record``
+   * - R5-1
+     - The comparator's tail floated in each reset half while the drain reset held dn and dp at avss, so the
+       pair discharged it. Its recharge at each evaluate edge pushed both top nodes up by about 10 mV through the
+       pair's gate capacitance, and the two sides, on bottom-plate legs that differ with the code, turned 0.2 to
+       0.6 mV of it into a difference inside the decision window: 12 of the 320 decisions of the dynamic record
+       at fast_hot went against the settled residue, up to 0.28 LSB.
+     - high
+     - The tail's gate is driven from comp_en through an inverter in the comparator, so the tail stays on for
+       the whole conversion, reset halves too, and is off while tracking and in power-down. The tail is 0.24 um
+       wide in place of 0.3 um, which keeps its headroom at the 0.45 V common mode.
+     - open: the bench comparator_edge (outside CI, no row yet) reads 0.27, 0.096 and 0.16 LSB at typical,
+       slow_cold and fast_hot with the tail held on, and 0.28, 0.10 and 0.16 LSB with it floating, against the
+       0.05 LSB it was written for, so neither the row nor the planted fault that floats the tail is added
+   * - R5-2
+     - The same floating tail had to be recharged before the pair integrated, so a 0.5 mV decision after a
+       large decision of the other sign took 5.31 ns at slow_cold and 6.07 ns at the slow_cold crossing with
+       0.45 V common mode.
+     - medium
+     - The fix of R5-1.
+     - comparator at every corner (figure resolve_ns), decision_chain, and run F of the crossings record
+   * - R5-3
+     - A 32-conversion ENOB moves by tenths of a bit with single codes, so it cannot judge a comparator change.
+     - medium
+     - The dynamic record compares each decision with the settled top-node residue 0.15 ns before its
+       evaluate edge and prints the decisions taken against a residue above 0.05 LSB and the largest residue
+       decided wrongly. The same record at slow_cold and fast_hot runs outside CI.
+     - dynamic at typical (figures decisions_against_residue and largest_wrong_residue_lsb, printed in CI) and
+       ``make dynamic-corners``; open: the typical record still takes two decisions against residues of
+       up to 0.147 LSB (the whole ``.ci/run`` of commit e69cceb), so the row that allows 0.1 LSB is not added
+       yet; slow_cold and fast_hot take none above 0.1 LSB (commit c790f8a)
+   * - R5-4
+     - With the tail on in reset the pair conducts there, and its input capacitance follows the residue, so a
+       bench that reads the top nodes in reset with a residue on them sees a shift that no decision sees.
+     - low
+     - The kickback bench reads each decision's top-node difference with the plates back at their released
+       level, so with no residue, in the 0.5 ns before the evaluate edge. The model's weight deck holds the
+       comparator in reset with its tail off, since with the tail on the weights stepped there moved by 1.1
+       to 1.4 LSB from those of the capacitances (a model run outside CI at typical and fast_hot), and with it
+       off they agree as before.
+     - comparator_kickback at every corner, model (figures agreement_lsb and weight_check_lsb)

@@ -167,7 +167,8 @@ Comparator memory in a long record at slow_cold
    conversion within 0.82 LSB of the fitted sine, and the nominal model with that array's weights 9.73 bit on the
    same samples, so the rest of the error came from the array's nominal carry error. With the array mirrored and
    its bridges solved the record gives 9.86 bit, every conversion within 0.60 LSB (circuit and deck of commit
-   375210f).
+   375210f), and with the comparator's tail held on 10.05 bit, every conversion within 0.57 LSB (commit
+   c790f8a).
 
 Whole-circuit runs stopped after the drain reset
    With the drain reset, the static deck at slow_cold stopped at 1.589 us with 'timestep too small' and a
@@ -190,7 +191,8 @@ Comparator decision slower after a large decision
    outside CI), against 6 ns allowed and 5 ns aimed at, and 5.36 ns since the bench moves the top nodes 1.6 ns
    after the falling edge, as the controller's 1.3 ns and the drivers do (commit 7dfefde). A tail
    precharge would conduct through the pair into the reset drains in every reset half and in power-down, so
-   none is fitted, and the bench keeps the slower case.
+   none was fitted, and the bench keeps the slower case. The tail is now held on through a conversion and off
+   in power-down, which gives 4.39 ns (the floating tail below).
 
 Comparator offset spread wider after the drain reset
    Over the 30 mismatch samples at typical the offset went from a sigma of 1.10 mV (-1.94 to +1.96 mV, run of commit
@@ -199,13 +201,14 @@ Comparator offset spread wider after the drain reset
    -2.74 to +2.56 mV), so their own mismatch is not the cause. The cause has not been traced, and the offset stays
    untrimmed and reported.
 
-Comparator slow at the slow_cold 0.45 V crossing (open)
+Comparator slow at the slow_cold 0.45 V crossing
    With the drain reset and a bench history of 0.42 V decisions, the comparator at ss, 1.08 V, -20 C with 0.45 V
    input common mode takes 6.07 ns with 0.094 V of tail Vsd, against 6 ns and 0.1 V (crossings, run E). A wider
-   tail buys speed with headroom and a wider pair the reverse, and none of the three sizings tried meets both. The
-   case is listed as open.
+   tail buys speed with headroom and a wider pair the reverse, and none of the three sizings tried met both. The
+   fourth attempt, with the tail held on through a conversion and narrowed to 0.24 um, gives 5.14 ns and
+   0.1005 V there (crossings, run F on commit c790f8a).
 
-Dynamic record below the model at fast_hot (open)
+Dynamic record below the model at fast_hot
    CI's 32-conversion dynamic deck, run outside CI at fast_hot on commit 6b80898, gives 9.21 bit against 10.13 bit
    at slow_cold and 10.17 bit at typical. On commit f50b643, before the drain reset, it gave 9.56 bit there. 13 of
    the 32 codes differ by 1 LSB from the nominal model's codes of the same samples, in a pattern that changes
@@ -214,8 +217,11 @@ Dynamic record below the model at fast_hot (open)
    ``.ci/run`` of commit dd13ad2), every conversion within 0.56 LSB of the fitted sine, and 9.59 bit, every
    conversion within 0.74 LSB, once the controller's outputs come 1.3 ns after the clock edge in place of 1 ns
    (commit 7dfefde). The nominal model agrees with 25 of the 32 codes at the sampling instant that fits best, and
-   its ENOB on the same samples moves from 9.87 to 10.45 bit within 0.1 ns of that instant. The cause has not
-   been traced.
+   its ENOB on the same samples moves from 9.87 to 10.45 bit within 0.1 ns of that instant. Most of the
+   wrong decisions came from the floating comparator tail (below). With the tail held on the record gives
+   10.08 bit at typical with two decisions against residues above 0.05 LSB, the larger 0.147 LSB (the whole
+   ``.ci/run`` of commit e69cceb), and 10.11 bit at slow_cold with none and 9.92 bit at fast_hot with one at
+   0.071 LSB (``make dynamic-corners`` on commit c790f8a). The decisions left at typical have not been traced.
 
 Carries of the drawn array off without mismatch
    The drawn array of commit e281d2b gives nominal carry errors of up to 0.33 LSB in the weights solved on its
@@ -245,3 +251,20 @@ Own checks that passed on bad input
    read a figure with a pattern that crossed line ends, so an empty figure took the next line's name as its
    value, and a record short of a level or a code passed. The rule check now exits non-zero on any violation and
    on a rule deck it cannot read, and every deck prints the length of its record, which the scripts check.
+
+Comparator tail floating in each reset half
+   The tail's gate was on the clock, so the tail floated in each reset half while the drain reset held the
+   pair's drains at avss, and the pair discharged it. Each evaluate edge then recharged it before the pair could
+   integrate: a 0.5 mV decision after a 0.42 V decision of the other sign took 5.36 ns at slow_cold and 6.07 ns at
+   the slow_cold crossing with 0.45 V common mode, with 0.094 V of tail Vsd there. The tail's gate is now
+   driven from comp_en through an inverter inside the comparator (a new pin), so the tail stays on for the whole
+   conversion and is off while tracking and in power-down, and the tail is 0.24 um wide in place of 0.3 um.
+   The comparator bench gives 4.39 ns at slow_cold and the crossing 5.14 ns with 0.1005 V of Vsd (run F of the
+   crossings record). With the tail on in reset the pair conducts there, so the model's weight deck holds the
+   comparator with its tail off: with it on, the weights stepped in reset moved 1.1 to 1.4 LSB from those of the
+   capacitances. A bench of the evaluate edge with the array's own legs in the most unequal state
+   (comparator_edge, outside CI) still reads 0.27 LSB of code-dependent top-node difference at typical from
+   0.15 ns before the edge to the end of the pair's integration, against 0.28 LSB with the tail floating. The
+   common push on the top nodes fell from 25.5 to 7.9 mV, and neutralising the rest with 10 fF from each top
+   node to clkb (a trial in a copy) took it to 0.4 mV but left the difference at 0.29 LSB, and an ideal AVDD or
+   VREF changed nothing. The cause of the difference has not been traced.

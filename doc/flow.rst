@@ -75,8 +75,8 @@ clock edge at the clk pin and follow the analog core.
      - reason
    * - cmp
      - rising
-     - 5.6 ns, 0
-     - the comparator evaluates on the rising edge, and its decision reaches the pin 5.55 ns later at slow_cold
+     - 4.6 ns, 0
+     - the comparator evaluates on the rising edge, and its decision reaches the pin 4.59 ns later at slow_cold
        (decision_chain bench); the decision latches may borrow up to 45% of the period less their 0.32 ns
        setup, the shortest high half allowed
    * - up, dn, comp_en
@@ -122,8 +122,8 @@ for each decision (tests/test_flow_samplers.py).
 Results
 -------
 
-All figures come from the flow bench in the whole ``.ci/run`` of commit 7dfefde, on the routed layout with
-parasitics from the flow's extraction at nominal RC. The flow took 1.7 minutes of wall time and 2.2 core-minutes.
+All figures come from the flow bench in the whole ``.ci/run`` of commit e69cceb, on the routed layout with
+parasitics from the flow's extraction at nominal RC. The flow took 2.1 minutes of wall time and 2.5 core-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -145,10 +145,10 @@ parasitics from the flow's extraction at nominal RC. The flow took 1.7 minutes o
      - 1
    * - borrow left at the decision latches, slow and fast corner (decision_latch_margin_ns)
      -
-     - 0.668 ns and 0.575 ns
+     - 1.668 ns and 1.575 ns
    * - setup slack, fast corner
      -
-     - 0.575 ns
+     - 1.102 ns
    * - hold slack, slow corner
      -
      - 0.296 ns

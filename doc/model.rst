@@ -105,7 +105,7 @@ charge is trapped at the sampling instant. The X1 and X2 switches reach T throug
 Results
 -------
 
-The figures come from the model bench at each corner in the whole ``.ci/run`` of commit 7dfefde. The plots
+The figures come from the model bench at each corner in the whole ``.ci/run`` of commit e69cceb. The plots
 come from ``make model-plots``, which reads the parameters that a model run leaves in
 ``build/signoff/.../spec/model/CORNER/model.json``, and were drawn from the same run. Noise figures are estimates referred to the
 differential input, and the offset is that of the nominal circuit, untrimmed.
@@ -118,13 +118,13 @@ differential input, and the offset is that of the nominal circuit, untrimmed.
      - slow_cold
      - fast_hot
    * - ENOB, 2.401 MHz at -0.5 dBFS, worst of 30 draws (bit)
+     - 9.71
      - 9.76
-     - 9.78
-     - 9.72
+     - 9.65
    * - ENOB, median of 30 draws (bit)
-     - 9.89
-     - 9.89
-     - 9.84
+     - 9.82
+     - 9.87
+     - 9.75
    * - largest DNL, worst draw (LSB)
      - 0.28
      - 0.29
@@ -134,9 +134,9 @@ differential input, and the offset is that of the nominal circuit, untrimmed.
      - 0.32
      - 0.35
    * - comparator noise estimate (mV rms)
+     - 0.250
      - 0.171
-     - 0.130
-     - 0.212
+     - 0.313
    * - sampling noise estimate (mV rms)
      - 0.090
      - 0.079
@@ -154,8 +154,9 @@ differential input, and the offset is that of the nominal circuit, untrimmed.
      - 1
      - 1
 
-The comparator noise is lowest at slow_cold because its integration time is longest there (4.6 ns against 2.6 ns
-at typical and 1.9 ns at fast_hot). With the bridges solved on the extraction the nominal array puts at most
+The comparator noise is lowest at slow_cold because its integration time is longest there (2.8 ns against 1.3 ns
+at typical and 0.9 ns at fast_hot). With the tail held on before the evaluate edge the pair integrates faster
+than with a tail that had first to recharge (4.6, 2.6 and 1.9 ns), so the noise estimate is higher. With the bridges solved on the extraction the nominal array puts at most
 0.036 LSB into a carry, so the largest DNL of a draw comes from its unit mismatch.
 
 .. image:: model_linearity.png
@@ -172,7 +173,7 @@ extracted array (``model/static_levels.spice``, the static bench's stimulus with
 scale). The nominal model, without noise or mismatch, converts the same levels, and ``model.agreement_lsb`` is the
 largest difference between the two codes.
 
-The codes below come from the model bench at each corner in the whole ``.ci/run`` of commit 7dfefde, with the
+The codes below come from the model bench at each corner in the whole ``.ci/run`` of commit e69cceb, with the
 extracted array and every other block as a schematic.
 
 .. list-table::
@@ -192,7 +193,7 @@ extracted array and every other block as a schematic.
      - 169
      - 169 / 169
      - 169 / 169
-     - 168 / 169
+     - 169 / 169
    * - -0.40179
      - 306
      - 306 / 306
@@ -217,7 +218,7 @@ extracted array and every other block as a schematic.
      - 854
      - 854 / 854
      - 854 / 854
-     - 855 / 854
+     - 854 / 854
    * - 0.93750
      - 992
      - 991 / 991
@@ -226,8 +227,7 @@ extracted array and every other block as a schematic.
 
 The codes agree exactly at typical and within 1 LSB at slow_cold and fast_hot, so the 1 LSB limit is met at every
 corner. At slow_cold the two that differ are -0.9375 V and +0.9375 V, which lie exactly on code transitions,
-where a difference of 1 LSB carries no information. At fast_hot the same two differ, and the codes at -0.66964 V
-and +0.66964 V.
+where a difference of 1 LSB carries no information, and at fast_hot the same two differ.
 
 Before the comparator reset the drains of its input pair, the codes were up to 2 LSB apart at slow_cold and
 fast_hot (the whole ``.ci/run`` of commit 39c45f5), with 0.1 to 0.3% more gain in the transistor transfer. Three
@@ -242,14 +242,17 @@ capacitance are released from VM by copies of the top-node switch after a previo
 of either sign, and the bench then steps them through their bottom plates for eight decisions of falling size
 and alternating sign. Before each decision the plates return to their released level for 0.5 ns, so the
 top-node difference there holds only charge, and its change since the release is the kick. In the whole
-``.ci/run`` of commit 7dfefde the largest kick is 0.0024 LSB at typical, 0.0013 LSB at slow_cold and 0.0038 LSB at fast_hot, against the row's
+``.ci/run`` of commit e69cceb the largest kick is 0.0020 LSB at typical, 0.0013 LSB at slow_cold and 0.0018 LSB at fast_hot, against the row's
 0.2 LSB, so the model carries no kickback term. With the drain reset left out (the planted fault
-no_drain_reset, run in a copy outside CI) it is 0.64 to 1.01 LSB over the corners.
+no_drain_reset, in the same CI run) it is 1.15 to 1.30 LSB over the corners.
 
 The weight deck tracks for three clocks, as the converter does. At 13 ns the top nodes were 2.8 mV short of
 settled at slow_cold and the stepped MSB read 257.5 LSB against 255.9 LSB. In the whole ``.ci/run`` of commit
-7dfefde the weights stepped on the extracted array after sampling +0.6 V agree with those from the capacitances
+e69cceb the weights stepped on the extracted array after sampling +0.6 V agree with those from the capacitances
 within 0.039 LSB at typical, 0.054 LSB at slow_cold and 0.038 LSB at fast_hot (``model.weight_check_lsb``).
+The deck holds the comparator in reset with its tail off. With the tail on, as in a conversion, the pair
+conducts in reset and its input capacitance follows the residue, which moved the stepped weights by 1.1 to
+1.4 LSB though no decision sees it (model runs outside CI at typical and fast_hot).
 
 The stepped weights still depend on where the top nodes sit. In the run of commit 39c45f5 the MSB's top step
 after sampling -0.6 V was 1.7% smaller than after +0.6 V (0.4111 V against 0.4184 V at typical, logs dac_plus and
@@ -291,4 +294,4 @@ Planted fault
 
 The fault ``tests/faults/short_bridge1.patch`` draws B1 of both sides 1 um short, about 16 fF below its size. The
 bridge carry DNL row catches it with 5.08 to 5.39 LSB over its 30 samples, against 0.04 to 0.24 LSB on the
-committed array (the whole ``.ci/run`` of commit 7dfefde). The fault run does not run the model bench.
+committed array (the whole ``.ci/run`` of commit e69cceb). The fault run does not run the model bench.
