@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
 from measure import BITS, LSB, MeasureError, main, named  # noqa: E402
-from sine_enob import record_codes, record_enob  # noqa: E402
+from sine_enob import enob, record_codes  # noqa: E402
 
 WAVEFORM = "dynamic_waveform.txt"
 COLUMNS = ["time", "v(xadc.xcore.clkc)", "top_difference"]
@@ -77,8 +77,7 @@ def conversion_edges(edges, start, frame, count):
     return np.sort(edges[recorded]).reshape(count, BITS)
 
 
-def decision_figures(text, waveform):
-    codes = record_codes(text)
+def decision_figures(text, codes, waveform):
     timing = named(text, ["record_start_ns", "frame_ns", "avdd_mean"])
     time, clkc, difference = read_waveform(waveform)
 
@@ -108,7 +107,8 @@ def decision_figures(text, waveform):
 
 
 def dynamic_figures(text, waveform):
-    return {**record_enob(text), **decision_figures(text, waveform)}
+    codes = record_codes(text)
+    return {**enob(codes), **decision_figures(text, codes, waveform)}
 
 
 def run_figures(text):
