@@ -1,10 +1,15 @@
-* comparator evaluate edge with the array's legs in the most unequal state of a conversion
+* comparator trip point at its first decision after the top switch opens, with the array's legs in the
+* most unequal state of a conversion: every p plate at vref and every n plate at vss (pattern 1), or the
+* reverse (pattern -1). the evaluate edge raises the top nodes' common mode while the pair decides, and
+* the two sides' plates follow through legs of different kinds (pmos to vref, nmos to vss), so the
+* difference that the pair integrates moves with the code. the residue at which the decision flips,
+* searched for each pattern, gives that code-dependent shift as input lsb
 .include fixture.spice
 
 .param period=14.2857n
 .param tfirst=2n
 .param pattern=1
-.param residue=0.25
+.param residue=0
 
 * top-node lsb: 0.83 v of top difference a volt of input, times the 2 v / 1024 input lsb
 .param lsb_top={0.83*2/1024}
@@ -68,78 +73,94 @@ xcmp avdd avss clkc topn topp cmpp cmpn comp_en comparator
 xbuf_p cmp_p cmpp dvdd avss sg13g2_buf_1
 xbuf_n cmp_n cmpn dvdd avss sg13g2_buf_1
 
-* residue of alternating sign, a fraction of an lsb, through 2 ff on each top node; each step
-* lands early in a reset half so that the legs settle before the next edge
+* the residue, as input lsb, through 2 ff on each top node, lands 1.5 ns after the release
 .param step={residue*lsb_top/2*(1.464p+2f)/2f}
-.param late={period/2+0.3n}
-vresidue residue_source 0 pwl(0 0
-+ {release+1.5n} 0 {release+1.6n} {-step}
-+ {release+period+late} {-step} {release+period+late+100p} {step}
-+ {release+2*period+late} {step} {release+2*period+late+100p} {-step}
-+ {release+3*period+late} {-step} {release+3*period+late+100p} {step})
+vresidue residue_source 0 pwl(0 0 {release+1.5n} 0 {release+1.6n} {step})
 eresidue residue_n 0 residue_source 0 -1
 cresidue_p topp residue_source 2f
 cresidue_n topn residue_n 2f
 
-* each window ends where the drains dn and dp reach half the supply, the end of the pair's
-* integration; the outputs cross later, in the regeneration, whose own kickback of several mV
-* comes after the decision is taken
+* the first evaluate edge is edge 2, one period after the release; the decision is read from the latch's
+* inner nodes sn and sp 0.3 ns before the reset half, where even a decision near balance has diverged
+.param edge_expected={tfirst+2*period}
+.param read={tfirst+2*period+period/2-0.3n}
+.csparam edge_expected={edge_expected}
+.csparam read={read}
+
+* a successive-approximation search, 7 runs a pattern: steps 0.2, 0.1 ... 0.003125 lsb reach +-0.4 lsb
+* and close on the trip to 0.003 lsb; a positive residue makes topn the lower input, so sn wins
 .control
 set num_threads=1
-save topp topn clkc xcmp.dn xcmp.dp
-let kick_worst = 0
-let push_worst = 0
+save clkc xcmp.dn xcmp.dp xcmp.sn xcmp.sp
 let failures = 0
+let trip_p = 0
+let trip_n = 0
 
 foreach sign 1 -1
   alterparam pattern = $sign
-  reset
-  tran 0.1n 81n
-  let difference = v(topn) - v(topp)
-  let common = (v(topn) + v(topp))/2
-  let drains = (v(xcmp.dn) + v(xcmp.dp))/2
-
-  let edge_number = 2
-  while edge_number <= 5
-    let edge_expected = tfirst + edge_number*period
+  let residue_now = 0
+  let step_now = 0.2
+  let above = 1
+  let below = -1
+  let seen_above = 0
+  let seen_below = 0
+  let run = 0
+  while run < 7
+    alterparam residue = $&residue_now
+    reset
+    tran 0.1n $&read
+    let drains = (v(xcmp.dn) + v(xcmp.dp))/2
+    let latch = v(xcmp.sn) - v(xcmp.sp)
     let from = edge_expected - 1e-9
     let edge = 0
     meas tran edge when v(clkc)=$&half rise=1 td=$&from
     let decided = 0
     meas tran decided when drains=$&half rise=1 td=$&edge
-    if abs(edge - edge_expected) > 1e-9 | decided <= edge | decided > edge + period/2
+    let at_read = read - 1e-12
+    meas tran latch_read find latch at=$&at_read
+    if abs(edge - edge_expected) > 1e-9 | decided <= edge | abs(latch_read) < 0.01
       let failures = failures + 1
-    else
-      let before = edge - 0.15e-9
-      meas tran difference_before find difference at=$&before
-      meas tran difference_decided find difference at=$&decided
-      meas tran common_before find common at=$&before
-      meas tran common_decided find common at=$&decided
-      let kick = difference_decided - difference_before
-      let push = common_decided - common_before
-      let kick_uv = kick*1e6
-      let push_mv = push*1e3
-      let window_ps = (decided - edge)*1e12
-      echo pattern $sign edge $&edge_number: $&kick_uv uV, push $&push_mv mV, window $&window_ps ps
-      if abs(kick) > kick_worst
-        let kick_worst = abs(kick)
-      end
-      if abs(push) > push_worst
-        let push_worst = abs(push)
-      end
     end
-    let edge_number = edge_number + 1
+    echo pattern $sign residue $&residue_now LSB: latch $&latch_read V
+    if latch_read > 0
+      if residue_now < above
+        let above = residue_now
+      end
+      let seen_above = 1
+      let residue_now = residue_now - step_now
+    else
+      if residue_now > below
+        let below = residue_now
+      end
+      let seen_below = 1
+      let residue_now = residue_now + step_now
+    end
+    let step_now = step_now/2
+    let run = run + 1
+  end
+  * a search that saw one side only ends at its reach, and the row fails on the missing figure
+  if seen_above = 0 | seen_below = 0
+    let failures = failures + 1
+    echo pattern $sign: trip beyond the searched +-0.4 LSB
+  end
+  let trip = (above + below)/2
+  echo pattern $sign trip $&trip LSB
+  if $sign > 0
+    let trip_p = trip
+  else
+    let trip_n = trip
   end
 end
 
-* a missed edge or decision leaves the figures out, so the row fails
+* the code-dependent part is half the difference of the two patterns' trips; their mean is the bench's
+* own asymmetry, which a mirror-symmetric bench holds at zero
 if failures = 0
-  let edge_kick_lsb = kick_worst/lsb_top
-  let edge_push_mv = push_worst*1e3
+  let edge_kick_lsb = abs(trip_p - trip_n)/2
+  let edge_common_lsb = (trip_p + trip_n)/2
   echo edge_kick_lsb = $&edge_kick_lsb
-  echo edge_push_mv = $&edge_push_mv
+  echo edge_common_lsb = $&edge_common_lsb
 else
-  echo missed edges or decisions: $&failures
+  echo missed edges, unresolved decisions or open searches: $&failures
 end
 quit
 .endc

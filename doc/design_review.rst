@@ -255,10 +255,13 @@ does yet.
      - high
      - The tail's gate is driven from comp_en through an inverter in the comparator, so the tail stays on for
        the whole conversion, reset halves too, and is off while tracking and in power-down. The tail is 0.24 um
-       wide in place of 0.3 um, which keeps its headroom at the 0.45 V common mode.
-     - open: the bench comparator_edge (outside CI, no row yet) reads 0.27, 0.096 and 0.16 LSB at typical,
-       slow_cold and fast_hot with the tail held on, and 0.28, 0.10 and 0.16 LSB with it floating, against the
-       0.05 LSB it was written for, so neither the row nor the planted fault that floats the tail is added
+       wide in place of 0.3 um, which keeps its headroom at the 0.45 V common mode. Two 6.3 fF MIM capacitors
+       from the inputs to clkb neutralise the rise of the top nodes' common mode while the pair integrates.
+     - comparator_edge at every corner (row comparator_edge_kick, 0.05 LSB) and its fault floating_tail. The
+       held tail alone left 0.233 LSB of trip shift at typical, since the top nodes' common mode still rose
+       while the pair decided and the sides' legs differ with the code (design failures); two 6.3 fF capacitors
+       from the inputs to clkb take that rise back, and the bench gives 0.0125, 0.022 and 0.022 LSB at typical,
+       slow_cold and fast_hot (``signoff sim`` on the schematic, outside CI)
    * - R5-2
      - The same floating tail had to be recharged before the pair integrated, so a 0.5 mV decision after a
        large decision of the other sign took 5.31 ns at slow_cold and 6.07 ns at the slow_cold crossing with
@@ -272,10 +275,10 @@ does yet.
      - The dynamic record compares each decision with the settled top-node residue 0.15 ns before its
        evaluate edge and prints the decisions taken against a residue above 0.05 LSB and the largest residue
        decided wrongly. The same record at slow_cold and fast_hot runs outside CI.
-     - dynamic at typical (figures decisions_against_residue and largest_wrong_residue_lsb, printed in CI) and
-       ``make dynamic-corners``; open: the typical record still takes two decisions against residues of
-       up to 0.147 LSB (the whole ``.ci/run`` of commit e69cceb), so the row that allows 0.1 LSB is not added
-       yet; slow_cold and fast_hot take none above 0.1 LSB (commit c790f8a)
+     - dynamic at typical (row decisions_against_residue, 0.1 LSB, on figure largest_wrong_residue_lsb) and
+       ``make dynamic-corners``: with the neutralising capacitors of R5-1, no decision against a residue above
+       0.05 LSB at typical and slow_cold, and two at fast_hot below 0.03 LSB (``signoff sim`` on the schematic,
+       outside CI)
    * - R5-4
      - With the tail on in reset the pair conducts there, and its input capacitance follows the residue, so a
        bench that reads the top nodes in reset with a residue on them sees a shift that no decision sees.

@@ -262,9 +262,28 @@ Comparator tail floating in each reset half
    The comparator bench gives 4.39 ns at slow_cold and the crossing 5.14 ns with 0.1005 V of Vsd (run F of the
    crossings record). With the tail on in reset the pair conducts there, so the model's weight deck holds the
    comparator with its tail off: with it on, the weights stepped in reset moved 1.1 to 1.4 LSB from those of the
-   capacitances. A bench of the evaluate edge with the array's own legs in the most unequal state
-   (comparator_edge, outside CI) still reads 0.27 LSB of code-dependent top-node difference at typical from
-   0.15 ns before the edge to the end of the pair's integration, against 0.28 LSB with the tail floating. The
-   common push on the top nodes fell from 25.5 to 7.9 mV, and neutralising the rest with 10 fF from each top
-   node to clkb (a trial in a copy) took it to 0.4 mV but left the difference at 0.29 LSB, and an ideal AVDD or
-   VREF changed nothing. The cause of the difference has not been traced.
+   capacitances.
+
+Top nodes' common mode rising while the pair decides
+   With the tail held on, the array's legs still moved the difference that the pair integrates with the code.
+   The drains' rise at each evaluate edge pushes both top nodes up by about 8 mV through the pair's gate-drain
+   capacitance over the 1 ns of the integration. While they rise, each bottom plate carries the rise's current
+   through its leg and stands above its rail by the leg's time constant times the slope: 3.0 mV on bit 8's p
+   plate through its PMOS leg to VREF against 2.6 mV on its n plate through its NMOS leg to VSS, in a trace in a
+   copy. The sides' legs differ with the code, so the plates' difference reaches the top nodes as a difference
+   whose sign follows the code. A bench that read the top-node difference at the end of the pair's integration
+   (comparator_edge, outside CI) saw 0.27 LSB at typical but could not tell this from the residue's own growth,
+   and neutralising only the push's end value with 10 fF to clkb left it there. The bench now searches the
+   residue at which the first decision after the release flips, with every p plate at VREF and every n plate at
+   VSS or the reverse: 0.233 LSB at typical, in a copy. In the old reading, PMOS legs 1.5 times wider turned 0.27
+   LSB into 0.12 LSB of the other sign and NMOS legs 1.5 times wider raised it to 0.60 LSB, so the legs, not the
+   supplies, carry it. Two 6.3 fF MIM
+   capacitors from the inputs to clkb now take back at the evaluate edge the charge that the drains' rise puts on,
+   so the top nodes' common mode ends the integration where it began: the trip shifts by 0.0125, 0.022 and 0.022
+   LSB at typical, slow_cold and fast_hot (row comparator_edge_kick, limit 0.05 LSB), against 0.33 and 0.20 LSB
+   and a search that ran out at slow_cold with the tail on the clock (fault floating_tail). Matching the legs
+   instead would need the array redrawn and held only at typical: PMOS legs 1.3 times wider gave 0.02 LSB there
+   but -0.056 and -0.059 LSB at the other corners. With the capacitors, the dynamic record at typical reads 10.45
+   bit with no decision against its settled residue, slow_cold 10.11 bit with none, and fast_hot 9.89 bit with
+   two, the larger 0.028 LSB (``signoff sim`` of the dynamic bench on the schematic at each corner, outside
+   CI, on the design of the commit that added the capacitors).

@@ -159,3 +159,10 @@ C {lab_pin.sym} -220 400 0 0 {name=l145 lab=en}
 C {lab_pin.sym} -180 430 0 1 {name=l146 lab=avss}
 C {lab_pin.sym} -180 400 0 1 {name=l147 lab=avss}
 T {tail held on through a conversion, reset halves too, so its recharge never kicks the top nodes at the evaluate edge; off while tracking and in power-down} -420 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 200 0 0 {name=Cneutp model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 170 0 1 {name=l148 lab=inp}
+C {lab_pin.sym} 2200 230 0 1 {name=l149 lab=clkb}
+C {sg13g2_pr/cap_cmim.sym} 2400 200 0 0 {name=Cneutn model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 170 0 1 {name=l150 lab=inn}
+C {lab_pin.sym} 2400 230 0 1 {name=l151 lab=clkb}
+T {6.3 fF each: clkb's fall at the evaluate edge takes back the charge that the drains' rise puts on the top nodes through the pair, so the legs' unequal plates see no common-mode ramp while the pair decides; sized at the trip-point bench over the three corners} 2180 260 0 0 0.2 0.2 {}
