@@ -16,7 +16,8 @@ evinn vinn_source 0 vol='vcm-level/2'
 rvinp vinp_source vinp 50
 rvinn vinn_source vinn 50
 
-.tran 0.5n 4u 0 2n
+* a 2 ns step cap stopped at fast_hot with 'timestep too small' 0.4 ns after the first clock fall
+.tran 0.5n 4u 0 1n
 
 .control
 set num_threads=1
