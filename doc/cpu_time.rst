@@ -1,8 +1,8 @@
-Each figure is the time of one run in a whole ``.ci/run`` of commit e69cceb on a fresh clone on this machine
-(8 cores, one thread an ngspice run), with nothing else running, taken from the run folder's file times, and for
-the flow its own CPU time. The split array is simulated from its capacitance-only extraction. With eight runs or
-fewer at once the wall time of a run is close to its CPU time, but the whole-circuit runs shared the cores with
-the 30 offset and 30 DNL samples and with each other.
+Each figure is the wall time of one run in the whole ``.ci/run`` of commit ad5d61e on a fresh clone on this
+machine (8 cores, one thread an ngspice run), taken from the run folder's file times, and for the flow its own
+CPU time. The split array is simulated from its capacitance-only extraction. The run shared the machine with a
+long record on one core and with layout work of other blocks, so the wall time of a run exceeds its CPU time,
+most where several whole-circuit runs overlapped. The shell's ``time`` gives the CPU time of the whole run.
 
 .. list-table::
    :header-rows: 1
@@ -13,60 +13,65 @@ the 30 offset and 30 DNL samples and with each other.
      - minutes together
    * - dynamic (whole circuit, 32 conversions after wake)
      - typical
-     - 21.0
-     - 21.0
+     - 20.9
+     - 20.9
    * - model (its own static conversion of eight levels after wake, and six block runs)
      - 3 corners
-     - 8.6 to 9.5
-     - 27.5
+     - 8.7 to 9.5
+     - 26.9
    * - static (whole circuit, 10 conversions after wake)
      - 3 corners
-     - 9.5 to 11.0
-     - 30.4
+     - 9.1 to 9.6
+     - 27.9
    * - wake (whole circuit, wake and two conversions)
      - 3 corners
-     - 6.1 to 6.4
-     - 18.9
+     - 5.7 to 6.0
+     - 17.7
    * - comparator_offset (comparator, two ramps)
      - 30 mismatch samples at typical
-     - 0.37 to 0.45
-     - 12.7
+     - 0.37 to 0.50
+     - 12.3
    * - dac_dnl (split_dac, dac_drive and bootstraps)
      - 30 mismatch samples at typical
      - 0.21 to 0.30
      - 7.3
    * - dac_settle (split_dac, dac_drive and bootstraps)
      - 3 corners, in each configuration
-     - 0.73 to 0.83
-     - 2.3 and 2.3
+     - 0.75 to 0.81
+     - 2.4 and 2.3
    * - powerdown (whole circuit, mostly idle)
      - 3 corners
-     - 2.7 to 3.6
+     - 2.7 to 3.8
      - 9.6
+   * - comparator_edge (comparator on the array, 14 single decisions)
+     - 3 corners
+     - 0.38 to 0.40
+     - 1.2
    * - comparator_kickback (comparator, four conversions on released top nodes)
      - 3 corners
-     - 0.33 to 0.35
+     - 0.31 to 0.35
      - 1.0
    * - flow (the controller through OpenROAD, timed at two corners)
      - once
-     - 1.8 (2.3 core-minutes)
-     - 2.3
+     - 2.0 (1.9 core-minutes)
+     - 2.0
    * - comparator, decision_chain, vm_loop, bias_startup, powerdown_cells, logic, array_caps, split_dac's dac_dnl
      - 3 corners each, logic and the split_dac runs once
      - under 0.25
      - 0.5
-   * - faults (the planted bridge reruns the 30 DNL samples, the drain fault the kickback bench, the second sampler the flow)
-     - 7 faults
-     - up to 1.0 (the flow 1.3 core-minutes)
-     - 15.1
+   * - faults (the planted bridge reruns the 30 DNL samples, the drain fault the kickback bench, the floating tail the edge bench, the second sampler the flow)
+     - 8 faults
+     - up to 1.0
+     - 16.4
 
-The whole ``.ci/run`` took 28 minutes of wall time, and its runs add up to about 153 core-minutes with the build,
-the extraction of the array, the measurement tests and the rule check, within the 160 core-minutes that it is
-meant to stay within, so that a 2-core machine finishes inside CI's 120 minutes. Its longest run, the dynamic
-record, took 21.0 minutes against the 35 that a single run may take. The first whole run of the same commit,
-whose figures the other pages give, shared the machine with a long record for its first 11 minutes and took 37
-minutes, its static runs 14.0 to 15.2 minutes, so contention and not the held tail made it slower. The run of
-commit 7dfefde took about 144 core-minutes and that of commit 6b80898 140.8 by the shell's ``time``.
+The whole ``.ci/run`` took 27.9 minutes of wall time and, by the shell's ``time``, 115.0 minutes of user and
+1.3 of system CPU time, within the 160 core-minutes that it is meant to stay within, so that a 2-core machine
+finishes inside CI's 120 minutes. The run folders' wall times add up to 148.5 minutes. Its longest run, the
+dynamic record, took 20.9 minutes against the 35 that a single run may take. The power-down deck caps its step
+at 1 ns: at 2 ns it stopped at fast_hot with 'timestep too small' once the comparator carried its neutralising
+capacitors, and alone on the machine its three corners took 36 s of CPU each at 1 ns (``signoff sim``).
+The whole run of commit e69cceb, alone on the machine, took 28 minutes and about 153 core-minutes by the run
+folders, and that of commit 7dfefde about 144 core-minutes by the shell's ``time``.
 
 The static decks now cap their step at 0.1 ns. With the mirrored array of commit 375210f both the static bench
 and the model's static deck stopped at fast_hot with 'timestep too small' at 21 ns, and both ran through at
@@ -83,8 +88,8 @@ to 3.6 minutes to 4.3 to 4.9, so the cap and the reset cost the whole run nothin
 weight deck's three clocks of tracking and the kickback bench added about 1.5 core-minutes. The whole run took
 146.6 core-minutes then.
 
-Outside CI, ``make long-record`` (64 conversions at slow_cold) took 44.4 minutes on commit 375210f and 56 minutes
-on commit c790f8a, each on one core of a machine that ran whole CI runs beside it, ``make dynamic-corners`` on
+Outside CI, ``make long-record`` (64 conversions at slow_cold) took 44.4 minutes on commit 375210f, 56 minutes
+on commit c790f8a and 43.3 minutes on the design of commit 62fd560, each on one core of a machine that ran whole CI runs beside it, ``make dynamic-corners`` on
 commit c790f8a about 30 minutes for its two runs side by side, and on commit 6b80898 the dynamic deck took 25.1 minutes at slow_cold
 and 28.7 at fast_hot. ``make rc-settle`` (the array extracted with its wiring resistance, three corners) took
 5.6 minutes of wall time on commit 375210f, its three settling runs side by side.

@@ -80,7 +80,9 @@ repairs of the open cases of run C (a wider VM-gate pull-up on the MSB group and
 Run E is ``signoff sim -j 6 bench/crossings.toml comparator comparator_kickback`` on commit 6b80898, where the
 comparator resets the drains of its input pair and its bench measures each 0.5 mV decision directly after a
 0.42 V decision of the other sign. Run F is the same command on commit c790f8a, where the comparator's tail is
-held on through a conversion from comp_en and is 0.24 um wide.
+held on through a conversion from comp_en and is 0.24 um wide. Run G is ``signoff sim bench/crossings.toml
+comparator --corner slow_cold_vcm045`` on the design of commit 62fd560, where two 6.3 fF capacitors from the
+comparator's inputs to its inverted clock neutralise the top nodes' common-mode rise; no other crossing was rerun.
 
 Results
 -------
@@ -137,12 +139,12 @@ Results
      - at most 6 ns
      - 5.14
      - slow_cold_vcm045
-     - 1.60 to 5.14 (6.07 in run E)
+     - 1.60 to 5.14 (6.07 in run E, 5.09 at slow_cold_vcm045 in run G)
    * - comparator.tail_vsd (F)
      - at least 0.1 V
      - 0.1005
      - slow_cold_vcm045
-     - 0.1005 to 0.507 (0.094 in run E)
+     - 0.1005 to 0.507 (0.094 in run E, 0.1023 at slow_cold_vcm045 in run G)
    * - comparator_kickback.kick_lsb (F)
      - at most 0.2 LSB
      - 0.0022
@@ -178,7 +180,8 @@ Comparator at slow_cold with 0.45 V input common mode
    0.086 V, a 44 um pair gave 0.101 V but 7.11 ns, and a 44/0.7 um pair gave 0.098 V and decided the wrong way
    once. The tail floated in each reset half, and its recharge slowed the decision. With the tail held on
    through a conversion the 0.3 um tail gave 4.61 ns and 0.096 V at this crossing, so the fourth attempt
-   narrowed it to 0.24 um, which gives 5.14 ns and 0.1005 V here (run F) and 4.39 ns at slow_cold.
+   narrowed it to 0.24 um, which gives 5.14 ns and 0.1005 V here (run F) and 4.39 ns at slow_cold. With the
+   neutralising capacitors it gives 5.09 ns and 0.1023 V here (run G).
 
 Comparator at slow_hot
    In run B the first evaluation of the bench tipped the output latch the wrong way from its metastable start,

@@ -11,7 +11,7 @@ between frames and wakes to a valid first conversion in 0.82 us.
 
 Every figure below names its source: the transistor-level simulation with the drawn array from its
 capacitance-only extraction ("extracted array"), a block schematic ("schematic"), or the Python model of the
-converter ("model"). Figures without a named run come from the whole ``.ci/run`` of commit e69cceb on a fresh clone.
+converter ("model"). Figures without a named run come from the whole ``.ci/run`` of commit ad5d61e on a fresh clone.
 
 Pins
 ----
@@ -125,7 +125,7 @@ the bootstrap capacitors recharge. The cycle-level behaviour and the controller'
 corners with a 5% derate, and its worst clock-to-output delay is 1.29 ns at the slow corner
 (`Controller flow <flow.rst>`_). The transistor-level benches apply 1.3 ns from the clock edge to every controller
 output at every corner. Each decision must reach the controller before the falling edge that closes its latch:
-with the clock's high half at 45% of the period, the shortest allowed, 1.52 ns are left at slow_cold after a
+with the clock's high half at 45% of the period, the shortest allowed, 1.54 ns are left at slow_cold after a
 0.5 mV decision that follows a large one of the other sign (decision_chain bench, schematic).
 
 Power-down and wake
@@ -222,9 +222,9 @@ Static and dynamic performance
      - extracted array
    * - comparator, 0.5 mV resolved after 0.42 V of the other sign (ns)
      - 6
-     - 2.26
-     - 4.39
-     - 1.63
+     - 2.27
+     - 4.38
+     - 1.64
      - schematic
    * - DNL at every bridge carry, 30 mismatch samples (LSB)
      - 1
@@ -234,13 +234,13 @@ Static and dynamic performance
      - extracted array
    * - analog power at 5 MS/s (mW)
      - 0.6
-     - 0.156
+     - 0.165
      - not run
      - not run
      - extracted array
    * - ENOB, 32 conversions of a 2.34 MHz tone at -0.5 dBFS (bit)
      - 9.2
-     - 10.08
+     - 10.45
      - not run
      - not run
      - extracted array, no device noise
@@ -254,19 +254,25 @@ Static and dynamic performance
 The eight static levels return codes within 1 LSB of the ideal transfer at every corner, and the inputs of
 +-1.05 V give 1023 and 0. The transistor-level ENOB rests on 32 samples, whose quantisation alone moves the
 figure with the sampling phase: over 41 phases in 200 ns an ideal quantiser gives 9.78 to 10.22 bit
-(``make model-plots``). Of the record's 320 decisions two went against a settled top-node residue above
-0.05 LSB, the larger 0.147 LSB. Outside CI the same record gives 10.11 bit at slow_cold with none and 9.92 bit
-at fast_hot with one, at 0.071 LSB (``make dynamic-corners``, commit c790f8a). The same record shows 3.3 LSB of VREF swing, which falls between the decision edges. At
-the edges VREF is within 0.037 LSB of the 256 LSB weight.
+(``make model-plots``). None of the record's 320 decisions went against a settled top-node residue above
+0.05 LSB. Outside CI the same record on the design of commit 62fd560 gives 10.11 bit at slow_cold with none and
+9.89 bit at fast_hot with two, the larger at 0.028 LSB (``make dynamic-corners``, schematic). The same record
+shows 3.3 LSB of VREF swing, which falls between the decision edges. At the edges VREF is within 0.044 LSB of
+the 256 LSB weight.
 
 The comparator resolves 0.5 mV directly after a decision of 0.42 V of the other sign, the largest decision that a
-near-zero one can follow in a conversion, in 4.39 ns at slow_cold, with the top nodes moving 1.6 ns after the
+near-zero one can follow in a conversion, in 4.38 ns at slow_cold, with the top nodes moving 1.6 ns after the
 falling edge as the controller's 1.3 ns and the drivers' break-before-make move them in the converter. Its tail
-is held on through a conversion from comp_en and is off while tracking and in power-down.
+is held on through a conversion from comp_en and is off while tracking and in power-down. Two 6.3 fF capacitors
+from its inputs to its inverted clock take back the rise of the top nodes' common mode while the pair integrates,
+which the bottom plates would otherwise turn into a difference that follows the code. With every p plate at VREF
+and every n plate at VSS, or the reverse, the trip point of the first decision moves by 0.0125 LSB at typical and
+0.022 LSB at slow_cold and fast_hot (bench comparator_edge, schematic).
 
 Outside CI, ``make long-record`` converts 64 back-to-back samples of a -0.5 dBFS tone at 2.42 MHz at slow_cold
-(extracted array). On commit c790f8a it gives 10.05 bit, with every conversion within 0.57 LSB of the fitted
-sine (9.86 bit on commit 375210f, before the comparator's tail was held on). CI's 32-sample dynamic
+(extracted array). On the design of commit 62fd560 it gives 9.99 bit, with every conversion within 0.63 LSB of
+the fitted sine (10.05 bit on commit c790f8a without the neutralising capacitors, 9.86 bit on commit 375210f
+with the comparator's tail on the clock). CI's 32-sample dynamic
 deck, run outside CI on commit 6b80898 with the array drawn before, gives 10.13 bit at slow_cold and 9.21 bit at
 fast_hot.
 
@@ -311,9 +317,9 @@ at 2.4 MHz over 4096 samples at 5 MS/s, the worst of 30 fixed-seed mismatch draw
      - 0.35
      -
    * - codes against the transistors at the eight static levels (LSB)
+     - 1
+     - 1
      - 0
-     - 1
-     - 1
      - 1
 
 .. image:: model_linearity.png
@@ -325,15 +331,15 @@ at 2.4 MHz over 4096 samples at 5 MS/s, the worst of 30 fixed-seed mismatch draw
 .. image:: model_enob_frequency.png
    :alt: model ENOB against input frequency at each corner, worst mismatch draw
 
-The model's codes agree with the transistor codes at the eight static levels exactly at typical and within 1 LSB
-at slow_cold and fast_hot, as the specification asks.
+The model's codes agree with the transistor codes at the eight static levels exactly at fast_hot and within 1 LSB
+at typical and slow_cold, as the specification asks.
 
 Comparator offset and noise
 ---------------------------
 
-The comparator is not trimmed. Over 30 fixed-seed mismatch samples at typical its offset is 0.22 mV on average
-with a sigma of 1.09 mV, from -2.44 mV to +2.51 mV (bench comparator_offset, schematic), which misses the 1 LSB
-stretch goal by 0.56 mV in two samples. The nominal circuit's offset, with the sampling pedestal, is within
+The comparator is not trimmed. Over 30 fixed-seed mismatch samples at typical its offset is 0.23 mV on average
+with a sigma of 1.14 mV, from -2.59 mV to +2.56 mV (bench comparator_offset, schematic), which misses the 1 LSB
+stretch goal by 0.64 mV in three samples. The nominal circuit's offset, with the sampling pedestal, is within
 0.03 LSB at every corner (model bench).
 
 .. list-table:: Noise estimates, referred to the differential input (model bench, from .noise)
@@ -386,7 +392,4 @@ Limitations
 - Noise figures are estimates from .noise, because ngspice has no periodic noise analysis and its devices are
   silent in a transient. The transistor-level ENOB carries no device noise.
 - The comparator offset is untrimmed.
-- A few decisions of a conversion still go against a settled residue of up to 0.15 LSB at typical, and a bench
-  of the evaluate edge reads 0.27 LSB of code-dependent top-node difference whose cause has not been traced
-  (`Design failures <failures.rst>`_).
 - The controller's own DVDD current is not simulated.

@@ -36,7 +36,7 @@ array_caps).
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` of commit e69cceb on a fresh clone with an empty HOME, which
+Every figure below comes from one whole `.ci/run` of commit ad5d61e on a fresh clone with an empty HOME, which
 runs `signoff run` on signoff/sabsar.toml and signoff/split_dac.toml at typical (tt, 1.2 V, 27 C), slow_cold
 (ss, 1.08 V, -20 C, passives wcs) and fast_hot (ff, 1.32 V, 85 C, passives bcs). The split array is simulated from
 its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads. The
@@ -44,36 +44,38 @@ transistor simulations carry no device noise, and the whole-circuit decks run at
 the step capped at 0.2 ns, 0.1 ns in the static decks (the block benches at 1e-4; [CPU time](doc/cpu_time.rst) compares the two). The margin
 column gives each row's smallest margin over its corners. The [datasheet](doc/datasheet.rst) holds these figures
 for a designer who integrates the macro, and [every row at every corner](doc/datasheet_tables.rst) with its
-source. sabsar ends SIGNOFF PASS with 34 of 34 items and its five planted faults caught. split_dac ends SIGNOFF
+source. sabsar ends SIGNOFF PASS with 36 of 36 items and its six planted faults caught. split_dac ends SIGNOFF
 OPEN on its own rule check alone (see below), with its two planted faults caught.
 
 | row | figure | limit | typical | slow_cold | fast_hot | margin |
 |---|---|---|---|---|---|---|
 | static codes, eight levels (extracted array) | static.max_error_lsb | <= 3 LSB | 1 | 1 | 1 | 2 LSB |
-| ENOB, 2.34 MHz at -0.5 dBFS, 32 samples | dynamic.enob_bits | >= 9.2 bit | 10.08 | not run | not run | 0.88 bit |
-| analog power at 5 MS/s | dynamic.analog_power_mw | <= 0.6 mW | 0.164 | not run | not run | 0.436 mW |
-| comparator, 0.5 mV after 0.42 V of the other sign | comparator.resolve_ns | <= 6 ns | 2.26 | 4.39 | 1.63 | 1.61 ns |
+| ENOB, 2.34 MHz at -0.5 dBFS, 32 samples | dynamic.enob_bits | >= 9.2 bit | 10.45 | not run | not run | 1.25 bit |
+| analog power at 5 MS/s | dynamic.analog_power_mw | <= 0.6 mW | 0.165 | not run | not run | 0.435 mW |
+| comparator, 0.5 mV after 0.42 V of the other sign | comparator.resolve_ns | <= 6 ns | 2.27 | 4.38 | 1.64 | 1.62 ns |
 | bridge carry DNL, 30 mismatch samples (extracted array) | dac_dnl.max_carry_dnl_lsb | <= 1 LSB | 0.239 | not run | not run | 0.761 LSB |
 | first conversion after power-down | wake.first_conversion_us | <= 2 us | 0.82 | 0.82 | 0.82 | 1.18 us |
-| VM at the first sampling instant | wake.vm_error_lsb | <= 0.5 LSB | 0.0005 | 0.0001 | 0.0012 | 0.499 LSB |
-| first code after wake | wake.first_code_error_lsb | <= 3 LSB | 1 | 0 | 0 | 2 LSB |
+| VM at the first sampling instant | wake.vm_error_lsb | <= 0.5 LSB | 0.0005 | 0 | 0.0012 | 0.499 LSB |
+| first code after wake | wake.first_code_error_lsb | <= 3 LSB | 0 | 0 | 0 | 3 LSB |
 | AVDD current in power-down | powerdown.iavdd_ua | <= 2 uA | 0.027 | 0.0025 | 0.535 | 1.47 uA |
 | VM buffer phase margin | vm_loop.phase_margin_deg | >= 60 deg | 73.6 | 74.8 | 71.6 | 11.6 deg |
 | bias start-up | bias_startup.start_us | <= 0.5 us | 0.044 | 0.050 | 0.039 | 0.45 us |
 | model ENOB, 2.40 MHz at -0.5 dBFS, worst of 30 draws (model) | model.enob_bits | >= 9.2 bit at slow_cold | 9.71 | 9.76 | 9.65 | 0.56 bit |
-| model codes against transistor codes, eight levels | model.agreement_lsb | <= 1 LSB | 0 | 1 | 1 | 0 LSB |
+| model codes against transistor codes, eight levels | model.agreement_lsb | <= 1 LSB | 1 | 1 | 0 | 0 LSB |
 | controller bench failures, conversions, unknown outputs | logic.* | 0, >= 256, 0 | 0, 744, 0 | | | |
 | routed controller, setup and hold slack, violations | flow.* | >= 0, >= 0, 0 | 0.358 ns, 0.125 ns, 0 | | | |
 | samplers of cmp per decision, routed controller | flow.cmp_samplers_per_decision | <= 1 | 1 | | | |
-| decision chain at 45% duty, time left before the falling edge | decision_chain.chain_margin_ns | >= 0 ns | 3.73 | 1.52 | 4.40 | 1.52 ns |
+| decision chain at 45% duty, time left before the falling edge | decision_chain.chain_margin_ns | >= 0 ns | 3.72 | 1.54 | 4.39 | 1.54 ns |
+| comparator trip shift between the two most unequal leg states | comparator_edge.edge_kick_lsb | <= 0.05 LSB | 0.0125 | 0.022 | 0.022 | 0.028 LSB |
+| largest residue decided against its sign, dynamic record | dynamic.largest_wrong_residue_lsb | <= 0.1 LSB | 0 | not run | not run | 0.1 LSB |
 
 The dynamic record runs at typical only, as its locked row sets, and signoff draws the 30 mismatch samples of the
-carry DNL at typical. The 32-sample record gives 10.08 bit. It compares each of its 320 decisions with the
-settled top-node residue 0.15 ns before the decision's evaluate edge: two went against residues above
-0.05 LSB, the larger 0.147 LSB, so the row that would allow 0.1 LSB is not added yet. Outside CI, `make
-dynamic-corners` on commit c790f8a gives 10.11 bit at slow_cold with no decision against its residue and 9.92
-bit at fast_hot with one, at 0.071 LSB (9.21 bit on commit 6b80898, where a traced copy of the design review found 12 decisions against the settled
-residue). An ideal
+carry DNL at typical. The 32-sample record gives 10.45 bit. It compares each of its 320 decisions with the
+settled top-node residue 0.15 ns before the decision's evaluate edge, and none went against a residue above
+0.05 LSB. Outside CI, the same record on the design of commit 62fd560 (`make dynamic-corners`, schematic) gives
+10.11 bit at slow_cold with no decision against its residue and 9.89 bit at fast_hot with two, the larger at
+0.028 LSB (9.21 bit on commit 6b80898, where a traced copy of the design review found 12 decisions against the
+settled residue). An ideal
 quantiser gives 9.78 to 10.22 bit over 41 phases in 200 ns (`make model-plots`). The model's 4096 samples give
 9.71 bit at typical with noise and mismatch, against 9.60 bit with the array drawn before and 9.76 bit with the
 tail on the clock, since the comparator's noise estimate rose from 0.17 to 0.25 mV with its shorter integration.
@@ -84,37 +86,42 @@ and the transistor transfer up to 2 LSB of difference from the model. Its tail i
 from comp_en, reset halves included, and is off while tracking and in power-down. A tail on the clock floated in
 each reset half, and its recharge at each evaluate edge pushed the top nodes while the comparator decided and
 slowed the decision after a large one. The comparator bench measures each 0.5 mV decision directly after a 0.42 V
-decision of the other sign: 4.39 ns at slow_cold, against 5.36 ns with the tail on the clock (run of commit
+decision of the other sign: 4.38 ns at slow_cold, against 5.36 ns with the tail on the clock (run of commit
 7dfefde). The kickback bench releases two top nodes from VM as the top-node switch does and measures the charge
-that the comparator leaves on them up to each of eight decisions: at most 0.002 LSB, against 0.2 LSB, and 1.15 to
-1.30 LSB with the drain reset left out (the planted fault no_drain_reset). A bench of the evaluate edge with the
-array's legs in the most unequal state (comparator_edge, outside CI) still reads 0.27 LSB of code-dependent
-top-node difference at typical at the end of the pair's integration, with the tail held on or not, and its cause
-has not been traced ([design failures](doc/failures.rst)).
+that the comparator leaves on them up to each of eight decisions: at most 0.002 LSB, against 0.2 LSB, and 1.14 to
+1.29 LSB with the drain reset left out (the planted fault no_drain_reset). The evaluate edge still raised the top nodes' common mode
+by about 8 mV while the pair integrated, and the bottom plates followed it through legs that differ with the code
+(PMOS legs to VREF on one side, NMOS legs to VSS on the other), so the difference that the pair saw moved with the
+code. Two 6.3 fF capacitors from the inputs to clkb take that rise back at the evaluate edge. The evaluate-edge
+bench searches the residue at which the first decision after the release flips, with every p plate at VREF and
+every n plate at VSS or the reverse: the two trips lie 0.0125 to 0.022 LSB apart from zero over the corners,
+against 0.233 LSB at typical without the capacitors (a copy) and 0.33 LSB with the tail on the clock (the planted
+fault floating_tail) ([design failures](doc/failures.rst)).
 
-The same run holds the project's own rows, all met: comparator tail Vsd at least 0.135 V and VM buffer tail Vsd
+The same run holds the project's own rows, all met: comparator tail Vsd at least 0.137 V and VM buffer tail Vsd
 at least 0.158 V, DAC weight settling within 0.089 LSB in 5.5 ns (slow_cold) and tracking within 0.010 LSB, X1 and
 X2 between 0.063 and 0.924 V, input switch Vgs at least 0.963 of the supply, bootstrap stress 1.416 V at
-fast_hot, codes 1023 and 0 at +-1.05 V, VREF at every decision edge within 0.037 LSB of the 256 LSB weight,
-comparator kickback within 0.002 LSB, 0.041 uA of VREF current and 0.535 uA summed over the cells in power-down, as before the tail was held on.
+fast_hot, codes 1023 and 0 at +-1.05 V, VREF at every decision edge within 0.044 LSB of the 256 LSB weight,
+comparator kickback within 0.002 LSB, 0.041 uA of VREF current and 0.535 uA summed over the cells in power-down.
 The array's own configuration passes DRC and LVS, holds the weight settling on the extracted array, finds the
 drawn bridges within 0.015 fF (B1) and 0.027 fF (B2) of the sizes that the extraction asks for, puts at most
 0.036 LSB into a carry without mismatch and 0.028 LSB into the mid-scale carry stepped on transistors at
-typical, finds the two sides' weights and couplings equal, and catches its two planted layout faults. The seven
+typical, finds the two sides' weights and couplings equal, and catches its two planted layout faults. The eight
 planted faults (an open unit in the drawing, n-side switches copied and not mirrored, B1 drawn 1 um short, the
 VM buffer's Miller capacitor a tenth of its size, the controller's first decision a cycle early, UP and DN
-registered from CMP beside the decision latch, and the comparator without its drain reset) are each caught by
+registered from CMP beside the decision latch, the comparator without its drain reset, and its tail back on the clock) are each caught by
 their row. The own rule check of the drawn array
 (`make rules`) runs in CI in place of its signoff row, which signoff voids, finds no violation, and fails on any.
 
 The model is fitted at each corner from block runs of that corner and converts the eight static levels on
-transistors itself. Its codes agree with the transistors' exactly at typical and within 1 LSB at slow_cold and
-fast_hot, with the model's equations unchanged ([converter model](doc/model.rst)). The 9.5 bit stretch goal is
+transistors itself. Its codes agree with the transistors' exactly at fast_hot and within 1 LSB at typical and
+slow_cold, with the model's equations unchanged ([converter model](doc/model.rst)). The 9.5 bit stretch goal is
 met at slow_cold.
 
 Outside CI, `make long-record` converts 64 back-to-back samples of a -0.5 dBFS tone at 2.42 MHz at slow_cold with
-the extracted array. Its run on commit c790f8a, with the comparator's tail held on, gives 10.05 bit with every
-conversion within 0.57 LSB of the fitted sine, against 9.8 bit aimed at, 9.86 bit on commit 375210f with the
+the extracted array. Its run on the design of commit 62fd560, with the neutralising capacitors, gives 9.99 bit
+with every conversion within 0.63 LSB of the fitted sine, against 9.8 bit aimed at, 10.05 bit on commit c790f8a
+with the tail held on and no capacitors, 9.86 bit on commit 375210f with the
 tail on the clock and 9.74 bit with the array drawn before. Before the drain reset such a record gave 8.76 bit
 with two conversions 3 LSB off (a run of the design review, in a copy). The same dynamic deck as CI's, run
 outside CI on commit 6b80898, gives 10.13 bit at slow_cold and 9.21 bit at fast_hot, where 13 of the 32 codes
@@ -126,24 +133,23 @@ together (flow figure cmp_samplers_per_decision, 1). The co-simulated controller
 the clock edge at every corner, the worst clock-to-output delay of the routed controller at the slow Liberty corner
 rounded up (1.29 ns, [controller flow](doc/flow.rst)). The decision chain, from the clock pin through the clock
 generator and the comparator resolving 0.5 mV after a large decision of the other sign to CMP at the controller's
-pin, leaves 1.52 ns before the falling edge less the latch's setup at slow_cold with the clock at 45% duty
+pin, leaves 1.54 ns before the falling edge less the latch's setup at slow_cold with the clock at 45% duty
 (decision_chain bench, schematic), and the constraints take its arrival of 4.59 ns as 4.6 ns. `make convert`
 printed its first code 87 s after it started and its third after 92 s in a run of three levels on the code of
 commit 7dfefde, outside CI, against 8.5 to 9.1 minutes for the static deck's ten levels in the whole run of that
 commit.
 The flow's own `make lvs` fails as installed and was not run, so the routed controller has no LVS of its own.
 
-The comparator's untrimmed offset over the 30 mismatch samples at typical is 0.22 mV on average with a sigma of
-1.09 mV, from -2.44 to +2.51 mV (comparator_offset, schematic), against 1.19 mV and -2.79 to +2.56 mV with the
-tail on the clock (run of commit 7dfefde). The 1 LSB stretch row is missed by 0.56 mV in two samples.
+The comparator's untrimmed offset over the 30 mismatch samples at typical is 0.23 mV on average with a sigma of
+1.14 mV, from -2.59 to +2.56 mV (comparator_offset, schematic), against 1.09 mV and -2.44 to +2.51 mV without the
+neutralising capacitors (run of commit e69cceb). The 1 LSB stretch row is missed by 0.64 mV in three samples.
 
 The run also prints figures that no row holds: a peak of 0.45 to 0.90 mA from the 50 ohm input source when the
 array leaves tracking (powerdown bench, from the bootstrap's turn-off, which is open), and 3.3 LSB of VREF swing
-over the dynamic record at typical, which falls between decisions. A second whole run of the same commit, alone on the
-machine, took 28 minutes of wall time and about 153 core-minutes, its longest run (the dynamic record)
-21.0 minutes ([CPU time](doc/cpu_time.rst)). The crossings
+over the dynamic record at typical, which falls between decisions. The whole run took 27.9 minutes of wall time and 116 core-minutes
+by the shell's time, its longest run (the dynamic record) 20.9 minutes ([CPU time](doc/cpu_time.rst)). The crossings
 outside the three corners are recorded in [doc/crossings.rst](doc/crossings.rst), where every block bench now meets its
-rows, the comparator at the slow_cold 0.45 V crossing too (run F).
+rows, the comparator at the slow_cold 0.45 V crossing too (run G, 5.09 ns with the neutralising capacitors).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then the open items stand in
 [signoff/pending](signoff/pending), which CI prints.
