@@ -27,14 +27,14 @@ $(TYPED:%=xschem/%.sch): xschem/%.sch: xschem/leaf_cells.py
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/split_dac.gds
+layout: build/layout/split_dac.gds build/layout/clockgen.gds build/layout/bootstrap.gds build/layout/comparator.gds
 
 build/layout/split_dac_sizes.tcl: xschem/split_dac.py
 	@mkdir -p build/layout
 	python3 xschem/split_dac.py sizes > $@
 
 # magic writes the generated device cells beside the top cell, so it runs in build/layout
-build/layout/split_dac.gds: layout/split_dac.tcl build/layout/split_dac_sizes.tcl
+build/layout/split_dac.gds: layout/split_dac.tcl layout/shapes.tcl build/layout/split_dac_sizes.tcl
 	rm -f build/layout/*.mag
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/split_dac.tcl split_dac.gds > magic.log 2>&1
 	test -s $@
@@ -69,9 +69,27 @@ convert: all
 	python3 bench/convert.py --corner $(CORNER) $(LEVELS)
 
 SPLIT_DAC_GDS := build/layout/split_dac.gds
+LABELLED_BLOCKS := bootstrap clockgen comparator
 
 rules:
 	python3 layout/rules.py $(SPLIT_DAC_GDS)
+
+# each drawn block in its own folder, where magic writes its generated device cells
+build/layout/clockgen.gds: layout/clockgen.tcl layout/shapes.tcl
+	@mkdir -p build/layout/clockgen
+	cd build/layout/clockgen && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/clockgen.tcl ../clockgen.gds > magic.log 2>&1
+	test -s $@
+
+# the comparator's script reads its sizes and nets from the schematic's netlist
+build/layout/comparator.gds: layout/comparator.tcl layout/shapes.tcl build/xschem/comparator.spice
+	@mkdir -p build/layout/comparator
+	cd build/layout/comparator && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/comparator.tcl ../comparator.gds > magic.log 2>&1
+	test -s $@
+
+build/layout/bootstrap.gds: layout/bootstrap.tcl layout/shapes.tcl
+	@mkdir -p build/layout/bootstrap
+	cd build/layout/bootstrap && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/bootstrap.tcl ../bootstrap.gds > magic.log 2>&1
+	test -s $@
 
 # one unit with a wire under it: its top plate must carry only its fringe
 build/layout/unit/unit_check.spice: layout/unit_check.tcl
@@ -83,8 +101,9 @@ build/layout/unit/unit_check.spice: layout/unit_check.tcl
 unit-check: build/layout/unit/unit_check.spice
 	python3 bench/unit_fringe.py $<
 
-layout-png:
+layout-png: layout
 	python3 layout/plot.py $(SPLIT_DAC_GDS) doc/split_dac_layout.png
+	for block in $(LABELLED_BLOCKS); do python3 layout/plot.py build/layout/$$block.gds doc/$${block}_layout.png --width 600 --labels || exit 1; done
 
 # controller through the kit's stock OpenROAD flow into build/flow, then timed at slow and fast
 flow:

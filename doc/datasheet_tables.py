@@ -9,8 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).parents[1]
 CORNERS = ("typical", "slow_cold", "fast_hot")
 
-# benches that simulate the drawn array from its extraction
-EXTRACTED = {"static", "dynamic", "wake", "powerdown", "powerdown_cells", "dac_dnl", "dac_settle", "array_caps"}
+# benches that simulate one or more drawn blocks from their extraction
+EXTRACTED = {"static", "dynamic", "wake", "powerdown", "powerdown_cells", "dac_dnl", "dac_settle", "array_caps",
+             "comparator", "comparator_edge", "comparator_kickback", "comparator_offset", "decision_chain"}
 SOURCE = {"model": "model", "logic": "Icarus", "flow": "routed netlist"}
 
 
@@ -80,7 +81,7 @@ def source(row):
     bench = row["figure"].split(".")[0]
     if bench in SOURCE:
         return SOURCE[bench]
-    return "transistors, extracted array" if bench in EXTRACTED else "schematic"
+    return "transistors, drawn blocks extracted" if bench in EXTRACTED else "schematic"
 
 
 def row_table(config, values):

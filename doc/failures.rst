@@ -97,6 +97,20 @@ Input shorted to ground inside the bootstrap at every hold entry (open)
    is a separate gate node for M9, switched from the boot capacitor's top plate, so that the input can be opened
    without moving the switch gates.
 
+   The fourth attempt gave M9 its own gate node, driven in the floating domain by a NOR of nx and a node kicked
+   up through 20 fF by the fast s_in inverter, and M4 waited for a slow inverter. The input then drew at most
+   6 uA in any 1 ns at every corner, but the kicked node is held by its capacitor to the ground side while the
+   bottom plate collapses, which put 1.6 to 1.9 V between it and the bottom plate, across the devices that it
+   drives. That circuit is not kept. What is kept is the timing of the gate pull-down. M11 waited for M12, a
+   0.15/0.5 um pull-up, long after vgate had dropped with the top plate, and the short lasted until then. M12 is
+   now 0.4/0.2 um, so M11 follows M4 by about 0.2 ns. A wider pull-up puts more than 1.45 V across the gate
+   cascode M10 (1.48 V at fast_hot with 0.6/0.13 um). The mean input current over 1 ns fell from 292 to 78 uA at
+   typical, from 230 to 68 uA at slow_cold and from 374 to 89 uA at fast_hot, against a limit of 39 uA, and the
+   largest device voltage stayed at 1.41 V at fast_hot (bootstrap_turn_off bench, schematic, all three corners).
+   The instantaneous peak is unchanged at 0.46 to 1.0 mA, so the input is still shorted at every hold entry.
+   On the drawn bootstrap's extraction the bench gives 115, 98 and 132 uA at typical, slow_cold and fast_hot,
+   because the lower plate carries 22 fF to avss against the 6 fF that the schematic estimated.
+
 Comparator offset depended on the decisions before it
    The first offset ramp found trip points up to 1 mV apart for one mismatch sample, depending on whether the
    pass began with a positive or a negative decision, because the comparator's kickback into its 2 kohm
@@ -287,3 +301,24 @@ Top nodes' common mode rising while the pair decides
    bit with no decision against its settled residue, slow_cold 10.11 bit with none, and fast_hot 9.89 bit with
    two, the larger 0.028 LSB (``signoff sim`` of the dynamic bench on the schematic at each corner, outside
    CI, on the design of the commit that added the capacitors).
+
+Sampling gap short at fast_hot with the real loads
+   Drawn and loaded with the gates that it drives (the six top-node and X-node switches on s_top, both
+   bootstraps and the drivers on s_in), the clock generator let s_in fall only 0.079 ns after s_top at fast_hot
+   on its schematic and 0.082 ns on its extraction, against the 100 ps that bottom-plate sampling is given. The
+   comparator bench had loaded s_top with 60 fF, about half of what the switch gates present. The delay
+   capacitor is now 5 x 5 um in place of 4 x 4 um, which gives 0.122 ns at fast_hot and 0.232 ns at slow_cold
+   on the extraction (clockgen configuration, outside CI before the commit that drew it).
+
+Drawn comparator slower than its schematic
+   The first drawing of the comparator resolved 0.5 mV after a large decision of the other sign in 7.13 ns at
+   slow_cold on its extraction, against 4.38 ns on the schematic and the specification's 6 ns. Its channels
+   were tall, so dn and dp carried about 16 fF of wiring each, sn and sp about 10 fF and the tail 22 fF, and
+   couplings of 0.04 to 3 fF that differed between the sides made one sign of decision far slower than the
+   other. The latch, its resets and the pair now share two short channels, mirrored tracks span mirror-image
+   lengths beside static shields, and the area fell from 2393 to 1174 um2. The extraction now gives 5.74 ns at
+   slow_cold with both signs within 0.02 ns, dn and dp 10.2 fF, sn and sp 6.9 fF and the tail 17.4 fF. With every
+   wiring capacitor removed the same extraction gives 3.79 ns, so the 4.5 ns aimed at is not reached. The
+   decision chain at slow_cold then leaves 0.18 ns before the falling edge less the latch's setup, and the
+   constraints take cmp's arrival as 6.0 ns (comparator configuration and decision_chain, outside CI before the
+   commit that drew it).

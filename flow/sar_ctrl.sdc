@@ -19,9 +19,10 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -max [expr {0.4 * $clk_period}] [get_ports start]
 set_input_delay -clock clk -min 0 [get_ports start]
 
-# the comparator evaluates on the rising edge; cmp reaches the pin 4.59 ns after it at
-# slow_cold (decision_chain bench), and the decision latches close on the falling edge
-set cmp_arrival 4.6
+# the comparator evaluates on the rising edge; cmp reaches the pin 5.93 ns after it at
+# slow_cold (decision_chain bench, drawn comparator and clock generator extracted), and the
+# decision latches close on the falling edge
+set cmp_arrival 6.0
 set_input_delay -clock clk -max $cmp_arrival [get_ports cmp]
 set_input_delay -clock clk -min 0 [get_ports cmp]
 

@@ -32,7 +32,7 @@ def test_samples_gather_under_their_corner(tmp_path):
     lines = tables.row_table(config, tables.read_values(CASE))
     assert "     - 0.7 (worst of 3)" in lines
     assert lines.count("     - not run") == 2
-    assert "     - transistors, extracted array" in lines
+    assert "     - transistors, drawn blocks extracted" in lines
 
 
 def test_garbled_value_fails(tmp_path):
