@@ -1,8 +1,8 @@
-Each figure is the wall time of one run in the whole ``.ci/run`` of commit ad5d61e on a fresh clone on this
+Each figure is the wall time of one run in the whole ``.ci/run`` of commit 08f40b9 on a fresh clone on this
 machine (8 cores, one thread an ngspice run), taken from the run folder's file times, and for the flow its own
-CPU time. The split array is simulated from its capacitance-only extraction. The run shared the machine with a
-long record on one core and with layout work of other blocks, so the wall time of a run exceeds its CPU time,
-most where several whole-circuit runs overlapped. The shell's ``time`` gives the CPU time of the whole run.
+CPU time. The four drawn blocks are simulated from their capacitance-only extractions. Nothing else ran on the
+machine, but with eight runs at once the wall time of a run exceeds its CPU time, most where several
+whole-circuit runs overlapped. The shell's ``time`` gives the CPU time of the whole run.
 
 .. list-table::
    :header-rows: 1
@@ -13,65 +13,70 @@ most where several whole-circuit runs overlapped. The shell's ``time`` gives the
      - minutes together
    * - dynamic (whole circuit, 32 conversions after wake)
      - typical
-     - 20.9
-     - 20.9
+     - 24.7
+     - 24.7
    * - model (its own static conversion of eight levels after wake, and six block runs)
      - 3 corners
-     - 8.7 to 9.5
-     - 26.9
+     - 10.2 to 11.1
+     - 31.9
    * - static (whole circuit, 10 conversions after wake)
      - 3 corners
-     - 9.1 to 9.6
-     - 27.9
+     - 11.3 to 12.1
+     - 34.9
    * - wake (whole circuit, wake and two conversions)
      - 3 corners
-     - 5.7 to 6.0
-     - 17.7
+     - 7.0 to 7.4
+     - 21.4
    * - comparator_offset (comparator, two ramps)
      - 30 mismatch samples at typical
-     - 0.37 to 0.50
-     - 12.3
+     - 0.50 to 0.61
+     - 16.3
    * - dac_dnl (split_dac, dac_drive and bootstraps)
      - 30 mismatch samples at typical
-     - 0.21 to 0.30
-     - 7.3
+     - 0.24 to 0.28
+     - 7.6
    * - dac_settle (split_dac, dac_drive and bootstraps)
      - 3 corners, in each configuration
-     - 0.75 to 0.81
-     - 2.4 and 2.3
+     - 0.80 to 0.94
+     - 2.8 and 2.4
    * - powerdown (whole circuit, mostly idle)
      - 3 corners
-     - 2.7 to 3.8
-     - 9.6
+     - 3.8 to 5.0
+     - 13.1
    * - comparator_edge (comparator on the array, 14 single decisions)
      - 3 corners
-     - 0.38 to 0.40
-     - 1.2
+     - 0.39 to 0.46
+     - 1.3
    * - comparator_kickback (comparator, four conversions on released top nodes)
      - 3 corners
-     - 0.31 to 0.35
-     - 1.0
+     - 0.47 to 0.50
+     - 1.4
    * - flow (the controller through OpenROAD, timed at two corners)
      - once
-     - 2.0 (1.9 core-minutes)
-     - 2.0
+     - 1.7 (2.0 core-minutes)
+     - 1.7
    * - comparator, decision_chain, vm_loop, bias_startup, powerdown_cells, logic, array_caps, split_dac's dac_dnl
      - 3 corners each, logic and the split_dac runs once
      - under 0.25
      - 0.5
    * - faults (the planted bridge reruns the 30 DNL samples, the drain fault the kickback bench, the floating tail the edge bench, the second sampler the flow)
      - 8 faults
-     - up to 1.0
-     - 16.4
+     - up to 0.9
+     - 19.0
+   * - comparator, bootstrap and clockgen configurations (DRC, LVS, extraction, their rows and faults)
+     - once each
+     - 0.1 to 0.6
+     - about 1
 
-The whole ``.ci/run`` took 27.9 minutes of wall time and, by the shell's ``time``, 115.0 minutes of user and
-1.3 of system CPU time, within the 160 core-minutes that it is meant to stay within, so that a 2-core machine
-finishes inside CI's 120 minutes. The run folders' wall times add up to 148.5 minutes. Its longest run, the
-dynamic record, took 20.9 minutes against the 35 that a single run may take. The power-down deck caps its step
-at 1 ns: at 2 ns it stopped at fast_hot with 'timestep too small' once the comparator carried its neutralising
-capacitors, and alone on the machine its three corners took 36 s of CPU each at 1 ns (``signoff sim``).
-The whole run of commit e69cceb, alone on the machine, took 28 minutes and about 153 core-minutes by the run
-folders, and that of commit 7dfefde about 144 core-minutes by the shell's ``time``.
+The whole ``.ci/run`` took 32.7 minutes of wall time and, by the shell's ``time``, 145.9 minutes of user and
+1.5 of system CPU time, 147.4 core-minutes, within the 160 core-minutes that it is meant to stay within, so that
+a 2-core machine finishes inside CI's 120 minutes. The run folders' wall times add up to 179 minutes. Its
+longest run, the dynamic record, took 24.7 minutes against the 35 that a single run may take. Against the run of
+commit ad5d61e, with only the array drawn (115.0 and 1.3 minutes by the shell's ``time``, 27.9 minutes of wall
+time), the extracted comparator, bootstraps and clock generator made each whole-circuit run about a fifth
+slower. The power-down deck caps its step at 1 ns: at 2 ns it stopped at fast_hot with 'timestep too small'
+once the comparator carried its neutralising capacitors, and alone on the machine its three corners took 36 s
+of CPU each at 1 ns (``signoff sim`` on the design of commit ad5d61e).
 
 The static decks now cap their step at 0.1 ns. With the mirrored array of commit 375210f both the static bench
 and the model's static deck stopped at fast_hot with 'timestep too small' at 21 ns, and both ran through at

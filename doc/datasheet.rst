@@ -9,9 +9,9 @@ decisions. The input is sampled on the bottom plates of the MSB sub-array throug
 StrongARM comparator decides, and a SystemVerilog controller sequences the conversion. The macro powers down
 between frames and wakes to a valid first conversion in 0.82 us.
 
-Every figure below names its source: the transistor-level simulation with the drawn array from its
-capacitance-only extraction ("extracted array"), a block schematic ("schematic"), or the Python model of the
-converter ("model"). Figures without a named run come from the whole ``.ci/run`` of commit ad5d61e on a fresh clone.
+Every figure below names its source: the transistor-level simulation with the drawn blocks (array, comparator,
+bootstraps and clock generator) from their capacitance-only extractions ("drawn blocks extracted"), a block schematic ("schematic"), or the Python model of the
+converter ("model"). Figures without a named run come from the whole ``.ci/run`` of commit 08f40b9 on a fresh clone.
 
 Pins
 ----
@@ -125,8 +125,9 @@ the bootstrap capacitors recharge. The cycle-level behaviour and the controller'
 corners with a 5% derate, and its worst clock-to-output delay is 1.29 ns at the slow corner
 (`Controller flow <flow.rst>`_). The transistor-level benches apply 1.3 ns from the clock edge to every controller
 output at every corner. Each decision must reach the controller before the falling edge that closes its latch:
-with the clock's high half at 45% of the period, the shortest allowed, 1.54 ns are left at slow_cold after a
-0.5 mV decision that follows a large one of the other sign (decision_chain bench, schematic).
+with the clock's high half at 45% of the period, the shortest allowed, 0.18 ns are left at slow_cold after a
+0.5 mV decision that follows a large one of the other sign (decision_chain bench, drawn comparator and clock
+generator extracted).
 
 Power-down and wake
 -------------------
@@ -176,7 +177,7 @@ then raises READY, and the first conversion starts at once if START is high.
 Supply currents
 ---------------
 
-While converting DC levels back to back at 5 MS/s (the static bench, extracted array):
+While converting DC levels back to back at 5 MS/s (the static bench, drawn blocks extracted):
 
 .. list-table::
    :header-rows: 1
@@ -186,20 +187,20 @@ While converting DC levels back to back at 5 MS/s (the static bench, extracted a
      - DVDD (uA)
      - VREF (uA)
    * - typical
-     - 136.8
+     - 140.5
      - 1.0
      - 10.3
    * - slow_cold
-     - 88.5
+     - 92.0
      - 0.9
      - 10.1
    * - fast_hot
-     - 208.8
+     - 212.6
      - 1.3
      - 10.6
 
 The DVDD figure holds the interface buffers only, because the controller is co-simulated as logic. The routed
-controller has 260 cells (`Controller flow <flow.rst>`_). Analog power at typical is 0.164 mW (dynamic
+controller has 260 cells (`Controller flow <flow.rst>`_). Analog power at typical is 0.168 mW (dynamic
 bench, reference current excluded), against 0.6 mW.
 
 Static and dynamic performance
@@ -219,36 +220,36 @@ Static and dynamic performance
      - 1
      - 1
      - 1
-     - extracted array
+     - drawn blocks extracted
    * - comparator, 0.5 mV resolved after 0.42 V of the other sign (ns)
      - 6
-     - 2.27
-     - 4.38
-     - 1.64
-     - schematic
+     - 2.96
+     - 5.75
+     - 2.11
+     - drawn blocks extracted
    * - DNL at every bridge carry, 30 mismatch samples (LSB)
      - 1
-     - 0.239
+     - 0.304
      - not run
      - not run
-     - extracted array
+     - drawn blocks extracted
    * - analog power at 5 MS/s (mW)
      - 0.6
-     - 0.165
+     - 0.168
      - not run
      - not run
-     - extracted array
+     - drawn blocks extracted
    * - ENOB, 32 conversions of a 2.34 MHz tone at -0.5 dBFS (bit)
      - 9.2
      - 10.45
      - not run
      - not run
-     - extracted array, no device noise
+     - drawn blocks extracted, no device noise
    * - model ENOB, 2.4 MHz (bit)
      - 9.2 at slow_cold
-     - 9.71
-     - 9.76
-     - 9.65
+     - 9.73
+     - 9.77
+     - 9.69
      - model
 
 The eight static levels return codes within 1 LSB of the ideal transfer at every corner, and the inputs of
@@ -257,17 +258,17 @@ figure with the sampling phase: over 41 phases in 200 ns an ideal quantiser give
 (``make model-plots``). None of the record's 320 decisions went against a settled top-node residue above
 0.05 LSB. Outside CI the same record on the design of commit 62fd560 gives 10.11 bit at slow_cold with none and
 9.89 bit at fast_hot with two, the larger at 0.028 LSB (``make dynamic-corners``, schematic). The same record
-shows 3.3 LSB of VREF swing, which falls between the decision edges. At the edges VREF is within 0.044 LSB of
+shows 3.2 LSB of VREF swing, which falls between the decision edges. At the edges VREF is within 0.036 LSB of
 the 256 LSB weight.
 
 The comparator resolves 0.5 mV directly after a decision of 0.42 V of the other sign, the largest decision that a
-near-zero one can follow in a conversion, in 4.38 ns at slow_cold, with the top nodes moving 1.6 ns after the
+near-zero one can follow in a conversion, in 5.75 ns at slow_cold on its extraction (4.38 ns on its schematic), with the top nodes moving 1.6 ns after the
 falling edge as the controller's 1.3 ns and the drivers' break-before-make move them in the converter. Its tail
 is held on through a conversion from comp_en and is off while tracking and in power-down. Two 6.3 fF capacitors
 from its inputs to its inverted clock take back the rise of the top nodes' common mode while the pair integrates,
 which the bottom plates would otherwise turn into a difference that follows the code. With every p plate at VREF
-and every n plate at VSS, or the reverse, the trip point of the first decision moves by 0.0125 LSB at typical and
-0.022 LSB at slow_cold and fast_hot (bench comparator_edge, schematic).
+and every n plate at VSS, or the reverse, the trip point of the first decision moves by at most 0.019 LSB over the
+corners (bench comparator_edge, drawn comparator extracted).
 
 Outside CI, ``make long-record`` converts 64 back-to-back samples of a -0.5 dBFS tone at 2.42 MHz at slow_cold
 (extracted array). On the design of commit 62fd560 it gives 9.99 bit, with every conversion within 0.63 LSB of
@@ -302,9 +303,9 @@ at 2.4 MHz over 4096 samples at 5 MS/s, the worst of 30 fixed-seed mismatch draw
      - 9.65
      - 9.2 at slow_cold
    * - ENOB, median of 30 draws (bit)
-     - 9.82
-     - 9.87
-     - 9.75
+     - 9.85
+     - 9.88
+     - 9.78
      -
    * - largest DNL, worst draw (LSB)
      - 0.28
@@ -337,9 +338,9 @@ at typical and slow_cold, as the specification asks.
 Comparator offset and noise
 ---------------------------
 
-The comparator is not trimmed. Over 30 fixed-seed mismatch samples at typical its offset is 0.23 mV on average
-with a sigma of 1.14 mV, from -2.59 mV to +2.56 mV (bench comparator_offset, schematic), which misses the 1 LSB
-stretch goal by 0.64 mV in three samples. The nominal circuit's offset, with the sampling pedestal, is within
+The comparator is not trimmed. Over 30 fixed-seed mismatch samples at typical its offset is 0.16 mV on average
+with a sigma of 1.20 mV, from -2.09 mV to +2.86 mV (bench comparator_offset, drawn comparator extracted), which
+misses the 1 LSB stretch goal by 0.91 mV in three samples. The nominal circuit's offset, with the sampling pedestal, is within
 0.03 LSB at every corner (model bench).
 
 .. list-table:: Noise estimates, referred to the differential input (model bench, from .noise)
@@ -350,16 +351,16 @@ stretch goal by 0.64 mV in three samples. The nominal circuit's offset, with the
      - slow_cold
      - fast_hot
    * - comparator, input pair over one evaluation
-     - 0.250
-     - 0.171
-     - 0.313
+     - 0.216
+     - 0.147
+     - 0.276
    * - sampling, kT/C of the top nodes
-     - 0.090
+     - 0.091
      - 0.079
      - 0.105
 
 Both are estimates, because ngspice has no periodic noise analysis. Together they stay within 0.17 LSB rms. Between
-the release of the top nodes and each decision of a conversion the comparator leaves at most 0.002 LSB of charge
+the release of the top nodes and each decision of a conversion the comparator leaves at most 0.011 LSB of charge
 on them (bench comparator_kickback, every corner).
 
 Layout
@@ -381,14 +382,61 @@ against 0.089 LSB from the capacitance-only extraction (``make rc-settle``, outs
 One extracted unit with a
 wire under it carries 1.45 fF from its top plate to everything but its bottom plate (1% of the unit), and
 0.08 fF to the wire against 0.99 fF from its bottom plate, so the bottom plate shields the top plate
-(``make unit-check``). The other blocks are schematics with estimated wire loads and are not drawn.
+(``make unit-check``).
+
+The comparator, the bootstrap and the clock generator are drawn too, each in a configuration of its own that
+runs the kit's DRC and LVS and a row on the block alone from its extraction, and the converter's benches
+simulate all four drawn blocks from their extractions. The VM divider and buffer, the bias, the decap and the
+DAC drivers are schematics with estimated wire loads.
+
+.. list-table:: Drawn blocks (figures from their extractions, whole ``.ci/run`` of commit 08f40b9)
+   :header-rows: 1
+
+   * - block
+     - area (um2)
+     - row on the block alone
+     - typical
+     - slow_cold
+     - fast_hot
+   * - comparator
+     - 1174
+     - 0.5 mV resolved after 0.42 V of the other sign, at most 6 ns
+     - 2.96
+     - 5.74
+     - 2.11
+   * - bootstrap
+     - 1702
+     - tracking error of a full-scale step, at most 0.25 LSB
+     - not run
+     - 0.000002
+     - not run
+   * - clockgen
+     - 323
+     - s_in falling after s_top, at least 0.1 ns
+     - not run
+     - not run
+     - 0.122
+
+The comparator's input pair is common-centroid with a dummy at each end, and its latch, resets and output
+gates are mirrored about the pair's axis, with inp and inn routed alike and the clocks kept off them. The
+bootstrap's 30 x 30 um boost capacitor stands beside its switches, with the switch gate's output on the edge
+that a mirrored copy turns toward the other input. The clock generator's phase wires leave on wide Metal3.
+
+.. image:: comparator_layout.png
+   :alt: comparator layout, input pair with dummies above the mirrored latch and output gates
+
+.. image:: bootstrap_layout.png
+   :alt: bootstrap layout, boost capacitor on the left and switches on the right
+
+.. image:: clockgen_layout.png
+   :alt: clock generator layout, gates in a row with the RC delay on the right
 
 Limitations
 -----------
 
 - The bootstrap shorts each input to ground for 0.6 to 0.9 ns when it leaves tracking. The source sees peaks
-  of 0.45 to 0.90 mA from 50 ohm. The input source must tolerate them, and three reworks of the bootstrap did not
-  remove them (`Design failures <failures.rst>`_).
+  of 0.43 to 0.87 mA from 50 ohm, and 98 to 132 uA over the worst 1 ns on the drawn bootstrap. The input source
+  must tolerate them, and four reworks of the bootstrap did not remove them (`Design failures <failures.rst>`_).
 - Noise figures are estimates from .noise, because ngspice has no periodic noise analysis and its devices are
   silent in a transient. The transistor-level ENOB carries no device noise.
 - The comparator offset is untrimmed.

@@ -11,7 +11,8 @@ CORNERS = ("typical", "slow_cold", "fast_hot")
 
 # benches that simulate one or more drawn blocks from their extraction
 EXTRACTED = {"static", "dynamic", "wake", "powerdown", "powerdown_cells", "dac_dnl", "dac_settle", "array_caps",
-             "comparator", "comparator_edge", "comparator_kickback", "comparator_offset", "decision_chain"}
+             "comparator", "comparator_edge", "comparator_kickback", "comparator_offset", "decision_chain",
+             "clockgen", "bootstrap_turn_off"}
 SOURCE = {"model": "model", "logic": "Icarus", "flow": "routed netlist"}
 
 
@@ -140,6 +141,16 @@ def current_table(spec_dir):
     return lines
 
 
+def block_tables(build):
+    """Rows of the configurations of the other drawn blocks, each from its own run."""
+    lines = []
+    for block in ("comparator", "bootstrap", "clockgen"):
+        values = read_values(build / "signoff" / block / "spec" / "values.csv")
+        title = f"Rows of signoff/{block}.toml"
+        lines += [title, "^" * len(title), "", *row_table(ROOT / "signoff" / f"{block}.toml", values), ""]
+    return lines
+
+
 def main():
     build = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build"
     run = sys.argv[2] if len(sys.argv) > 2 else "the last whole signoff run in build/signoff"
@@ -156,6 +167,7 @@ def main():
                 *row_table(ROOT / "signoff" / "sabsar.toml", values), "",
                 "Rows of signoff/split_dac.toml", "^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^", "",
                 *row_table(ROOT / "signoff" / "split_dac.toml", array_values), "",
+                *block_tables(build),
                 ".. _currents:", "", "Supply currents while converting", "^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^", "",
                 *current_table(spec_dir), ""]
     except (RunError, KeyError, tomllib.TOMLDecodeError) as error:

@@ -207,7 +207,7 @@ does yet.
      - medium
      - A bench on the whole decision chain with the clock at 45% duty, from the macro's clock pin through the
        clock generator, the comparator resolving 0.5 mV after a large decision of the other sign and its buffer,
-       to cmp at the controller's pin. The constraints take its slow_cold arrival of 4.59 ns as 4.6 ns and let
+       to cmp at the controller's pin. The constraints take its slow_cold arrival, 5.93 ns with the drawn comparator extracted, as 6.0 ns and let
        the decision latches borrow up to 45% of the period less their setup.
      - decision_chain at every corner (figure chain_margin_ns, row decision_chain), flow (figures setup_slack_ns
        and decision_latch_margin_ns at both corners)
@@ -261,7 +261,8 @@ does yet.
        held tail alone left 0.233 LSB of trip shift at typical, since the top nodes' common mode still rose
        while the pair decided and the sides' legs differ with the code (design failures); two 6.3 fF capacitors
        from the inputs to clkb take that rise back, and the bench gives 0.0125, 0.022 and 0.022 LSB at typical,
-       slow_cold and fast_hot (``signoff sim`` on the schematic, outside CI)
+       slow_cold and fast_hot on the schematic (the whole ``.ci/run`` of commit ad5d61e) and 0.019, 0.016 and 0
+       LSB on the drawn comparator's extraction (that of commit 08f40b9)
    * - R5-2
      - The same floating tail had to be recharged before the pair integrated, so a 0.5 mV decision after a
        large decision of the other sign took 5.31 ns at slow_cold and 6.07 ns at the slow_cold crossing with

@@ -75,9 +75,9 @@ clock edge at the clk pin and follow the analog core.
      - reason
    * - cmp
      - rising
-     - 4.6 ns, 0
-     - the comparator evaluates on the rising edge, and its decision reaches the pin 4.59 ns later at slow_cold
-       (decision_chain bench); the decision latches may borrow up to 45% of the period less their 0.32 ns
+     - 6.0 ns, 0
+     - the comparator evaluates on the rising edge, and its decision reaches the pin 5.93 ns later at slow_cold
+       (decision_chain bench, with the drawn comparator and clock generator extracted); the decision latches may borrow up to 45% of the period less their 0.32 ns
        setup, the shortest high half allowed
    * - up, dn, comp_en
      - rising, launched on the falling edge
@@ -122,8 +122,8 @@ for each decision (tests/test_flow_samplers.py).
 Results
 -------
 
-All figures come from the flow bench in the whole ``.ci/run`` of commit e69cceb, on the routed layout with
-parasitics from the flow's extraction at nominal RC. The flow took 2.1 minutes of wall time and 2.5 core-minutes.
+All figures come from the flow bench in the whole ``.ci/run`` of commit 08f40b9, on the routed layout with
+parasitics from the flow's extraction at nominal RC. The flow took 1.7 minutes of wall time and 2.0 core-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +133,7 @@ parasitics from the flow's extraction at nominal RC. The flow took 2.1 minutes o
      - value
    * - setup slack, slow corner (setup_slack_ns)
      - >= 0 ns
-     - 0.358 ns
+     - 0.353 ns
    * - hold slack, fast corner (hold_slack_ns)
      - >= 0 ns
      - 0.125 ns
@@ -145,13 +145,13 @@ parasitics from the flow's extraction at nominal RC. The flow took 2.1 minutes o
      - 1
    * - borrow left at the decision latches, slow and fast corner (decision_latch_margin_ns)
      -
-     - 1.668 ns and 1.575 ns
+     - 0.358 ns and 0.212 ns
    * - setup slack, fast corner
      -
-     - 1.102 ns
+     - 0.212 ns
    * - hold slack, slow corner
      -
-     - 0.296 ns
+     - 0.298 ns
    * - slew, capacitance and fanout violations at either corner
      -
      - 0

@@ -105,9 +105,9 @@ charge is trapped at the sampling instant. The X1 and X2 switches reach T throug
 Results
 -------
 
-The figures come from the model bench at each corner in the whole ``.ci/run`` of commit ad5d61e. The plots
+The figures come from the model bench at each corner in the whole ``.ci/run`` of commit 08f40b9. The plots
 come from ``make model-plots``, which reads the parameters that a model run leaves in
-``build/signoff/.../spec/model/CORNER/model.json``, and were drawn from the run of commit e69cceb, whose figures agree with these to 0.01 bit. Noise figures are estimates referred to the
+``build/signoff/.../spec/model/CORNER/model.json``, and were drawn from the same run. Noise figures are estimates referred to the
 differential input, and the offset is that of the nominal circuit, untrimmed.
 
 .. list-table::
@@ -118,13 +118,13 @@ differential input, and the offset is that of the nominal circuit, untrimmed.
      - slow_cold
      - fast_hot
    * - ENOB, 2.401 MHz at -0.5 dBFS, worst of 30 draws (bit)
-     - 9.71
-     - 9.76
-     - 9.65
+     - 9.73
+     - 9.77
+     - 9.69
    * - ENOB, median of 30 draws (bit)
-     - 9.82
-     - 9.87
-     - 9.75
+     - 9.85
+     - 9.88
+     - 9.78
    * - largest DNL, worst draw (LSB)
      - 0.28
      - 0.29
@@ -173,8 +173,8 @@ extracted array (``model/static_levels.spice``, the static bench's stimulus with
 scale). The nominal model, without noise or mismatch, converts the same levels, and ``model.agreement_lsb`` is the
 largest difference between the two codes.
 
-The codes below come from the model bench at each corner in the whole ``.ci/run`` of commit ad5d61e, with the
-extracted array and every other block as a schematic.
+The codes below come from the model bench at each corner in the whole ``.ci/run`` of commit 08f40b9, with the
+four drawn blocks extracted and every other block as a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -242,14 +242,15 @@ capacitance are released from VM by copies of the top-node switch after a previo
 of either sign, and the bench then steps them through their bottom plates for eight decisions of falling size
 and alternating sign. Before each decision the plates return to their released level for 0.5 ns, so the
 top-node difference there holds only charge, and its change since the release is the kick. In the whole
-``.ci/run`` of commit ad5d61e the largest kick is 0.0011 LSB at typical, 0.0014 LSB at slow_cold and 0.0025 LSB at fast_hot, against the row's
+``.ci/run`` of commit 08f40b9 the largest kick is 0.0087 LSB at typical, 0.0067 LSB at slow_cold and 0.0105 LSB at fast_hot, against the row's
 0.2 LSB, so the model carries no kickback term. With the drain reset left out (the planted fault
-no_drain_reset, in the same CI run) it is 1.14 to 1.29 LSB over the corners.
+no_drain_reset, drawn in the schematic and the layout alike, in the same CI run) it is 1.00 to 1.22 LSB over
+the corners.
 
 The weight deck tracks for three clocks, as the converter does. At 13 ns the top nodes were 2.8 mV short of
 settled at slow_cold and the stepped MSB read 257.5 LSB against 255.9 LSB. In the whole ``.ci/run`` of commit
-ad5d61e the weights stepped on the extracted array after sampling +0.6 V agree with those from the capacitances
-within 0.039 LSB at typical, 0.054 LSB at slow_cold and 0.037 LSB at fast_hot (``model.weight_check_lsb``).
+08f40b9 the weights stepped on the extracted array after sampling +0.6 V agree with those from the capacitances
+within 0.040 LSB at typical, 0.054 LSB at slow_cold and 0.036 LSB at fast_hot (``model.weight_check_lsb``).
 The deck holds the comparator in reset with its tail off. With the tail on, as in a conversion, the pair
 conducts in reset and its input capacitance follows the residue, which moved the stepped weights by 1.1 to
 1.4 LSB though no decision sees it (model runs outside CI at typical and fast_hot).
@@ -293,5 +294,5 @@ Planted fault
 -------------
 
 The fault ``tests/faults/short_bridge1.patch`` draws B1 of both sides 1 um short, about 16 fF below its size. The
-bridge carry DNL row catches it with 5.08 to 5.39 LSB over its 30 samples, against 0.04 to 0.24 LSB on the
-committed array (the whole ``.ci/run`` of commit ad5d61e). The fault run does not run the model bench.
+bridge carry DNL row catches it with 5.12 to 5.36 LSB over its 30 samples, against 0.04 to 0.30 LSB on the
+committed array (the whole ``.ci/run`` of commit 08f40b9). The fault run does not run the model bench.
