@@ -75,21 +75,8 @@ proc make_cell {args} {
     load $top_cell
     box 0 0 0 0
     magic::gencell {*}[lindex $args 0] proto {*}[lrange $args 1 end]
-    select cell proto
-    set name [lindex [lindex [lindex [what -list] 2] 0] 1]
-    delete
-    set cells($args) $name
-    return $name
-}
-
-proc label_at {cell text} {
-    global top_cell
-    load $cell
-    box 0 0 0 0
-    findlabel $text
-    set b [box values]
-    load $top_cell
-    return [lrange $b 0 1]
+    set cells($args) [generated_name]
+    return $cells($args)
 }
 
 proc place {cell x y} {

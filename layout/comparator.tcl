@@ -204,22 +204,8 @@ proc make_cell {kind w l nf gate} {
     } else {
         magic::gencell sg13g2::sg13_lv_$kind proto w $w l $l nf $nf guard 0 {*}$contacts
     }
-    select cell proto
-    set name [lindex [lindex [lindex [what -list] 2] 0] 1]
-    delete
-    set cells($key) $name
-    return $name
-}
-
-# a label's box is one grid step wide, so its lower left corner is taken as its point
-proc label_at {cell text} {
-    global top_cell
-    load $cell
-    box 0 0 0 0
-    findlabel $text
-    set b [box values]
-    load $top_cell
-    return [lrange $b 0 1]
+    set cells($key) [generated_name]
+    return $cells($key)
 }
 
 proc place {cell x y {orientation ""}} {

@@ -111,20 +111,12 @@ proc make_cell {kind w l} {
     } else {
         magic::gencell sg13g2::cap_cmim proto w $w l $l
     }
-    select cell proto
-    set name [lindex [lindex [lindex [what -list] 2] 0] 1]
-    delete
-    set cells($key) $name
-    return $name
+    set cells($key) [generated_name]
+    return $cells($key)
 }
 
-proc label_at {cell text} {
-    global top_cell
-    load $cell
-    box 0 0 0 0
-    findlabel $text
-    set b [box values]
-    load $top_cell
+proc label_centre {cell text} {
+    set b [label_box $cell $text]
     return [list [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}] [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]]
 }
 
@@ -142,7 +134,7 @@ proc mos {side kind u w l drain gate source} {
     global nmos_gate_y pmos_gate_y terminals
     set cell [make_cell $kind $w $l]
     if {![info exists terminals($cell)]} {
-        set terminals($cell) [list [label_at $cell D] [label_at $cell G] [label_at $cell S]]
+        set terminals($cell) [list [label_centre $cell D] [label_centre $cell G] [label_centre $cell S]]
     }
     lassign $terminals($cell) d g s
     set x [xs $side $u]
