@@ -83,6 +83,9 @@ comparator resets the drains of its input pair and its bench measures each 0.5 m
 held on through a conversion from comp_en and is 0.24 um wide. Run G is ``signoff sim bench/crossings.toml
 comparator --corner slow_cold_vcm045`` on the design of commit 62fd560, where two 6.3 fF capacitors from the
 comparator's inputs to its inverted clock neutralise the top nodes' common-mode rise; no other crossing was rerun.
+Run H is ``signoff sim bench/crossings.toml comparator -j 2`` at every crossing on commit 778b1a2, with the
+comparator, the clock generator and the bootstraps drawn and extracted as well (bench/crossings.toml has their
+layout keys).
 
 Results
 -------
@@ -139,12 +142,12 @@ Results
      - at most 6 ns
      - 5.14
      - slow_cold_vcm045
-     - 1.60 to 5.14 (6.07 in run E, 5.09 at slow_cold_vcm045 in run G)
+     - 1.60 to 5.14 (6.07 in run E, 5.09 at slow_cold_vcm045 in run G; 2.09 to 6.83 in run H, drawn comparator)
    * - comparator.tail_vsd (F)
      - at least 0.1 V
      - 0.1005
      - slow_cold_vcm045
-     - 0.1005 to 0.507 (0.094 in run E, 0.1023 at slow_cold_vcm045 in run G)
+     - 0.1005 to 0.507 (0.094 in run E, 0.1023 at slow_cold_vcm045 in run G; 0.097 to 0.498 in run H, drawn comparator)
    * - comparator_kickback.kick_lsb (F)
      - at most 0.2 LSB
      - 0.0022
@@ -181,7 +184,10 @@ Comparator at slow_cold with 0.45 V input common mode
    once. The tail floated in each reset half, and its recharge slowed the decision. With the tail held on
    through a conversion the 0.3 um tail gave 4.61 ns and 0.096 V at this crossing, so the fourth attempt
    narrowed it to 0.24 um, which gives 5.14 ns and 0.1005 V here (run F) and 4.39 ns at slow_cold. With the
-   neutralising capacitors it gives 5.09 ns and 0.1023 V here (run G).
+   neutralising capacitors it gives 5.09 ns and 0.1023 V here (run G). The drawn comparator's extraction gives
+   6.83 ns and 0.097 V here (run H), since the wiring on its latch nodes costs about 1.4 ns at slow_cold, so this
+   crossing is open again (signoff/pending). At every other crossing the drawn comparator meets both rows, at
+   most 5.75 ns (slow_cold_passives_bcs) and at least 0.130 V.
 
 Comparator at slow_hot
    In run B the first evaluation of the bench tipped the output latch the wrong way from its metastable start,

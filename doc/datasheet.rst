@@ -440,4 +440,7 @@ Limitations
 - Noise figures are estimates from .noise, because ngspice has no periodic noise analysis and its devices are
   silent in a transient. The transistor-level ENOB carries no device noise.
 - The comparator offset is untrimmed.
+- At ss, 1.08 V and -20 C with 0.45 V input common mode the drawn comparator resolves 0.5 mV after a large
+  decision of the other sign in 6.83 ns, against 6 ns, with 0.097 V of tail Vsd (`Crossings <crossings.rst>`_,
+  run H). Every locked corner and every other crossing meets both.
 - The controller's own DVDD current is not simulated.

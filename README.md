@@ -64,11 +64,11 @@ turn-off row alone (see the limitations in the [datasheet](doc/datasheet.rst)), 
 
 | row | figure | limit | typical | slow_cold | fast_hot | margin |
 |---|---|---|---|---|---|---|
-| static codes, eight levels (extracted array) | static.max_error_lsb | <= 3 LSB | 1 | 1 | 1 | 2 LSB |
+| static codes, eight levels (drawn blocks extracted) | static.max_error_lsb | <= 3 LSB | 1 | 1 | 1 | 2 LSB |
 | ENOB, 2.34 MHz at -0.5 dBFS, 32 samples | dynamic.enob_bits | >= 9.2 bit | 10.45 | not run | not run | 1.25 bit |
 | analog power at 5 MS/s | dynamic.analog_power_mw | <= 0.6 mW | 0.168 | not run | not run | 0.432 mW |
 | comparator, 0.5 mV after 0.42 V of the other sign (extracted) | comparator.resolve_ns | <= 6 ns | 2.96 | 5.75 | 2.11 | 0.25 ns |
-| bridge carry DNL, 30 mismatch samples (extracted array) | dac_dnl.max_carry_dnl_lsb | <= 1 LSB | 0.304 | not run | not run | 0.696 LSB |
+| bridge carry DNL, 30 mismatch samples (drawn blocks extracted) | dac_dnl.max_carry_dnl_lsb | <= 1 LSB | 0.304 | not run | not run | 0.696 LSB |
 | first conversion after power-down | wake.first_conversion_us | <= 2 us | 0.82 | 0.82 | 0.82 | 1.18 us |
 | VM at the first sampling instant | wake.vm_error_lsb | <= 0.5 LSB | 0.0008 | 0.0008 | 0.0012 | 0.499 LSB |
 | first code after wake | wake.first_code_error_lsb | <= 3 LSB | 0 | 0 | 0 | 3 LSB |
@@ -167,8 +167,10 @@ The run also prints figures that no row holds: a peak of 0.43 to 0.87 mA from th
 array leaves tracking (powerdown bench, from the bootstrap's turn-off, which is open), and 3.2 LSB of VREF swing
 over the dynamic record at typical, which falls between decisions. The whole run took 32.7 minutes of wall time and 147 core-minutes
 by the shell's time, its longest run (the dynamic record) 24.7 minutes ([CPU time](doc/cpu_time.rst)). The crossings
-outside the three corners are recorded in [doc/crossings.rst](doc/crossings.rst), where every block bench now meets its
-rows, the comparator at the slow_cold 0.45 V crossing too (run G, 5.09 ns with the neutralising capacitors).
+outside the three corners are recorded in [doc/crossings.rst](doc/crossings.rst). Every block bench meets its rows
+there except the drawn comparator at the slow_cold 0.45 V crossing, which takes 6.83 ns against 6 ns with 0.097 V
+of tail Vsd (run H, drawn blocks extracted), against 5.09 ns and 0.1023 V on its schematic (run G); it stands in
+[signoff/pending](signoff/pending).
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. Until then the open items stand in
 [signoff/pending](signoff/pending), which CI prints.
