@@ -324,3 +324,17 @@ Drawn comparator slower than its schematic
    commit that drew it). At the slow_cold crossing with 0.45 V input common mode the extraction takes 6.83 ns
    against 6 ns with 0.097 V of tail Vsd against 0.1 V, so that crossing is open again (run H of the crossings
    record, commit 778b1a2).
+
+Power-down deck stopped at fast_hot
+   With the neutralising capacitors in the comparator, the power-down deck stopped at fast_hot with 'timestep
+   too small' 7.5 ns into the run, 0.4 ns after the first clock fall, on the DVDD decap's inner node (the whole
+   ``.ci/run`` of commit 62fd560). The same deck without the capacitors, or with the step capped at 1 ns or
+   2.2 ns in place of 2 ns, ran through in a copy. The deck now caps its step at 1 ns, and its three corners
+   take about 36 s of CPU each.
+
+Comparator faults that no longer reached the converter
+   Once the converter simulated the drawn comparator from its extraction, the planted faults floating_tail and
+   no_drain_reset, which patched only the schematic, left the simulated circuit unchanged: with floating_tail
+   applied the evaluate-edge bench still read 0.019 LSB in a copy. Each fault now carries the same slip in the
+   schematic and in the layout script, its build redraws the layout, and LVS of the patched copy passes, so the
+   rows read 0.29 LSB and 1.0 to 1.2 LSB on the extraction (the whole ``.ci/run`` of commit 08f40b9).

@@ -35,8 +35,9 @@ within 0.015 and 0.027 fF of the solution. Without mismatch the extracted weight
 into any carry at the worst capacitor corner, and the two sides' weights and couplings are equal (bench
 array_caps).
 
-The comparator (1174 um2), the bootstrap (1702 um2) and the clock generator (323 um2) are drawn too, each
-signed off in a configuration of its own with the kit's DRC and LVS, a row on the block alone from its extraction
+The comparator (1174 um2), the bootstrap (1702 um2) and the clock generator (323 um2) are drawn too (areas and
+figures from their configurations in the run that made the results below), each signed off in a configuration of
+its own with the kit's DRC and LVS, a row on the block alone from its extraction
 and a planted layout fault, and the converter's benches simulate all four drawn blocks from their extractions.
 The comparator's input pair is common-centroid with a dummy at each end, its latch, resets and output gates are
 mirrored about the pair's axis, and inp and inn run alike with the clocks kept off them. Its extraction resolves
