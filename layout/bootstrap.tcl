@@ -69,28 +69,6 @@ proc track_y {channel net} {
 }
 
 # generated cells
-proc make_cell {args} {
-    global cells top_cell
-    if {[info exists cells($args)]} {return $cells($args)}
-    load $top_cell
-    box 0 0 0 0
-    magic::gencell {*}[lindex $args 0] proto {*}[lrange $args 1 end]
-    set cells($args) [generated_name]
-    return $cells($args)
-}
-
-proc place {cell x y} {
-    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
-}
-
-proc via_stack {x y from to} {
-    set layers {m1 via1 m2 via2 m3 via3 m4 via4 m5 via5 m6}
-    set sizes {m1 0.4 via1 0.2 m2 0.4 via2 0.2 m3 0.4 via3 0.3 m4 0.6 via4 0.3 m5 1.2 via5 0.62 m6 2.0}
-    foreach layer [lrange $layers [lsearch $layers $from] [lsearch $layers $to]] {
-        square $layer $x $y [dict get $sizes $layer]
-    }
-}
-
 # metal2 riser from a terminal to its track; every riser is kept for the spacing check
 proc riser {channel net x y} {
     global risers track_points

@@ -57,35 +57,6 @@ proc track_y {net} {
 }
 
 # generated cells and their label positions, relative to the cell origin
-proc make_cell {args} {
-    global cells top_cell
-    if {[info exists cells($args)]} {return $cells($args)}
-    load $top_cell
-    box 0 0 0 0
-    magic::gencell {*}[lindex $args 0] proto {*}[lrange $args 1 end]
-    set cells($args) [generated_name]
-    return $cells($args)
-}
-
-proc place {cell x y} {
-    getcell $cell child 0 0 parent [snap $x]um [snap $y]um
-}
-
-proc via_stack {x y from to} {
-    set layers {m1 via1 m2 via2 m3 via3 m4 via4 m5 via5 m6}
-    set metal_sizes {m1 0.4 m2 0.4 m3 0.4 m4 0.6 m5 1.2 m6 2.0}
-    set via_sizes {via1 0.2 via2 0.2 via3 0.3 via4 0.3 via5 0.62}
-    set a [lsearch $layers $from]
-    set b [lsearch $layers $to]
-    foreach layer [lrange $layers $a $b] {
-        if {[dict exists $metal_sizes $layer]} {
-            square $layer $x $y [dict get $metal_sizes $layer]
-        } else {
-            square $layer $x $y [dict get $via_sizes $layer]
-        }
-    }
-}
-
 # Magic writes no EXTBlock (111/0) for rppd, so a GDS cell holding only that layer is written
 # here and read back read-only, which makes Magic copy it unchanged into the output
 proc extblock_cell {name x1 y1 x2 y2} {

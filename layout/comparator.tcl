@@ -190,26 +190,15 @@ proc route {channel net y} {
 
 # generated cells; below 0.58 um the generator's source and drain vias reach the gate contact,
 # so narrow devices are drawn without them and contacted below their diffusion instead
-proc make_cell {kind w l nf gate} {
-    global cells
-    set key "$kind/$w/$l/$nf/$gate"
-    if {[info exists cells($key)]} {return $cells($key)}
+proc device_cell {kind w l nf gate} {
+    if {$kind eq "cap"} {
+        return [make_cell sg13g2::cap_cmim w $w l $l]
+    }
     set contacts [expr {$gate eq "up" ? {topc 1 botc 0} : {topc 0 botc 1}}]
     if {$w < 0.58} {
         lappend contacts viasrc 0 viadrn 0
     }
-    box 0 0 0 0
-    if {$kind eq "cap"} {
-        magic::gencell sg13g2::cap_cmim proto w $w l $l
-    } else {
-        magic::gencell sg13g2::sg13_lv_$kind proto w $w l $l nf $nf guard 0 {*}$contacts
-    }
-    set cells($key) [generated_name]
-    return $cells($key)
-}
-
-proc place {cell x y {orientation ""}} {
-    getcell $cell {*}$orientation child 0 0 parent [snap $x]um [snap $y]um
+    return [make_cell sg13g2::sg13_lv_$kind w $w l $l nf $nf guard 0 {*}$contacts]
 }
 
 # a metal2 jumper from a terminal to its track
@@ -228,7 +217,7 @@ proc mos {name row x mirrored} {
     set params $device($name)
     lassign [dict get $rows $row] gate gate_y gate_channel body_channel
     regexp {(pmos|nmos)$} [dict get $params model] -> kind
-    set cell [make_cell $kind [dict get $params w] [dict get $params l] 1 $gate]
+    set cell [device_cell $kind [dict get $params w] [dict get $params l] 1 $gate]
     if {![info exists terminals($cell)]} {
         set terminals($cell) [list [label_at $cell D] [label_at $cell G] [label_at $cell S]]
     }
@@ -266,7 +255,7 @@ proc pair_unit {name x} {
         lassign [dict get $params nets] drain_net gate_net source_net
     }
     global pair_fingers
-    set cell [make_cell pmos [expr {[dict get $params w] / $pair_fingers}] [dict get $params l] 2 $gate]
+    set cell [device_cell pmos [expr {[dict get $params w] / $pair_fingers}] [dict get $params l] 2 $gate]
     if {![info exists pair_terminals]} {
         set pair_terminals [list [label_at $cell D0] [label_at $cell S1] [label_at $cell G0]]
     }
@@ -297,7 +286,7 @@ proc neutraliser {name stack_x plate_x} {
     set params $device($name)
     lassign [dict get $params nets] top bottom
     set y [track_y input [lindex [route input $top 0.0] 0]]
-    place [make_cell cap [dict get $params w] [dict get $params l] 1 up] $plate_x $y
+    place [device_cell cap [dict get $params w] [dict get $params l] 1 up] $plate_x $y
     rect m6 $plate_x [expr {$y - 1.0}] $stack_x [expr {$y + 1.0}]
     square m6 $stack_x $y 2.4
     square via5 $stack_x $y 1.0

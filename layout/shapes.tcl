@@ -41,3 +41,27 @@ proc label_box {cell text} {
 proc label_at {cell text} {
     return [lrange [label_box $cell $text] 0 1]
 }
+
+# a kit device cell, drawn once for each set of generator parameters and reused
+proc make_cell {generator args} {
+    global cells top_cell
+    set key [list $generator {*}$args]
+    if {[info exists cells($key)]} {return $cells($key)}
+    load $top_cell
+    box 0 0 0 0
+    magic::gencell $generator proto {*}$args
+    set cells($key) [generated_name]
+    return $cells($key)
+}
+
+proc place {cell x y {orientation ""}} {
+    getcell $cell {*}$orientation child 0 0 parent [snap $x]um [snap $y]um
+}
+
+proc via_stack {x y from to} {
+    set layers {m1 via1 m2 via2 m3 via3 m4 via4 m5 via5 m6}
+    set sizes {m1 0.4 via1 0.2 m2 0.4 via2 0.2 m3 0.4 via3 0.3 m4 0.6 via4 0.3 m5 1.2 via5 0.62 m6 2.0}
+    foreach layer [lrange $layers [lsearch $layers $from] [lsearch $layers $to]] {
+        square $layer $x $y [dict get $sizes $layer]
+    }
+}

@@ -99,20 +99,13 @@ proc tap {side name x {via via2}} {
 }
 
 # generated cells
-proc make_cell {kind w l} {
-    global cells
-    set key "$kind/$w/$l"
-    if {[info exists cells($key)]} {return $cells($key)}
-    box 0 0 0 0
+proc device_cell {kind w l} {
     if {$kind eq "nmos"} {
-        magic::gencell sg13g2::sg13_lv_nmos proto w $w l $l nf 1 guard 0 topc 1 botc 0
+        return [make_cell sg13g2::sg13_lv_nmos w $w l $l nf 1 guard 0 topc 1 botc 0]
     } elseif {$kind eq "pmos"} {
-        magic::gencell sg13g2::sg13_lv_pmos proto w $w l $l nf 1 guard 0 topc 0 botc 1
-    } else {
-        magic::gencell sg13g2::cap_cmim proto w $w l $l
+        return [make_cell sg13g2::sg13_lv_pmos w $w l $l nf 1 guard 0 topc 0 botc 1]
     }
-    set cells($key) [generated_name]
-    return $cells($key)
+    return [make_cell sg13g2::cap_cmim w $w l $l]
 }
 
 proc label_centre {cell text} {
@@ -120,19 +113,15 @@ proc label_centre {cell text} {
     return [list [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}] [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]]
 }
 
-proc place {cell x y {orientation ""}} {
-    getcell $cell {*}$orientation child 0 0 parent [snap $x]um [snap $y]um
-}
-
 proc mim {x y w l} {
-    place [make_cell cap $w $l] $x $y
+    place [device_cell cap $w $l] $x $y
 }
 
 # mos with jumpers on metal2 to its tracks: nmos gates go up, pmos gates down; the n side
 # is the mirror image of the p side, so its cells are flipped about their gate
 proc mos {side kind u w l drain gate source} {
     global nmos_gate_y pmos_gate_y terminals
-    set cell [make_cell $kind $w $l]
+    set cell [device_cell $kind $w $l]
     if {![info exists terminals($cell)]} {
         set terminals($cell) [list [label_centre $cell D] [label_centre $cell G] [label_centre $cell S]]
     }
