@@ -8,7 +8,8 @@
 .param vcm=0.5
 .param vstep=0.5m
 
-* the shortest high half that the clock may have
+* the clock high for 45% of the period, below the 50% that the datasheet allows at the shortest;
+* the top nodes are driven through 2 kohm (comparator_history.spice), which the converter's are not
 .param duty=0.45
 
 * setup of sg13g2_dlhq_1 to its closing edge in the kit's slow Liberty, 0.5 ns data slew

@@ -198,5 +198,6 @@ The static runs of run A were made before the array was split and drawn, and wer
 array at the crossings, because each takes about 13 core-minutes. At the three locked corners the static bench
 runs on the extracted array in CI.
 
-Every bench above therefore holds over an input common mode of 0.45 to 0.55 V at slow_cold and fast_hot, and
-over 45% to 55% clock duty at slow_cold.
+Every bench above but the drawn comparator at slow_cold_vcm045 therefore holds over an input common mode of
+0.45 to 0.55 V at slow_cold and fast_hot, and over 50% to 55% clock duty at slow_cold. With the clock high for
+45% of the period at slow_cold and 0.45 V input common mode, the converter's static codes fail.

@@ -43,7 +43,7 @@ Pins
    * - CLK
      - input
      - DVDD
-     - 70 MHz clock, 45% to 55% duty
+     - 70 MHz clock, high for 50% to 55% of the period
    * - RST_N
      - input
      - DVDD
@@ -88,7 +88,7 @@ Operating conditions
    * - input common mode
      - 0.45 to 0.55 V
    * - clock
-     - 70 MHz, high for 45% to 55% of the period
+     - 70 MHz, high for 50% to 55% of the period
    * - source impedance
      - 50 ohm on each input (the benches' source)
 
@@ -124,10 +124,9 @@ the bootstrap capacitors recharge. The cycle-level behaviour and the controller'
 `Controller <controller.rst>`_. The controller meets timing at 70 MHz after place and route at the slow and fast
 corners with a 5% derate, and its worst clock-to-output delay is 1.29 ns at the slow corner
 (`Controller flow <flow.rst>`_). The transistor-level benches apply 1.3 ns from the clock edge to every controller
-output at every corner. Each decision must reach the controller before the falling edge that closes its latch:
-with the clock's high half at 45% of the period, the shortest allowed, 0.18 ns are left at slow_cold after a
-0.5 mV decision that follows a large one of the other sign (decision_chain bench, drawn comparator and clock
-generator extracted).
+output at every corner. Each decision must reach the controller before the falling edge that closes its latch.
+At slow_cold with the clock high for only 45% of the period, a 0.5 mV decision that follows a large one of the
+other sign misses it, so the clock must be high for at least half the period.
 
 Power-down and wake
 -------------------
@@ -135,7 +134,9 @@ Power-down and wake
 PD and RST_N act at once. PD opens the input and top-node switches, discharges the boosted gates, then ties the
 bottom plates and top nodes to AVSS, opens the VM divider and stops every bias current. A conversion that is cut
 by PD gives no EOC. When PD falls, the controller counts four frames with the array tracking and VM settling,
-then raises READY, and the first conversion starts at once if START is high.
+then raises READY, and the first conversion starts at once if START is high. In the co-simulated view the
+controller clears only on a clock edge or on an edge of PD or RST_N, so a simulation that starts in power-down
+must release PD, or give a clock edge, before it asserts PD for good.
 
 .. list-table::
    :header-rows: 1
@@ -442,5 +443,7 @@ Limitations
 - The comparator offset is untrimmed.
 - At ss, 1.08 V and -20 C with 0.45 V input common mode the drawn comparator resolves 0.5 mV after a large
   decision of the other sign in 6.83 ns, against 6 ns, with 0.097 V of tail Vsd (`Crossings <crossings.rst>`_,
-  run H). Every locked corner and every other crossing meets both.
+  run H). Every locked corner and every other crossing meets both. With the clock high for only 45% of the
+  period at that crossing as well, decisions that follow a large one of the other sign miss the decision latch,
+  and codes just below a carry fail the static row.
 - The controller's own DVDD current is not simulated.

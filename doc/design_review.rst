@@ -6,7 +6,7 @@ and hand calculation. Each finding below names a failing case, and the plan was 
 A second review of the plan added R2-1 and R2-2, the review of the first circuit added R3-1 to R3-6, and the
 review of the drawn array, the model and the controller added R4-1 to R4-13, from substitutions and solved
 extractions in copies of the design, and the review of the comparator's drain reset added R5-1 to R5-4, from a
-traced record and a trial fix in a copy. The last column names the bench whose run covers the case, or says that none
+traced record and a trial fix in a copy, and runs of the whole converter at slow_cold added R6-1. The last column names the bench whose run covers the case, or says that none
 does yet.
 
 .. list-table::
@@ -207,8 +207,10 @@ does yet.
      - medium
      - A bench on the whole decision chain with the clock at 45% duty, from the macro's clock pin through the
        clock generator, the comparator resolving 0.5 mV after a large decision of the other sign and its buffer,
-       to cmp at the controller's pin. The constraints take its slow_cold arrival, 5.93 ns with the drawn comparator extracted, as 6.0 ns and let
-       the decision latches borrow up to 45% of the period less their setup.
+       to cmp at the controller's pin, with the top nodes driven through 2 kohm. The constraints take its
+       slow_cold arrival, 5.93 ns with the drawn comparator extracted, as 6.0 ns and let the decision latches
+       borrow up to 45% of the period less their setup. With the top nodes floating, as in the converter, the
+       decision arrives later and misses the latch at 45%, so the shortest high half allowed is 50% (R6-1).
      - decision_chain at every corner (figure chain_margin_ns, row decision_chain), flow (figures setup_slack_ns
        and decision_latch_margin_ns at both corners)
    * - R4-9
@@ -290,3 +292,9 @@ does yet.
        to 1.4 LSB from those of the capacitances (a model run outside CI at typical and fast_hot), and with it
        off they agree as before.
      - comparator_kickback at every corner, model (figures agreement_lsb and weight_check_lsb)
+   * - R6-1
+     - At slow_cold, 0.45 V common mode and 45% clock duty, decisions after a large one of the other sign
+       missed the latch; codes below carries failed the static row.
+     - medium
+     - Clock high for at least 50%.
+     - none

@@ -77,8 +77,10 @@ clock edge at the clk pin and follow the analog core.
      - rising
      - 6.0 ns, 0
      - the comparator evaluates on the rising edge, and its decision reaches the pin 5.93 ns later at slow_cold
-       (decision_chain bench, with the drawn comparator and clock generator extracted); the decision latches may borrow up to 45% of the period less their 0.32 ns
-       setup, the shortest high half allowed
+       in the decision_chain bench, whose top nodes are driven through 2 kohm (drawn comparator and clock
+       generator extracted); with the top nodes floating, as in the converter, the decision arrives later and
+       misses the latch with the clock high for 45% of the period. The decision latches may borrow up to 45%
+       of the period less their 0.32 ns setup, within the shortest high half allowed, 50%
    * - up, dn, comp_en
      - rising, launched on the falling edge
      - 5.5 ns, 0

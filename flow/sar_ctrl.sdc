@@ -19,15 +19,17 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -max [expr {0.4 * $clk_period}] [get_ports start]
 set_input_delay -clock clk -min 0 [get_ports start]
 
-# the comparator evaluates on the rising edge; cmp reaches the pin 5.93 ns after it at
-# slow_cold (decision_chain bench, drawn comparator and clock generator extracted), and the
-# decision latches close on the falling edge
+# the comparator evaluates on the rising edge, and the decision latches close on the falling
+# edge; in the decision_chain bench, whose top nodes are driven through 2 kohm, cmp reaches the
+# pin 5.93 ns after it at slow_cold (drawn comparator and clock generator extracted). With the
+# top nodes floating, as in the converter, the decision arrives later and misses the latch with
+# the clock high for 45% of the period, so the clock must be high for at least half of it
 set cmp_arrival 6.0
 set_input_delay -clock clk -max $cmp_arrival [get_ports cmp]
 set_input_delay -clock clk -min 0 [get_ports cmp]
 
-# the decision latches are open for the clock's high half, 45% of the period at the shortest,
-# less their setup of 0.32 ns
+# the decision latches are open for the clock's high half, 50% of the period at the shortest;
+# their borrow is held to 45% of the period less their setup of 0.32 ns
 set_max_time_borrow [expr {0.45 * $clk_period - 0.32}] [get_cells -quiet -filter "ref_name =~ sg13g2_dlh*" *]
 
 # the core's controls must reach the DAC drivers within the half cycle after their

@@ -81,7 +81,7 @@ turn-off row alone (see the limitations in the [datasheet](doc/datasheet.rst)), 
 | controller bench failures, conversions, unknown outputs | logic.* | 0, >= 256, 0 | 0, 744, 0 | | | |
 | routed controller, setup and hold slack, violations | flow.* | >= 0, >= 0, 0 | 0.353 ns, 0.125 ns, 0 | | | |
 | samplers of cmp per decision, routed controller | flow.cmp_samplers_per_decision | <= 1 | 1 | | | |
-| decision chain at 45% duty, time left before the falling edge | decision_chain.chain_margin_ns | >= 0 ns | 3.04 | 0.18 | 3.94 | 0.18 ns |
+| decision chain at 45% duty, bench with its top nodes driven through 2 kohm, time left before the falling edge | decision_chain.chain_margin_ns | >= 0 ns | 3.04 | 0.18 | 3.94 | 0.18 ns |
 | comparator trip shift between the two most unequal leg states | comparator_edge.edge_kick_lsb | <= 0.05 LSB | 0.019 | 0.016 | 0 | 0.031 LSB |
 | largest residue decided against its sign, dynamic record | dynamic.largest_wrong_residue_lsb | <= 0.1 LSB | 0 | not run | not run | 0.1 LSB |
 
@@ -150,11 +150,13 @@ The controller holds each decision in one latch, open while the comparator evalu
 the weight that it sets from that latch alone, so CMP is sampled once a decision and UP and DN are never high
 together (flow figure cmp_samplers_per_decision, 1). The co-simulated controller drives its outputs 1.3 ns after
 the clock edge at every corner, the worst clock-to-output delay of the routed controller at the slow Liberty corner
-rounded up (1.29 ns, [controller flow](doc/flow.rst)). The decision chain, from the clock pin through the clock
-generator and the comparator resolving 0.5 mV after a large decision of the other sign to CMP at the controller's
-pin, leaves 0.18 ns before the falling edge less the latch's setup at slow_cold with the clock at 45% duty
-(decision_chain bench, drawn comparator and clock generator extracted), and the constraints take its arrival of
-5.93 ns as 6.0 ns. `make convert`
+rounded up (1.29 ns, [controller flow](doc/flow.rst)). The decision_chain bench runs the chain from the clock pin
+through the clock generator and the comparator resolving 0.5 mV after a large decision of the other sign to CMP
+at the controller's pin, with each top node driven through 2 kohm. At slow_cold with the clock at 45% duty it
+leaves 0.18 ns before the falling edge less the latch's setup (drawn comparator and clock generator extracted),
+and the constraints take its arrival of 5.93 ns as 6.0 ns. In the converter the top nodes float on the array, so
+the decision arrives later and, with the clock high for 45% of the period at slow_cold, misses the latch; the
+clock must be high for at least half the period. `make convert`
 printed its first code 87 s after it started and its third after 92 s in a run of three levels on the code of
 commit 7dfefde, outside CI, against 8.5 to 9.1 minutes for the static deck's ten levels in the whole run of that
 commit.
