@@ -200,4 +200,5 @@ runs on the extracted array in CI.
 
 Every bench above but the drawn comparator at slow_cold_vcm045 therefore holds over an input common mode of
 0.45 to 0.55 V at slow_cold and fast_hot, and over 50% to 55% clock duty at slow_cold. With the clock high for
-45% of the period at slow_cold and 0.45 V input common mode, the converter's static codes fail.
+45% of the period at slow_cold and 0.45 V input common mode, the converter's static codes fail (the whole macro
+on transistors with the four drawn blocks extracted, outside CI and outside runs A to H).

@@ -6,8 +6,8 @@ and hand calculation. Each finding below names a failing case, and the plan was 
 A second review of the plan added R2-1 and R2-2, the review of the first circuit added R3-1 to R3-6, and the
 review of the drawn array, the model and the controller added R4-1 to R4-13, from substitutions and solved
 extractions in copies of the design, and the review of the comparator's drain reset added R5-1 to R5-4, from a
-traced record and a trial fix in a copy, and runs of the whole converter at slow_cold added R6-1. The last column names the bench whose run covers the case, or says that none
-does yet.
+traced record and a trial fix in a copy, and runs of the whole converter at slow_cold added R6-1. The last
+column names the bench whose run covers the case, or says that none does yet.
 
 .. list-table::
    :header-rows: 1

@@ -320,8 +320,8 @@ Drawn comparator slower than its schematic
    slow_cold with both signs within 0.02 ns, dn and dp 10.2 fF, sn and sp 6.9 fF and the tail 17.4 fF. With every
    wiring capacitor removed the same extraction gives 3.79 ns, so the 4.5 ns aimed at is not reached. The
    decision_chain bench, whose top nodes are driven through 2 kohm, then leaves 0.18 ns at slow_cold before the
-   falling edge less the latch's setup, and the
-   constraints take cmp's arrival as 6.0 ns (comparator configuration and decision_chain, outside CI before the
+   falling edge less the latch's setup, and the constraints take cmp's arrival as 6.0 ns (comparator
+   configuration and decision_chain, outside CI before the
    commit that drew it). At the slow_cold crossing with 0.45 V input common mode the extraction takes 6.83 ns
    against 6 ns with 0.097 V of tail Vsd against 0.1 V, so that crossing is open again (run H of the crossings
    record, commit 778b1a2).
