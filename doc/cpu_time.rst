@@ -78,6 +78,15 @@ slower. The power-down deck caps its step at 1 ns: at 2 ns it stopped at fast_ho
 once the comparator carried its neutralising capacitors, and alone on the machine its three corners took 36 s
 of CPU each at 1 ns (``signoff sim`` on the design of commit ad5d61e).
 
+The whole ``.ci/run`` of commit c620c6c, whose circuits and benches are those of commit 08f40b9, took 92.8
+minutes of wall time and 390.4 core-minutes on this machine a day later, well above the 160. The dynamic record
+took 63.8 minutes, the static runs 24.2 to 26.2, the model runs 26.9 to 29.5 (against the 30 minutes that the
+model bench then allowed) and the wake runs 9.8 to 10.1, and the planted faults 24.1 minutes after the rows,
+most of it the bridge fault's 30 DNL samples. Alone on the machine, the dac_settle deck at typical took 118 s
+(``signoff sim`` of commit 39b0679), against 48 to 56 s with seven other runs beside it in the run of commit
+08f40b9, so the machine, not the design, made the runs slower. The model bench now allows 90 minutes (design
+failures).
+
 The static decks now cap their step at 0.1 ns. With the mirrored array of commit 375210f both the static bench
 and the model's static deck stopped at fast_hot with 'timestep too small' at 21 ns, and both ran through at
 0.1 ns in about the time that they took at 0.2 ns. The wake and power-down runs took 6.3 to 6.6 and 3.1 to 4.0

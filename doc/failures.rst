@@ -70,6 +70,14 @@ Dynamic record cut off by the run time limit
    took longer than that with eight other runs sharing the cores, so it gave no value. The dynamic bench now
    allows 120 minutes, the static bench 90 and the wake bench 60.
 
+Model bench at the edge of its run time limit
+   In the whole ``.ci/run`` of commit c620c6c the static, dynamic and model runs took two to three times as long
+   as in the run of commit 08f40b9 on this machine, with the same circuits and benches, and the model bench's runs
+   took 26.9 to 29.5 minutes against the 30 that it allowed, so a slightly slower run ends in a time-out and fails
+   its rows.
+   The model bench now allows 90 minutes, as the static bench does, because most of each run is its own static
+   conversion of the same kind (20.7 minutes of the 26.9 at typical).
+
 Comparator output latch metastable at the operating point
    With the comparator never clocked, the operating point found the NAND output latch at mid-rail (both outputs
    near 0.63 V at fast_hot), which draws 29 uA at typical and 96 uA at fast_hot through the latch (powerdown_cells

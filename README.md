@@ -169,7 +169,9 @@ The comparator's untrimmed offset over the 30 mismatch samples at typical is 0.1
 The run also prints figures that no row holds: a peak of 0.43 to 0.87 mA from the 50 ohm input source when the
 array leaves tracking (powerdown bench, from the bootstrap's turn-off, which is open), and 3.2 LSB of VREF swing
 over the dynamic record at typical, which falls between decisions. The whole run took 32.7 minutes of wall time and 147 core-minutes
-by the shell's time, its longest run (the dynamic record) 24.7 minutes ([CPU time](doc/cpu_time.rst)). The crossings
+by the shell's time, its longest run (the dynamic record) 24.7 minutes ([CPU time](doc/cpu_time.rst)). The run of
+commit c620c6c, with the same circuits and benches, took 92.8 minutes and 390 core-minutes on this machine a day
+later, and stands in [signoff/pending](signoff/pending). The crossings
 outside the three corners are recorded in [doc/crossings.rst](doc/crossings.rst). Every block bench meets its rows
 there except the drawn comparator at the slow_cold 0.45 V crossing, which takes 6.83 ns against 6 ns with 0.097 V
 of tail Vsd (run H, drawn blocks extracted), against 5.09 ns and 0.1023 V on its schematic (run G); it stands in
